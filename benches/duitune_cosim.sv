@@ -1,12 +1,12 @@
 `timescale 1ns/1ps
 
-// The ngspice Icarus shim keeps each port in one 32-bit word, so the 45
+// The ngspice Icarus shim keeps each port in one 32-bit word, so the 52
 // outputs are split over two ports. The A-device still lists them as one
 // vector, most significant bit first: therm[30] down to code[0].
 module duitune_cosim (
   input  wire [7:0]  din,
   output wire [30:0] dout_therm,
-  output wire [13:0] dout_state
+  output wire [20:0] dout_state
 );
 
   duitune_ctrl ctrl (
@@ -17,7 +17,10 @@ module duitune_cosim (
     .q_code   (din[3:1]),
     .dec      (din[0]),
     .therm    (dout_therm),
-    .qsel     (dout_state[13:9]),
+    .qsel     (dout_state[20:16]),
+    .trim     (dout_state[15:11]),
+    .tone     (dout_state[10]),
+    .sfall    (dout_state[9]),
     .sen      (dout_state[8]),
     .busy     (dout_state[7]),
     .done     (dout_state[6]),

@@ -7,6 +7,9 @@ module duitune_ctrl (
   input  logic        dec,
   output logic [30:0] therm,
   output logic [4:0]  qsel,
+  output logic [4:0]  trim,
+  output logic        tone,
+  output logic        sfall,
   output logic        sen,
   output logic        busy,
   output logic        done,
@@ -21,9 +24,15 @@ module duitune_ctrl (
   localparam logic [4:0] Q10 = 5'b10000;
 
   localparam logic [4:0] RESET_CODE = 5'd16;
-  localparam logic [3:0] SETTLE_CYCLES = 4'd8;
-  localparam logic [3:0] LAST_VOTE = 4'd10;
-  localparam logic [2:0] LAST_STEP = 3'd5;
+  localparam logic [4:0] TRIM_CODE = 5'd16;
+  localparam logic [3:0] READY_COUNT = 4'd8;
+
+  // search steps
+  localparam logic [3:0] TRIM_SIGN = 4'd0;
+  localparam logic [3:0] CODE_FIRST = 4'd5;
+  localparam logic [3:0] CODE_LAST = 4'd9;
+  localparam logic [3:0] REPAIR = 4'd10;
+  localparam logic [3:0] FINISH = 4'd11;
 
   // en synchroniser, the only flops on the free-running clock
   logic en_meta, en_sync;
@@ -39,11 +48,12 @@ module duitune_ctrl (
 
   // clock gate
   // The gate stays open for one edge after en_sync falls while count is
-  // nonzero, so the gated logic sees en low and clears its wake count.
+  // nonzero, so the gated logic sees en low and clears its wake count. It
+  // also stays open until sen has fallen after an abort.
   logic [3:0] count;
   logic       gate, gclk;
 
-  assign gate = en_sync | busy | (count != 4'd0);
+  assign gate = en_sync | busy | sen | (count != 4'd0);
 
   sg13g2_lgcp_1 clock_gate (
     .GATE(gate),
@@ -51,37 +61,77 @@ module duitune_ctrl (
     .GCLK(gclk)
   );
 
-  // phase decision, sampled half a cycle after the slicer fires
-  logic decision;
-
-  always_ff @(negedge gclk or negedge rst_n)
-    if (!rst_n) decision <= 1'b0;
-    else decision <= dec;
-
   // search state
-  logic [4:0] held, approx, trial, settled;
-  logic [2:0] step;
+  logic [4:0] held, held_trim, approx, trim_work;
+  logic [4:0] probe, code_trial, trim_trial, settled;
+  logic [3:0] step, settle, last_vote;
   logic [1:0] leads;
-  logic       one_sided, start_last;
-  logic       start_edge, ready, lead;
+  logic       decision, majority, tuning, vote_end;
+  logic       one_sided, tone_seen, fall_due, last_lead;
+  logic       start_last, start_edge, ready;
 
   assign start_edge = start & ~start_last;
-  assign ready = en_sync & ~busy & (count == SETTLE_CYCLES);
-  assign lead = leads[1] | (leads[0] & decision);
+  assign ready = en_sync & ~busy & (count == READY_COUNT);
+  assign tuning = step >= CODE_FIRST;
 
-  assign trial = (step == LAST_STEP) ? approx + {4'd0, approx[0]}
-                                      : approx | (5'b10000 >> step);
+  // settling edges before the first vote
+  always_comb
+    case (step)
+      TRIM_SIGN:        settle = 4'd3;
+      4'd1, 4'd2,
+      4'd3, 4'd4:       settle = 4'd1;
+      4'd5:             settle = 4'd3;
+      4'd6, 4'd7:       settle = 4'd4;
+      default:          settle = 4'd8;
+    endcase
 
-  assign settled = lead ? approx : trial;
+  assign last_vote = settle + 4'd2;
+  assign vote_end = count == last_vote;
+  assign majority = leads[1] | (leads[0] & decision);
 
+  // trials
+  always_comb
+    case (step)
+      4'd5:    probe = 5'b10000;
+      4'd6:    probe = 5'b01000;
+      4'd7:    probe = 5'b00100;
+      4'd8:    probe = 5'b00010;
+      4'd9:    probe = 5'b00001;
+      default: probe = 5'b00000;
+    endcase
+
+  assign code_trial = !tuning ? TRIM_CODE
+                    : (step == REPAIR) ? approx + {4'd0, approx[0]}
+                    : approx | probe;
+
+  assign settled = majority ? approx : code_trial;
+
+  // trim[4] = 0 adds the magnitude to the slicer input, so a slicer that
+  // reads high at zero trim needs trim[4] = 1
+  always_comb
+    case (step)
+      TRIM_SIGN: trim_trial = 5'b00000;
+      4'd1:      trim_trial = trim_work | 5'b01000;
+      4'd2:      trim_trial = trim_work | 5'b00100;
+      4'd3:      trim_trial = trim_work | 5'b00010;
+      4'd4:      trim_trial = trim_work | 5'b00001;
+      default:   trim_trial = trim_work;
+    endcase
+
+  // search
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       held <= RESET_CODE;
+      held_trim <= 5'd0;
       approx <= 5'd0;
-      step <= 3'd0;
+      trim_work <= 5'd0;
+      step <= TRIM_SIGN;
       count <= 4'd0;
       leads <= 2'd0;
       one_sided <= 1'b0;
+      tone_seen <= 1'b0;
+      fall_due <= 1'b0;
+      last_lead <= 1'b0;
       start_last <= 1'b0;
       busy <= 1'b0;
       done <= 1'b0;
@@ -96,57 +146,101 @@ module duitune_ctrl (
           done <= 1'b0;
           range_err <= 1'b0;
           approx <= 5'd0;
-          step <= 3'd0;
+          trim_work <= 5'd0;
+          step <= TRIM_SIGN;
           count <= 4'd0;
           leads <= 2'd0;
-        end else if (count != SETTLE_CYCLES) count <= count + 4'd1;
+          one_sided <= 1'b0;
+          tone_seen <= 1'b0;
+          fall_due <= 1'b0;
+        end else if (count != READY_COUNT) count <= count + 4'd1;
 
-      // abort keeps the code held before the search
+      // abort keeps the code and trim held before the search
       end else if (!en_sync) begin
         busy <= 1'b0;
         count <= 4'd0;
 
-      end else if (count != LAST_VOTE) begin
-        count <= count + 4'd1;
-        if (count >= SETTLE_CYCLES) leads <= leads + 2'(decision);
-
-      // last step moves the code by one where the neighbour disagrees
-      end else if (step == LAST_STEP) begin
-        held <= trial - 5'(lead);
+      // the falling-edge vote of the last step arrives one edge after it
+      end else if (step == FINISH) begin
+        held <= approx;
+        held_trim <= trim_work;
         busy <= 1'b0;
         done <= 1'b1;
-        range_err <= one_sided;
-        count <= SETTLE_CYCLES;
+        range_err <= one_sided | ~(tone_seen | (decision ^ last_lead));
+        count <= READY_COUNT;
 
-      // bit 0 decided
-      end else if (step == LAST_STEP - 3'd1) begin
-        if (settled == 5'd31) begin
-          held <= settled;
-          busy <= 1'b0;
-          done <= 1'b1;
-          range_err <= 1'b1;
-          count <= SETTLE_CYCLES;
-        end else begin
-          approx <= (settled == 5'd0) ? 5'd1 : settled;
-          one_sided <= settled == 5'd0;
-          step <= LAST_STEP;
-          count <= 4'd0;
-          leads <= 2'd0;
+      end else if (!vote_end) begin
+        count <= count + 4'd1;
+        if (count >= settle) leads <= leads + 2'(decision);
+
+        // a tone inverts the sample between the two edges, a residual offset does not
+        if (fall_due && count == 4'd0) begin
+          fall_due <= 1'b0;
+          if (decision != last_lead) tone_seen <= 1'b1;
         end
 
-      end else begin
-        approx <= settled;
-        step <= step + 3'd1;
+      // trim sign
+      end else if (step == TRIM_SIGN) begin
+        trim_work <= {majority, 4'b0000};
+        step <= step + 4'd1;
         count <= 4'd0;
         leads <= 2'd0;
+
+      // trim magnitude, kept while the slicer still reads the same way
+      end else if (!tuning) begin
+        if (majority == trim_work[4]) trim_work <= trim_trial;
+        step <= step + 4'd1;
+        count <= 4'd0;
+        leads <= 2'd0;
+
+      end else begin
+        fall_due <= 1'b1;
+        last_lead <= majority;
+        count <= 4'd0;
+        leads <= 2'd0;
+
+        // last step moves the code by one where the neighbour disagrees
+        if (step == REPAIR) begin
+          approx <= code_trial - 5'(majority);
+          step <= FINISH;
+
+        end else if (step == CODE_LAST) begin
+          if (settled == 5'd31) begin
+            approx <= settled;
+            one_sided <= 1'b1;
+            step <= FINISH;
+          end else begin
+            approx <= (settled == 5'd0) ? 5'd1 : settled;
+            one_sided <= settled == 5'd0;
+            step <= REPAIR;
+          end
+
+        end else begin
+          approx <= settled;
+          step <= step + 4'd1;
+        end
       end
     end
 
-  assign sen = busy;
+  // falling-edge flops
+  // The decision flop samples DEC half a cycle after the slicer fires. sfall
+  // moves the one evaluation after the last vote of a step from the next
+  // rising edge to this falling edge, and sen changes only while REF is low,
+  // so that neither starts nor ends a slicer clock pulse.
+  always_ff @(negedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      decision <= 1'b0;
+      sen <= 1'b0;
+      sfall <= 1'b0;
+    end else begin
+      decision <= dec;
+      sen <= busy;
+      sfall <= busy & tuning & vote_end;
+    end
 
   // outputs
   always_comb
-    if (busy) qsel = (step == 3'd0) ? Q1 : (step <= 3'd2) ? Q2 : Q5;
+    if (busy) qsel = (step <= CODE_FIRST) ? Q1 : (step <= 4'd7) ? Q2 : Q5;
     else
       case (q_code)
         3'd1:    qsel = Q2;
@@ -156,7 +250,9 @@ module duitune_ctrl (
         default: qsel = Q1;
       endcase
 
-  assign code = busy ? trial : held;
+  assign code = busy ? code_trial : held;
+  assign trim = busy ? trim_trial : held_trim;
+  assign tone = busy & tuning;
 
   duitune_therm decoder (
     .code (code),
