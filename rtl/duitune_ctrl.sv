@@ -32,7 +32,6 @@ module duitune_ctrl (
   localparam logic [3:0] CODE_FIRST = 4'd5;
   localparam logic [3:0] CODE_LAST = 4'd9;
   localparam logic [3:0] REPAIR = 4'd10;
-  localparam logic [3:0] FINISH = 4'd11;
 
   // en synchroniser, the only flops on the free-running clock
   logic en_meta, en_sync;
@@ -64,10 +63,11 @@ module duitune_ctrl (
   // search state
   logic [4:0] held, held_trim, approx, trim_work;
   logic [4:0] probe, code_trial, trim_trial, settled;
+  logic [4:0] result;
   logic [3:0] step, settle, last_vote;
   logic [1:0] leads;
-  logic       decision, majority, tuning, vote_end;
-  logic       one_sided, tone_seen, fall_due, last_lead;
+  logic       decision, majority, tuning, vote_end, fall_window;
+  logic       one_sided, tone_seen, fall_lead, finish, no_tone;
   logic       start_last, start_edge, ready;
 
   assign start_edge = start & ~start_last;
@@ -89,6 +89,9 @@ module duitune_ctrl (
   assign vote_end = count == last_vote;
   assign majority = leads[1] | (leads[0] & decision);
 
+  // sen low around the falling-edge vote, two cycles before the first rising vote
+  assign fall_window = tuning & (count == settle - 4'd3 | count == settle - 4'd2);
+
   // trials
   always_comb
     case (step)
@@ -105,6 +108,12 @@ module duitune_ctrl (
                     : approx | probe;
 
   assign settled = majority ? approx : code_trial;
+
+  // end of search
+  // A tone inverts the sample between the two edges, a residual offset does not.
+  assign finish = step == REPAIR | (step == CODE_LAST & settled == 5'd31);
+  assign result = (step == REPAIR) ? code_trial - 5'(majority) : 5'd31;
+  assign no_tone = ~tone_seen & (fall_lead == majority);
 
   // trim[4] = 0 adds the magnitude to the slicer input, so a slicer that
   // reads high at zero trim needs trim[4] = 1
@@ -130,14 +139,15 @@ module duitune_ctrl (
       leads <= 2'd0;
       one_sided <= 1'b0;
       tone_seen <= 1'b0;
-      fall_due <= 1'b0;
-      last_lead <= 1'b0;
+      fall_lead <= 1'b0;
       start_last <= 1'b0;
+      sfall <= 1'b0;
       busy <= 1'b0;
       done <= 1'b0;
       range_err <= 1'b0;
     end else begin
       start_last <= start;
+      sfall <= busy & en_sync & tuning & (count == settle - 4'd3);
 
       if (!busy) begin
         if (!en_sync) count <= 4'd0;
@@ -152,7 +162,6 @@ module duitune_ctrl (
           leads <= 2'd0;
           one_sided <= 1'b0;
           tone_seen <= 1'b0;
-          fall_due <= 1'b0;
         end else if (count != READY_COUNT) count <= count + 4'd1;
 
       // abort keeps the code and trim held before the search
@@ -160,24 +169,12 @@ module duitune_ctrl (
         busy <= 1'b0;
         count <= 4'd0;
 
-      // the falling-edge vote of the last step arrives one edge after it
-      end else if (step == FINISH) begin
-        held <= approx;
-        held_trim <= trim_work;
-        busy <= 1'b0;
-        done <= 1'b1;
-        range_err <= one_sided | ~(tone_seen | (decision ^ last_lead));
-        count <= READY_COUNT;
-
       end else if (!vote_end) begin
         count <= count + 4'd1;
         if (count >= settle) leads <= leads + 2'(decision);
 
-        // a tone inverts the sample between the two edges, a residual offset does not
-        if (fall_due && count == 4'd0) begin
-          fall_due <= 1'b0;
-          if (decision != last_lead) tone_seen <= 1'b1;
-        end
+        // the slicer latch still holds the falling-edge evaluation
+        if (tuning && count == settle - 4'd2) fall_lead <= dec;
 
       // trim sign
       end else if (step == TRIM_SIGN) begin
@@ -193,27 +190,24 @@ module duitune_ctrl (
         count <= 4'd0;
         leads <= 2'd0;
 
+      end else if (finish) begin
+        held <= result;
+        held_trim <= trim_work;
+        busy <= 1'b0;
+        done <= 1'b1;
+        range_err <= one_sided | (step == CODE_LAST) | no_tone;
+        count <= READY_COUNT;
+
       end else begin
-        fall_due <= 1'b1;
-        last_lead <= majority;
+        if (fall_lead != majority) tone_seen <= 1'b1;
         count <= 4'd0;
         leads <= 2'd0;
 
         // last step moves the code by one where the neighbour disagrees
-        if (step == REPAIR) begin
-          approx <= code_trial - 5'(majority);
-          step <= FINISH;
-
-        end else if (step == CODE_LAST) begin
-          if (settled == 5'd31) begin
-            approx <= settled;
-            one_sided <= 1'b1;
-            step <= FINISH;
-          end else begin
-            approx <= (settled == 5'd0) ? 5'd1 : settled;
-            one_sided <= settled == 5'd0;
-            step <= REPAIR;
-          end
+        if (step == CODE_LAST) begin
+          approx <= (settled == 5'd0) ? 5'd1 : settled;
+          one_sided <= settled == 5'd0;
+          step <= REPAIR;
 
         end else begin
           approx <= settled;
@@ -223,19 +217,19 @@ module duitune_ctrl (
     end
 
   // falling-edge flops
-  // The decision flop samples DEC half a cycle after the slicer fires. sfall
-  // moves the one evaluation after the last vote of a step from the next
-  // rising edge to this falling edge, and sen changes only while REF is low,
-  // so that neither starts nor ends a slicer clock pulse.
+  // The slicer clock is REF ? sen : sfall, so sen may change only while REF
+  // is low and sfall only while it is high. sen is dropped for one cycle
+  // around each falling-edge evaluation, which keeps the two enables apart
+  // and gives the slicer a full cycle of reset on either side of it. The
+  // decision flop holds while sfall is high because the slicer starts to
+  // evaluate on the very edge that clocks it.
   always_ff @(negedge gclk or negedge rst_n)
     if (!rst_n) begin
       decision <= 1'b0;
       sen <= 1'b0;
-      sfall <= 1'b0;
     end else begin
-      decision <= dec;
-      sen <= busy;
-      sfall <= busy & tuning & vote_end;
+      if (!sfall) decision <= dec;
+      sen <= busy & ~fall_window;
     end
 
   // outputs
