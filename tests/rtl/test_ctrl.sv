@@ -118,40 +118,77 @@ module test_ctrl;
     return lead;
   endfunction
 
-  // slicer clock as the core makes it: sclk = sen & (ref ^ sfall)
-  // An evaluation on an edge where code, Q, trim or tone change gives a
-  // wrong decision, and so does the runt pulse at sfall's fall.
+  // slicer clock as the core makes it: sclk = REF ? sen : sfall
+  // The slicer evaluates at every rising edge of sclk. An evaluation on an
+  // edge where code, Q, trim or tone change gives a wrong decision, and so
+  // does one away from a REF edge or after less than half a cycle of reset.
+  // A high pulse shorter than half a cycle corrupts the latched decision.
+  logic        sclk;
   logic [15:0] state_now, state_last = '0;
   int          age = 0;
+  realtime     change_time = 0.0, sclk_fall = -1.0e9, sclk_rise = -1.0e9;
+  realtime     fall_delay_min = 1.0e9;
   int          rising_evaluations = 0;
   int          falling_ages[$];
+  int          clock_errors = 0;
+  int          early_falls = 0;
 
   assign state_now = {code, qsel, trim, tone};
+  assign sclk = clk ? sen : sfall;
 
   always @(posedge clk) begin
-    bit lead, evaluate;
-    evaluate = sen && !sfall;
-    if (evaluate) begin
-      lead = slicer(code, qsel, trim, tone, 1'b0, age + 1);
-      rising_evaluations++;
-    end
     #1;
-    if (evaluate) dec <= #4 (state_now != state_last) ? !lead : lead;
-    if (state_now != state_last) age = 0;
-    else age = age + 1;
+    if (state_now != state_last) begin
+      age = 0;
+      change_time = $realtime - 1.0;
+    end else age = age + 1;
     state_last = state_now;
   end
 
-  always @(negedge clk) begin
-    bit clock_before, clock_after;
-    clock_before = sen && sfall;
-    #0.5;
-    clock_after = sen && sfall;
-    if (clock_after && !clock_before) begin
-      dec <= #4.5 slicer(code, qsel, trim, tone, 1'b1, age);
+  function automatic bit at_ref_edge(input realtime now);
+    return now == PERIOD / 2 * $floor(now / (PERIOD / 2));
+  endfunction
+
+  always @(posedge sclk) begin
+    realtime now;
+    logic [15:0] state_before;
+    bit lead, clean;
+    now = $realtime;
+    state_before = state_now;
+    clean = at_ref_edge(now) && now - sclk_fall >= PERIOD / 2;
+    sclk_rise = now;
+    if (!clean) clock_errors++;
+    if (clk) begin
+      lead = slicer(code, qsel, trim, tone, 1'b0, age + 1);
+      rising_evaluations++;
+    end else begin
+      lead = slicer(code, qsel, trim, tone, 1'b1, age);
       falling_ages.push_back(age);
-    end else if (clock_before && !clock_after) dec <= #4.5 !dec;
+      if (now - change_time < fall_delay_min) fall_delay_min = now - change_time;
+      if (now - change_time < 1.5 * PERIOD) early_falls++;
+    end
+    #0.5;
+    dec <= #3.5 (clean && state_now == state_before) ? lead : !lead;
   end
+
+  always @(negedge sclk) begin
+    sclk_fall = $realtime;
+    if (rst_n && sclk_fall - sclk_rise < PERIOD / 2) begin
+      clock_errors++;
+      dec <= #4.5 !dec;
+    end
+  end
+
+  // slicer enables
+  // sen may change only on REF's falling edge and sfall only on its rising
+  // edge, except through reset, and the two are never high together.
+  int enable_overlaps = 0;
+  int sen_moves = 0;
+  int sfall_moves = 0;
+
+  always @(sen or sfall) if (sen && sfall) enable_overlaps++;
+  always @(sen) if (rst_n && !(at_ref_edge($realtime) && !clk)) sen_moves++;
+  always @(sfall) if (rst_n && !(at_ref_edge($realtime) && clk)) sfall_moves++;
 
   // output monitor
   bit monitor_on = 1'b0;
@@ -175,8 +212,8 @@ module test_ctrl;
   always @(clk) if (monitor_on) begin
     #2;
     if ($isunknown(outputs)) monitor_fail("unknown output");
-    else if (therm != therm_of(code) || (busy && (done || range_err)) || (sfall && !sen)
-             || (tone && !busy) || (!busy && qsel != q_of(q_code)) || (!clk && sen != busy))
+    else if (therm != therm_of(code) || (busy && (done || range_err)) || (sfall && !busy)
+             || (tone && !busy) || (!busy && qsel != q_of(q_code)) || (!clk && sen && !busy))
       monitor_fail("output rule");
   end
 
@@ -250,8 +287,8 @@ module test_ctrl;
       for (int vote_age = settle; vote_age < settle + 3; vote_age++)
         votes += slicer(trial, q, trim_value, 1'b1, 1'b0, vote_age);
       lead = votes >= 2;
-      fall = slicer(trial, q, trim_value, 1'b1, 1'b1, settle + 2);
-      expected_falls.push_back(settle + 2);
+      fall = slicer(trial, q, trim_value, 1'b1, 1'b1, settle - 2);
+      expected_falls.push_back(settle - 2);
       if (fall != lead) tone_seen = 1'b1;
       expect_segment(trial, q, trim_value, 1'b1, settle + 3);
 
@@ -262,7 +299,6 @@ module test_ctrl;
       if (step == 4 && approx == 31) begin
         expected_code = 31;
         expected_range = 1'b1;
-        expect_segment(31, Q5, trim_value, 1'b1, 1);
         break;
       end else if (step == 4) begin
         one_sided = lead_count == 5;
@@ -270,7 +306,6 @@ module test_ctrl;
       end else if (step == 5) begin
         expected_code = trial - lead;
         expected_range = one_sided || !tone_seen;
-        expect_segment(expected_code, Q5, trim_value, 1'b1, 1);
       end
     end
   endtask
@@ -307,7 +342,7 @@ module test_ctrl;
     int codes[MAX_SEGMENTS], lengths[MAX_SEGMENTS];
     logic [4:0] qs[MAX_SEGMENTS], trims[MAX_SEGMENTS];
     bit tones[MAX_SEGMENTS];
-    int segments, busy_cycles, trim_cycles;
+    int segments, busy_cycles, trim_cycles, evaluations_before, expected_rising;
     bit sequence_ok, falls_ok;
 
     lock = lock_point;
@@ -318,6 +353,7 @@ module test_ctrl;
 
     @(negedge clk) start = 1'b1;
     falling_ages.delete();
+    evaluations_before = rising_evaluations;
     segments = 0;
     busy_cycles = 0;
     trim_cycles = -1;
@@ -352,9 +388,15 @@ module test_ctrl;
     falls_ok = falling_ages.size() == expected_falls.size();
     for (int i = 0; i < falling_ages.size() && falls_ok; i++) falls_ok = falling_ages[i] == expected_falls[i];
 
+    // each falling-edge vote takes two rising edges from the search
+    expected_rising = -2 * expected_falls.size();
+    for (int i = 0; i < expected_count; i++) expected_rising += expected_length[i];
+
     check({name, " trials"}, sequence_ok, $sformatf("got %0d segments, expected %0d", segments, expected_count));
     check({name, " falling-edge votes"}, falls_ok,
           $sformatf("%0d falling-edge evaluations, expected %0d", falling_ages.size(), expected_falls.size()));
+    check({name, " rising-edge evaluations"}, rising_evaluations - evaluations_before == expected_rising,
+          $sformatf("%0d, expected %0d", rising_evaluations - evaluations_before, expected_rising));
     check({name, " trim phase"}, trim_cycles == expected_trim_cycles, $sformatf("tone after %0d cycles", trim_cycles));
     check({name, " result"}, code == expected_code && range_err == expected_range && trim == expected_trim
                              && done && !busy && !sen && !sfall && !tone && qsel == q_of(q_code),
@@ -657,6 +699,12 @@ module test_ctrl;
 
     monitor_on = 1'b0;
     check("no unknown or inconsistent output", monitor_errors == 0, $sformatf("%0d errors", monitor_errors));
+    check("sen and sfall never high together", enable_overlaps == 0, $sformatf("%0d overlaps", enable_overlaps));
+    check("sen moves only on REF's falling edge", sen_moves == 0, $sformatf("%0d other moves", sen_moves));
+    check("sfall moves only on REF's rising edge", sfall_moves == 0, $sformatf("%0d other moves", sfall_moves));
+    check("slicer clock without runts or short resets", clock_errors == 0, $sformatf("%0d bad edges", clock_errors));
+    check("falling-edge votes 1.5 cycles or more after a change", early_falls == 0 && fall_delay_min < 1.0e9,
+          $sformatf("%0d early, shortest %.1f cycles", early_falls, fall_delay_min / PERIOD));
 
     $display("%0d passed, %0d failed", passed, failed);
     $display("outside_no_offset = %0d", outside_no_offset);
@@ -665,6 +713,7 @@ module test_ctrl;
     $display("outside_with_trim = %0d", outside_with_trim);
     $display("search_cycles = %0d", longest_search);
     $display("trim_cycles = %0d", longest_trim);
+    $display("fall_delay_cycles = %.1f", fall_delay_min / PERIOD);
     $display("failures = %0d", failed);
     if (failed != 0) $fatal(1, "test_ctrl failed");
     $finish;
