@@ -15,6 +15,8 @@ RING_FLOOR_V = 0.2e-3
 GAIN_DB = 1.0
 CM_V = 10e-3
 LOGIC_HIGH_V = 0.5
+# the logic drops its tone request on the edge that raises done
+DONE_SLACK_S = 20e-9
 
 
 def read_wave(path):
@@ -69,8 +71,42 @@ def fit_line(xs, ys):
     return slope, my - slope * mx
 
 
+def extremes(values):
+    """Values at the local extremes, where the slope changes sign."""
+    found = []
+    for i in range(1, len(values) - 1):
+        if (values[i] - values[i - 1]) * (values[i + 1] - values[i]) < 0:
+            found.append(values[i])
+    return found
+
+
+def settled_level(values):
+    """DC level under a decaying oscillation.
+
+    Successive extremes e0, e1, e2 of a damped sine on a level D shrink by a constant ratio about D,
+    so D = (e0*e2 - e1^2)/(e0 + e2 - 2*e1). The median over every triple between 0.5 and 10 mV of
+    swing is taken.
+    """
+    peaks = extremes(values)
+    levels = []
+    for e0, e1, e2 in zip(peaks, peaks[1:], peaks[2:]):
+        swing = abs(e1 - e0)
+        curvature = e0 + e2 - 2 * e1
+        if 0.5e-3 <= swing <= 10e-3 and (e0 - e1) * (e2 - e1) > 0 and curvature != 0:
+            levels.append((e0 * e2 - e1 * e1) / curvature)
+    if len(levels) < 3:
+        raise ValueError(f"only {len(levels)} swings of ring-down between 0.5 and 10 mV to find its level")
+    levels.sort()
+    return levels[len(levels) // 2]
+
+
 def ring_down(times, values):
-    """Natural frequency and Q of a decaying oscillation, from its part below RING_START_V."""
+    """Natural frequency and Q of a decaying oscillation, from its part below RING_START_V.
+
+    The oscillation may ride on a DC level of a few millivolts, which is removed first.
+    """
+    level = settled_level(values)
+    values = [v - level for v in values]
     crossings = zero_crossings(times, values)
     peaks = half_cycle_peaks(times, values, crossings)
     first = next((i for i, (_, p) in enumerate(peaks) if p < RING_START_V), None)
@@ -131,7 +167,7 @@ def main(folder):
     if not (stop and power_down and wake):
         raise ValueError("expected a tone stop, then a power-down, then a wake-up")
     done = edges(t, wave["done"], LOGIC_HIGH_V, rising=True)
-    if not done or done[0] > stop[0]:
+    if not done or done[0] > stop[0] + DONE_SLACK_S:
         raise ValueError("the search had not finished when the tone stopped")
 
     tone_times, keep = window(wave, done[0] - 2e-6, stop[0])

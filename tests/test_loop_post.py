@@ -116,3 +116,23 @@ def test_no_wake_up_fails(tmp_path):
     write(tmp_path, rows)
     with pytest.raises(ValueError, match="wake-up"):
         loop_post.main(tmp_path)
+
+
+@pytest.mark.parametrize("level", [2e-3, -2e-3, 1.2e-3])
+def test_ring_down_on_a_dc_level(level):
+    times = [i * STEP for i in range(1200)]
+    f, q = loop_post.ring_down(times, [level + ring(t, 5.2e6, 5.0, 25e-3) for t in times])
+    assert f == pytest.approx(5.2e6, rel=2e-3)
+    assert q == pytest.approx(5.0, rel=0.03)
+
+
+@pytest.mark.parametrize("level", [1.5e-3, -0.7e-3])
+def test_settled_level_known_answer(level):
+    times = [i * STEP for i in range(1200)]
+    values = [level + ring(t, 4.8e6, 5.0, 25e-3) for t in times]
+    assert loop_post.settled_level(values) == pytest.approx(level, abs=2e-5)
+
+
+def test_settled_level_without_swings_fails():
+    with pytest.raises(ValueError, match="swings"):
+        loop_post.settled_level([1e-3] * 500)
