@@ -53,8 +53,11 @@ $(BUILD)/synth/duitune_ctrl.spice: $(BUILD)/synth/duitune_ctrl.raw.spice
 	@echo "cells = $$(grep -c '^X' $@)"
 	@echo "flip_flops = $$(grep -c ' sg13g2_df' $@)"
 
-# unit tests of the benches' measurements, then the directed logic test
+# unit tests of the benches' measurements, then the directed logic test; pytest comes from PyPI
+PYTEST := pytest==9.2.0
+
 test: test-rtl
+	python3 -m pip install -q --disable-pip-version-check $(PYTEST)
 	python3 -m pytest -q -p no:cacheprovider tests
 
 # the main job: the whole circuit searches against a 5 MHz reference at tt
