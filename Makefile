@@ -8,7 +8,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl synth test-rtl test loop clean
+.PHONY: all rtl synth test-rtl test loop layout layout-png clean
 
 all: rtl synth
 
@@ -60,6 +60,14 @@ test: test-rtl
 # the main job: the whole circuit searches against a 5 MHz reference at tt
 loop: rtl
 	signoff sim signoff/duitune.toml loop --corner tt
+
+# the transconductor array, drawn with the kit's PCells
+layout:
+	@mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gm_array.py
+
+layout-png: layout
+	klayout -zz -r layout/plot.py
 
 # signoff keeps its run folders in build/ too, so only these are removed
 clean:
