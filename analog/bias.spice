@@ -75,12 +75,12 @@ xqn3_feed VBN_Q QSEL3 qn3_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 1 ua
 xqn3_sense VBN_Q QSEL3 qn3_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn3_off qn3_g q3_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
-xqn5_diode qn5_d qn5_g VSS VSS sg13_lv_nmos w=23.5u l=2u ng=47 $ k = 47 tail units, q 5 with the array's losses
+xqn5_diode qn5_d qn5_g VSS VSS sg13_lv_nmos w=21u l=2u ng=42 $ k = 42 tail units, q 5 with the array's losses
 xqn5_feed VBN_Q QSEL5 qn5_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 1 ua
 xqn5_sense VBN_Q QSEL5 qn5_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn5_off qn5_g q5_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
-xqn10_diode qn10_d qn10_g VSS VSS sg13_lv_nmos w=90u l=2u ng=180 $ k = 180 tail units, q 10 with the array's losses
+xqn10_diode qn10_d qn10_g VSS VSS sg13_lv_nmos w=62u l=2u ng=124 $ k = 124 tail units, q 10 with the array's losses
 xqn10_feed VBN_Q QSEL10 qn10_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 1 ua
 xqn10_sense VBN_Q QSEL10 qn10_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn10_off qn10_g q10_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
@@ -101,12 +101,12 @@ xqp3_feed VBP_Q q3_b qp3_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 1 ua
 xqp3_sense VBP_Q q3_b qp3_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp3_off qp3_g QSEL3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp5_diode qp5_d qp5_g VDDA VDDA sg13_lv_pmos w=23.5u l=2u ng=47 $ k = 47 tail units, q 5 with the array's losses
+xqp5_diode qp5_d qp5_g VDDA VDDA sg13_lv_pmos w=21u l=2u ng=42 $ k = 42 tail units, q 5 with the array's losses
 xqp5_feed VBP_Q q5_b qp5_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 1 ua
 xqp5_sense VBP_Q q5_b qp5_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp5_off qp5_g QSEL5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp10_diode qp10_d qp10_g VDDA VDDA sg13_lv_pmos w=90u l=2u ng=180 $ k = 180 tail units, q 10 with the array's losses
+xqp10_diode qp10_d qp10_g VDDA VDDA sg13_lv_pmos w=62u l=2u ng=124 $ k = 124 tail units, q 10 with the array's losses
 xqp10_feed VBP_Q q10_b qp10_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 1 ua
 xqp10_sense VBP_Q q10_b qp10_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp10_off qp10_g QSEL10 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda

@@ -10,10 +10,10 @@ xns nmain EN ntail VSS sg13_lv_nmos w=0.3u l=0.13u  $ switch drops a few mV at 1
 xnsd ndum enb ntail VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * n pairs, main and dummy
-xn1 OUTN INP nmain VSS sg13_lv_nmos w=1.5u l=0.5u   $ weak inversion, gm/id near 30 at 75 nA, 1.1 fF gate
-xn2 OUTP INN nmain VSS sg13_lv_nmos w=1.5u l=0.5u
-xnd1 VDUM INP ndum VSS sg13_lv_nmos w=1.5u l=0.5u   $ dummy equals the main pair so the gates see the same load
-xnd2 VDUM INN ndum VSS sg13_lv_nmos w=1.5u l=0.5u
+xn1 OUTN INP nmain VSS sg13_lv_nmos w=0.75u l=1u   $ w/l 0.75 at 0.75 um2: the higher vgs is also its vds, which lifts gm/gds at fast_hot
+xn2 OUTP INN nmain VSS sg13_lv_nmos w=0.75u l=1u
+xnd1 VDUM INP ndum VSS sg13_lv_nmos w=0.75u l=1u   $ dummy equals the main pair so the gates see the same load
+xnd2 VDUM INN ndum VSS sg13_lv_nmos w=0.75u l=1u
 
 * p tail and steering
 xpt ptail VBP VDDA VDDA sg13_lv_pmos w=0.5u l=2u    $ mirrors the cmfb or q line, 7 fF on the line

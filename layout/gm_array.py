@@ -4,7 +4,7 @@ import os
 import klayout.db as db
 
 # device sizes in um, as in analog/gm_unit.spice
-N_PAIR = (1.5, 0.5)
+N_PAIR = (0.75, 1.0)
 P_PAIR = (2.0, 0.5)
 N_TAIL = (0.5, 2.0)
 P_TAIL = (0.5, 2.0)
