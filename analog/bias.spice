@@ -129,9 +129,15 @@ xkeep_bot keep_bot keep_bot VCM VCM sg13_lv_pmos w=0.15u l=12u $ same device, we
 xkeep_bot_sw keep_bot en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ on in power-down
 
 * dummy drain pair
-xdum_p VDUM VDUM VDDA VDDA sg13_lv_pmos w=0.5u l=2u $ 0.86 ua, 95 kohm with the nmos
+xdum_top_sw dum_top en_b VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u $ series switch
+xdum_p VDUM VDUM dum_top VDDA sg13_lv_pmos w=0.5u l=2u $ 0.86 ua, 95 kohm with the nmos
 xdum_n VDUM VDUM dum_bot VSS sg13_lv_nmos w=0.5u l=16u $ long l sets vdum near vdda/2
 xdum_sw dum_bot EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ series switch
-xdum_pup VDUM en_d VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ defined level in power-down
+
+* vdum held at vcm in power-down
+* pulling vdum to a rail turns the dummy channels on or off under their gates, and that charge
+* lifted the integrating nodes and vcm by about 90 mv at tt, which the keeper took 10 us to undo
+xdum_holdn VDUM en_b VCM VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum size, no dc across it while on
+xdum_holdp VDUM en_d VCM VDDA sg13_lv_pmos w=0.3u l=0.13u
 
 .ends

@@ -40,6 +40,16 @@ VCM lagging a supply ramp
    VCM lagged a 10 µs ramp through the divider's RC and took 0.9 µs to settle. A 0.33 pF cmim from
    VDDA to VCM, equal to the divider's body capacitance, makes VCM follow the ramp.
 
+Power-down kick on the integrating nodes
+   On entering power-down, node 1's common mode rose by about 90 mV at tt and 140 mV at fast_hot,
+   and VCM with it, and the 40 nA keeper needed about 10 µs to bring both back. The bias pulled
+   VDUM to VDDA in power-down. The dummy pairs' drains sit on VDUM and their gates on the
+   integrating nodes, so the 0.6 V step turned the dummy channels on under their gates and pushed
+   their charge onto the nodes and through the hold gates onto VCM. VDUM is now held at VCM by a
+   transmission gate in power-down, and the VDUM diode pair has a series switch at each end so
+   that no current flows through the gate. The lift is now about 3 mV at tt (fixed-code run
+   outside CI, power-down from 0.8 to 5.8 µs).
+
 Slicer
 ------
 
