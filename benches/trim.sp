@@ -1,0 +1,176 @@
+trim search and residual threshold
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* reference clock, 10 MHz with 1 ns edges, from 200 ohm and 50 fF of wire, gated into the slicer clock
+vref refsource 0 pulse(0 {vddd} 100n 1n 1n 49n 100n)
+rref refsource ref 200
+cref ref 0 50f
+xgate clk ref vddd vddd 0 sg13g2_and2_1
+
+* filter node: 50 k and 2 pF a side, differential input set from the control section
+vcm cm 0 {vdd/2}
+vp srcp cm pwl(0 0 1u 0)
+esrcn srcn cm srcp cm -1
+rp srcp inp 50k
+rn srcn inn 50k
+cp inp 0 2p
+cn inn 0 2p
+
+* trim drivers, kit buffers from vddd, set from the control section
+.param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
+vbit4 bitin4 0 {bit4*vddd}
+vbit3 bitin3 0 {bit3*vddd}
+vbit2 bitin2 0 {bit2*vddd}
+vbit1 bitin1 0 {bit1*vddd}
+vbit0 bitin0 0 {bit0*vddd}
+xbit4 trim4 bitin4 vddd 0 sg13g2_buf_1
+xbit3 trim3 bitin3 vddd 0 sg13g2_buf_1
+xbit2 trim2 bitin2 vddd 0 sg13g2_buf_1
+xbit1 trim1 bitin1 vddd 0 sg13g2_buf_1
+xbit0 trim0 bitin0 vddd 0 sg13g2_buf_1
+
+xdut inp inn clk trim4 trim3 trim2 trim1 trim0 dec vdda 0 slicer
+
+* the operating point would leave the sr latch metastable
+.ic v(dec)=0
+
+* with the default charge tolerance a few mismatch samples in a hundred stopped on a time step
+* too small, mostly where dec toggles, and a tighter tolerance with a 10 G shunt on every node
+* cured every recorded case without moving an offset, at about twice the run time
+.option rshunt=1e10 chgtol=1e-16
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(dec) v(srcp) v(srcn) v(vdda) i(vdda)
+
+* schedules are kept in the const plot, which every later plot can read, and results are
+* carried from one run to the next as shell variables
+
+* ref edges start at first + k*period, and the input pole is 50 k times 2.03 pF
+let period = 100n
+let first = 100n
+let pole = 101.5n
+let maxstep = 10n
+
+* trim search with the input at zero, as the logic runs it
+* the sign comes from trim 0, then bits 3 to 0 are each set and kept while the majority of
+* 3 decisions still equals the sign; each trial is a new transient over three ref edges, and
+* dec is read just before the edge that follows each decision
+let trial_stop = first + 3*period
+let weight = 16
+let sign = 0
+let code = 0
+let decided = 0
+foreach name bit4 bit3 bit2 bit1 bit0
+  setplot const
+  if weight < 16
+    alterparam $name = 1
+    reset
+  end
+  tran $&maxstep $&trial_stop
+  if time[length(time) - 1] < trial_stop - 1n
+    echo "error: a trial stopped early"
+    quit 1
+  end
+  let high = v(dec) gt v(vdda)[0]/2
+  let votes = 0
+  foreach read 0.95 1.95 2.95
+    let index = floor(mean(time lt first + $read*period)*length(time) - 0.5)
+    let votes = votes + high[index]
+  end
+  let const.decided = votes gt 1
+  setplot const
+  if weight eq 16
+    let sign = decided
+    if sign
+      alterparam bit4 = 1
+      reset
+    end
+  else
+    if decided eq sign
+      let code = code + weight
+    else
+      alterparam $name = 0
+      reset
+    end
+  end
+  let weight = weight/2
+end
+let trim_code = code*(1 - 2*sign)
+echo "code = $&trim_code"
+
+* threshold with the trim applied
+setplot const
+set center = 0
+* up ramps that narrow in on the threshold, +-30 mV at 2 mV a cycle, then +-1.5 mV at 0.1 mV
+let spans = vector(2)
+let spans[0] = 30m
+let spans[1] = 1.5m
+let pass = 0
+while pass < 2
+  setplot const
+  let ramp_center = $center
+  let ramp_low = ramp_center - spans[pass]
+  let ramp_start = first + 2.5*period
+  let ramp_end = ramp_start + 30*period
+  let ramp_stop = ramp_end + period
+  let ramp_slope = 2*spans[pass]/(ramp_end - ramp_start)
+  let wave = vector(6)
+  let wave[0] = 0
+  let wave[1] = ramp_low/2
+  let wave[2] = ramp_start
+  let wave[3] = ramp_low/2
+  let wave[4] = ramp_end
+  let wave[5] = (ramp_center + spans[pass])/2
+  alter @vp[pwl] = wave
+  tran $&maxstep $&ramp_stop
+  if time[length(time) - 1] < ramp_stop - 1n
+    echo "error: the ramp stopped early"
+    quit 1
+  end
+  let high = v(dec) gt v(vdda)[0]/2
+  let rise_time = vecmin(time + 1 - high)
+  if rise_time > ramp_stop
+    echo "error: dec did not change on the ramp"
+    quit 1
+  end
+  let edge = first + floor((rise_time - first)/period)*period
+  let estimate = ramp_low + (edge - 0.5*period - ramp_start - pole)*ramp_slope
+  set center = "$&estimate"
+  let const.pass = const.pass + 1
+end
+
+* fine ramp up and down across +-0.45 mV at 0.03 mV a cycle, the ramp that the figure comes from
+setplot const
+let fine_center = $center
+let fine_span = 0.45m
+let fine_start = first + 3.5*period
+let fine_top = fine_start + 30*period
+let fine_fall = fine_top + 4*period
+let fine_end = fine_fall + 30*period
+let fine_stop = fine_end + 2*period
+let wave = vector(10)
+let wave[0] = 0
+let wave[1] = (fine_center - fine_span)/2
+let wave[2] = fine_start
+let wave[3] = (fine_center - fine_span)/2
+let wave[4] = fine_top
+let wave[5] = (fine_center + fine_span)/2
+let wave[6] = fine_fall
+let wave[7] = (fine_center + fine_span)/2
+let wave[8] = fine_end
+let wave[9] = (fine_center - fine_span)/2
+alter @vp[pwl] = wave
+tran $&maxstep $&fine_stop
+if time[length(time) - 1] < fine_stop - 1n
+  echo "error: the fine ramp stopped early"
+  quit 1
+end
+wrdata trim_ramp.txt v(clk) v(dec) v(srcp) v(srcn) v(vdda) i(vdda)
+.endc
+.end
