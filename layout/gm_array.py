@@ -4,7 +4,7 @@ import os
 import klayout.db as db
 
 # device sizes in um, as in analog/gm_unit.spice
-N_PAIR = (1.5, 0.5)
+N_PAIR = (0.75, 1.0)
 P_PAIR = (2.0, 0.5)
 N_TAIL = (0.5, 2.0)
 P_TAIL = (0.5, 2.0)
@@ -23,12 +23,11 @@ TRACKS = ["INP", "OUTP", "VDUM", "OUTN", "INN"]
 TRACK_PITCH = 1.0
 PAIR_GAP = 0.8
 
-# Both pairs are drawn on the columns of the longer one, so their drains and gates meet straight
-# across the gap; a shorter pair gets a wider shared source. Two wells a unit at their 1.8 um
-# spacing for different nets set the pitch.
-SPAN = max(N_PAIR[1], P_PAIR[1])
-WELL = 2 * SPAN + 1.68
-PITCH = math.ceil((2 * WELL + 3.6) * 10 - 1e-6) / 10
+# Each pair is drawn on its own columns around one shared source, so the drains of a longer pair
+# stand further out and jog across the gap. Two wells a unit, 1.8 um apart for different nets,
+# set the pitch.
+WELL = 2 * P_PAIR[1] + 1.68
+PITCH = math.ceil((2 * WELL + 3.6) * 100 - 1e-6) / 100
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -133,21 +132,10 @@ def gate_contact(cell, placed, above):
 
 
 def pair(cell, kind, size, source, y):
-    """Two devices sharing the source around x = source, drains on the columns of a SPAN-long pair."""
-    width, length = size
-    left = Placed(cell, kind, size, source - SPAN - 0.53, y, flipped=True)
-    right = Placed(cell, kind, size, source + SPAN - length - 0.15, y)
-    if length < SPAN:
-        assert right.source - left.source >= 0.34, "pair lengths too close for two source contact columns"
-        rect(cell, ACTIV, left.gate[1], y, right.gate[0], y + width)
-    return left, right
-
-
-def source_bar(cell, left, right, above):
-    """Metal1 joining a pair's two source columns past the Activ, where a shorter pair has two."""
-    if right.source - left.source > 0.16:
-        y = left.top if above else left.bottom - 0.16
-        rect(cell, METAL1, left.source - 0.08, y, right.source + 0.08, y + 0.16)
+    """Two devices sharing one source column at x = source."""
+    length = size[1]
+    return (Placed(cell, kind, size, source - length - 0.53, y, flipped=True),
+            Placed(cell, kind, size, source - 0.15, y))
 
 
 def tap(cell, x1, x2, y, n_type):
@@ -170,7 +158,9 @@ Y_N_INVERTER = 1.15
 Y_N_GATES = 2.25
 Y_N_SWITCH = Y_N_GATES + 0.34
 Y_NTAIL = Y_N_SWITCH + 0.6
-Y_N_PAIR = Y_NTAIL + 1.2
+# the pairs sit high enough for the enable risers' Metal2 under the tracks to clear the n tail line
+BAND = (-(len(TRACKS) // 2) * TRACK_PITCH - 0.55, (len(TRACKS) - 1 - len(TRACKS) // 2) * TRACK_PITCH + 0.45)
+Y_N_PAIR = max(Y_NTAIL + 1.2, Y_NTAIL + 0.1 + 0.21 + 0.145 - BAND[0] - PAIR_GAP / 2 - N_PAIR[0])
 Y_GAP = Y_N_PAIR + N_PAIR[0] + PAIR_GAP / 2
 Y_P_PAIR = Y_N_PAIR + N_PAIR[0] + PAIR_GAP
 Y_P_WELL_TOP = Y_P_PAIR + P_PAIR[0] + 0.35 + 0.36 + 0.24
@@ -187,10 +177,10 @@ TOP = Y_VDDA + 0.15 + 0.24 + 0.01
 
 X_EN = 0.2 + WELL + 0.66
 X_ENB = X_EN + 0.5
-HALVES = {"main": 0.2, "dummy": PITCH / 2 + 0.2}
+SOURCES = {"main": 0.2 + WELL / 2, "dummy": 0.2 + WELL / 2 + PITCH / 2}
 
 track_y = {name: Y_GAP + (index - len(TRACKS) // 2) * TRACK_PITCH for index, name in enumerate(TRACKS)}
-band = (min(track_y.values()) - 0.55, max(track_y.values()) + 0.45)
+band = (Y_GAP + BAND[0], Y_GAP + BAND[1])
 unit = layout.create_cell("gm_unit")
 columns = {}
 
@@ -246,18 +236,14 @@ for x, bottom, top_end in ((X_EN, -0.1, Y_P_GATES + 0.145), (X_ENB, y_n_enb - 0.
     rect(unit, METAL3, x - 0.1, band[1], x + 0.1, top_end)
 
 # tail lines
-tail_ends = [left + SPAN + 0.84 - SWITCH[1] - 0.38 for left in HALVES.values()]
+tail_ends = [source - SWITCH[1] - 0.38 for source in SOURCES.values()]
 strap(unit, *tail_ends, Y_NTAIL)
 strap(unit, *tail_ends, Y_PTAIL)
 
-for half, left in HALVES.items():
-    source = left + SPAN + 0.84
-
+for half, source in SOURCES.items():
     # pairs, main and dummy drawn alike
     n_left, n_right = pair(unit, "nmos", N_PAIR, source, Y_N_PAIR)
     p_left, p_right = pair(unit, "pmos", P_PAIR, source, Y_P_PAIR)
-    source_bar(unit, n_left, n_right, above=False)
-    source_bar(unit, p_left, p_right, above=True)
     rect(unit, NWELL, p_left.drain - 0.46, p_left.bottom - 0.31, p_right.drain + 0.46, Y_P_WELL_TOP)
 
     # well tie on the pair's source
@@ -269,14 +255,15 @@ for half, left in HALVES.items():
     for name, n_device, p_device in (("D1", n_left, p_left), ("D2", n_right, p_right)):
         wire(unit, n_device.drain, n_device.top, Y_GAP + 0.08)
         wire(unit, p_device.drain, Y_GAP - 0.08, p_device.bottom)
-        rect(unit, METAL1, n_device.drain - 0.08, Y_GAP - 0.08, p_device.drain + 0.08, Y_GAP + 0.08)
+        low, high = sorted((n_device.drain, p_device.drain))
+        rect(unit, METAL1, low - 0.08, Y_GAP - 0.08, high + 0.08, Y_GAP + 0.08)
         columns[half, name] = p_device.drain
     for name, n_device, p_device in (("G1", n_left, p_left), ("G2", n_right, p_right)):
-        rect(unit, POLY, n_device.gate[0], n_device.top, n_device.gate[1], Y_GAP)
-        rect(unit, POLY, p_device.gate[0], Y_GAP, p_device.gate[1], p_device.bottom)
-        x = max(n_device, p_device, key=lambda device: device.gate[1] - device.gate[0]).centre
-        rect(unit, POLY, min(x - 0.15, n_device.gate[0], p_device.gate[0]), Y_GAP - 0.15,
-             max(x + 0.15, n_device.gate[1], p_device.gate[1]), Y_GAP + 0.15)
+        # poly in the gap only as wide as the overlap of the two gates, to keep the input nodes small
+        low, high = max(n_device.gate[0], p_device.gate[0]), min(n_device.gate[1], p_device.gate[1])
+        x = (low + high) / 2
+        rect(unit, POLY, low, n_device.top, high, p_device.bottom)
+        rect(unit, POLY, min(x - 0.15, low), Y_GAP - 0.15, max(x + 0.15, high), Y_GAP + 0.15)
         rect(unit, CONT, x - 0.08, Y_GAP - 0.08, x + 0.08, Y_GAP + 0.08)
         rect(unit, METAL1, x - 0.105, Y_GAP - 0.225, x + 0.105, Y_GAP + 0.225)
         columns[half, name] = x
