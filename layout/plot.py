@@ -16,6 +16,13 @@ view.set_config("text-visible", "true")
 view.load_layout(GDS)
 view.load_layer_props(PROPERTIES)
 view.max_hier()
-view.zoom_box(db.DBox(-0.5, -0.8, 3 * 9.0 + 0.5, 15.6))
+
+# pitch and height from the placed units
+layout = view.cellview(0).layout()
+row = layout.cell("gm_array")
+origins = sorted(instance.dcplx_trans.disp.x for instance in row.each_inst())
+pitch = origins[1] - origins[0]
+height = layout.cell("gm_unit").dbbox().top
+view.zoom_box(db.DBox(-0.5, -0.8, 3 * pitch + 0.5, height + 0.6))
 view.save_image(PNG, 1400, 800)
 print(f"wrote {PNG}")
