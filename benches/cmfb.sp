@@ -50,8 +50,10 @@ icm1p 0 bpp dc 0 ac 0
 icm1n 0 bpn dc 0 ac 0
 icm2p 0 n2p dc 0 ac 0
 icm2n 0 n2n dc 0 ac 0
-xclk sclk lo lo vddd 0 sg13g2_and2_1
-xsl bpp bpn sclk dec vdda 0 slicer
+
+* slicer load, idle as outside a search
+xclk sclk lo lo lo vddd 0 sg13g2_mux2_1
+xsl bpp bpn sclk lo lo lo lo lo dec vdda 0 slicer
 
 * next stage
 xnext bpp bpn vdda 0 next_stage

@@ -8,8 +8,9 @@
 
 * 5 mhz reference, rising at 0.1 us and every 0.2 us after
 .param fref=5e6 tref=100.5n vpp=0.06
-* the control section's tran stops at 21.3 us
-.param tstart=3u tstop=16.9005u tq2=17.9u tpd=18.1005u twake=18.7005u
+* the longest search is 75 ref cycles, so a start at 3 us ends by 18.2 us and the ring-down has
+* 1.3 us before power-down; the control section's tran stops at 22.7 us
+.param tstart=3u tq2=19.3u tpd=19.5005u twake=20.1005u
 
 * supplies ramp up in 0.5 us, so the run starts from a real power-on rather than an operating point
 vdda vdda 0 pwl(0 0 0.5u {vdd})
@@ -22,9 +23,10 @@ cref ref 0 50f
 vens ens 0 pwl(0 {vddd} {tpd-1n} {vddd} {tpd} 0 {twake-1n} 0 {twake} {vddd})
 xben en ens vddd 0 sg13g2_buf_1
 
-* search tone: a sine in phase with ref, 60 mvpp differential, through 5 kohm a side;
-* it stops for the ring-down and returns for power-down and wake-up
-vgate gate 0 pwl(0 1 {tstop-1n} 1 {tstop} 0 {tpd-1n} 0 {tpd} 1)
+* search tone: a sine in phase with ref, 60 mvpp differential, through 5 kohm a side, while the
+* logic asks for it; the bench applies it again from power-down on for the wake-up
+vwake wake 0 pwl(0 0 {tpd-1n} 0 {tpd} 1)
+bgate gate 0 v = v(tone)/{vddd} + v(wake)
 ecm cm 0 vdda 0 0.5
 btp inpx cm v = {vpp/4}*v(gate)*sin(2*pi*{fref}*(time-{tref}))
 btn innx cm v = {-vpp/4}*v(gate)*sin(2*pi*{fref}*(time-{tref}))
@@ -43,12 +45,15 @@ aadc [ref rsts starts en qc2 qc1 qc0 dec] [dclk drst dstart den dq2 dq1 dq0 ddec
 
 * search logic
 alogic [dclk drst dstart den dq2 dq1 dq0 ddec]
-+ [dt31 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dqs10 dqs5 dqs3 dqs2 dqs1 dsen dbusy ddone drange dc4 dc3 dc2 dc1 dc0] ctrl
++ [dt31 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1
++ dqs10 dqs5 dqs3 dqs2 dqs1 dtr4 dtr3 dtr2 dtr1 dtr0 dtone dsfall dsen dbusy ddone drange dc4 dc3 dc2 dc1 dc0] ctrl
 .model ctrl d_cosim delay=1e-12 simulation="ivlng" sim_args=["$ROOT/build/rtl/duitune_cosim.vvp"]
 
 * logic outputs through kit cells
-adac [dt31 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dqs10 dqs5 dqs3 dqs2 dqs1 dsen ddone drange dc4 dc3 dc2 dc1 dc0]
-+ [at31 at30 at29 at28 at27 at26 at25 at24 at23 at22 at21 at20 at19 at18 at17 at16 at15 at14 at13 at12 at11 at10 at9 at8 at7 at6 at5 at4 at3 at2 at1 aqs10 aqs5 aqs3 aqs2 aqs1 asen done range c4 c3 c2 c1 c0] fromlogic
+adac [dt31 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1
++ dqs10 dqs5 dqs3 dqs2 dqs1 dtr4 dtr3 dtr2 dtr1 dtr0 dtone dsfall dsen ddone drange dc4 dc3 dc2 dc1 dc0]
++ [at31 at30 at29 at28 at27 at26 at25 at24 at23 at22 at21 at20 at19 at18 at17 at16 at15 at14 at13 at12 at11 at10 at9 at8 at7 at6 at5 at4 at3 at2 at1
++ aqs10 aqs5 aqs3 aqs2 aqs1 atr4 atr3 atr2 atr1 atr0 tone asfall asen done range c4 c3 c2 c1 c0] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
 xbt1 t1 at1 vddd 0 sg13g2_buf_1
 xbt2 t2 at2 vddd 0 sg13g2_buf_1
@@ -87,11 +92,17 @@ xbq3 qsel3 aqs3 vddd 0 sg13g2_buf_1
 xbq5 qsel5 aqs5 vddd 0 sg13g2_buf_1
 xbq10 qsel10 aqs10 vddd 0 sg13g2_buf_1
 xbsen sen asen vddd 0 sg13g2_buf_1
+xbsf sfall asfall vddd 0 sg13g2_buf_1
+xbtr4 trim4 atr4 vddd 0 sg13g2_buf_1
+xbtr3 trim3 atr3 vddd 0 sg13g2_buf_1
+xbtr2 trim2 atr2 vddd 0 sg13g2_buf_1
+xbtr1 trim1 atr1 vddd 0 sg13g2_buf_1
+xbtr0 trim0 atr0 vddd 0 sg13g2_buf_1
 
 xcore vdda vddd 0 inp inn bpp bpn ref en
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ qsel1 qsel2 qsel3 qsel5 qsel10 sen dec vcm duitune_core
++ qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
 
 * next stage
 xnext bpp bpn vdda 0 next_stage
@@ -101,7 +112,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save bpp bpn inp inn gate en done range c4 c3 c2 c1 c0
-tran 1n 21.3u 0 2n uic
+tran 1n 22.7u 0 2n uic
 linearize bpp bpn inp inn gate en done range c4 c3 c2 c1 c0
 let bp = v(bpp)-v(bpn)
 let cm = (v(bpp)+v(bpn))/2

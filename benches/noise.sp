@@ -32,6 +32,12 @@ xbq5 qsel5 lo vddd 0 sg13g2_buf_1
 xbq10 qsel10 lo vddd 0 sg13g2_buf_1
 xbrf ref lo vddd 0 sg13g2_buf_1
 xbse sen lo vddd 0 sg13g2_buf_1
+xbsf sfall lo vddd 0 sg13g2_buf_1
+xbtr4 trim4 lo vddd 0 sg13g2_buf_1
+xbtr3 trim3 lo vddd 0 sg13g2_buf_1
+xbtr2 trim2 lo vddd 0 sg13g2_buf_1
+xbtr1 trim1 lo vddd 0 sg13g2_buf_1
+xbtr0 trim0 lo vddd 0 sg13g2_buf_1
 vlo lo 0 0
 vhi hi 0 {vddd}
 xcode
@@ -42,7 +48,7 @@ xcode
 xcore vdda vddd 0 inp inn bpp bpn ref en
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ qsel1 qsel2 qsel3 qsel5 qsel10 sen dec vcm duitune_core
++ qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
 
 * next stage
 xnext bpp bpn vdda 0 next_stage

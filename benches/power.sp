@@ -32,7 +32,7 @@ vqh qh 0 {vddd}
 * search logic on the kit's cells, driving its output buffers into the estimated t-line load
 xlogic ref rst_n start en 0 qh qh dec
 + lt31 lt30 lt29 lt28 lt27 lt26 lt25 lt24 lt23 lt22 lt21 lt20 lt19 lt18 lt17 lt16 lt15 lt14 lt13 lt12 lt11 lt10 lt9 lt8 lt7 lt6 lt5 lt4 lt3 lt2 lt1
-+ lq4 lq3 lq2 lq1 lq0 sen busy done range lc4 lc3 lc2 lc1 lc0 vddd 0 duitune_ctrl
++ lq4 lq3 lq2 lq1 lq0 trim4 trim3 trim2 trim1 trim0 tone sfall sen busy done range lc4 lc3 lc2 lc1 lc0 vddd 0 duitune_ctrl
 xblt1 lb1 lt1 vddd 0 sg13g2_buf_1
 clb1 lb1 0 15f
 xblt2 lb2 lt2 vddd 0 sg13g2_buf_1
@@ -170,15 +170,17 @@ xbq10 qsel10 sq10 vddb 0 sg13g2_buf_1
 * measurement windows: 1 to 6 are one ref period near each segment's end, 7 is power-down
 vwindow window 0 pwl(0 0 3.450u 0 3.451u 1 3.650u 1 3.651u 0 3.950u 0 3.951u 2 4.150u 2 4.151u 0 4.450u 0 4.451u 3 4.650u 3 4.651u 0 4.950u 0 4.951u 4 5.150u 4 5.151u 0 5.450u 0 5.451u 5 5.650u 5 5.651u 0 5.950u 0 5.951u 6 6.150u 6 6.151u 0 6.85u 0 6.851u 7 7.45u 7)
 
-* input at mid-supply through 5 kohm a side
+* search tone on the logic's request, 60 mvpp differential through 5 kohm a side
 ecm cm 0 vdda 0 0.5
-rinp cm inp 5k
-rinn cm inn 5k
+btp inpx cm v = 0.015*v(tone)/{vddd}*sin(2*pi*5e6*(time-100.5n))
+btn innx cm v = -0.015*v(tone)/{vddd}*sin(2*pi*5e6*(time-100.5n))
+rinp inpx inp 5k
+rinn innx inn 5k
 
 xcore vdda vddd 0 inp inn bpp bpn ref en
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ qsel1 qsel2 qsel3 qsel5 qsel10 sen dec vcm duitune_core
++ qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
 
 * next stage, on a supply of its own because its current is not the ip's
 vddl vddl 0 pwl(0 0 0.5u {vdd})

@@ -14,11 +14,13 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* search tone: 60 mvpp differential sine in phase with ref, through 5 kohm a side; it runs from
-* t = 0 with its phase set, because a start at 250 ns stopped the fast_hot run on a time step too small
+* search tone: 60 mvpp differential sine in phase with ref, through 5 kohm a side, scaled by the
+* logic's tone request; it runs from t = 0 with its phase set, because a start at 250 ns stopped
+* the fast_hot run on a time step too small
 ecm cm 0 vdda 0 0.5
-vinp inpx cm sin(0 {vpp/4} {fref} 0 0 {-360*fref*tref})
-vinn innx cm sin(0 {-vpp/4} {fref} 0 0 {-360*fref*tref})
+xbtone tone hi vddd 0 sg13g2_buf_1
+btp inpx cm v = {vpp/4}*v(tone)/{vddd}*sin(2*pi*{fref}*(time-{tref}))
+btn innx cm v = {-vpp/4}*v(tone)/{vddd}*sin(2*pi*{fref}*(time-{tref}))
 rinp inpx inp 5k
 rinn innx inn 5k
 
@@ -33,6 +35,12 @@ vrefs refsource 0 pulse(0 {vddd} 250n 1n 1n 249n 500n)
 rref refsource ref 200
 cref ref 0 50f
 xbse sen hi vddd 0 sg13g2_buf_1
+xbsf sfall lo vddd 0 sg13g2_buf_1
+xbtr4 trim4 lo vddd 0 sg13g2_buf_1
+xbtr3 trim3 lo vddd 0 sg13g2_buf_1
+xbtr2 trim2 lo vddd 0 sg13g2_buf_1
+xbtr1 trim1 lo vddd 0 sg13g2_buf_1
+xbtr0 trim0 lo vddd 0 sg13g2_buf_1
 vlo lo 0 0
 vhi hi 0 {vddd}
 xcode
@@ -43,7 +51,7 @@ xcode
 xcore vdda vddd 0 inp inn bpp bpn ref en
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ qsel1 qsel2 qsel3 qsel5 qsel10 sen dec vcm duitune_core
++ qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
 
 * next stage
 xnext bpp bpn vdda 0 next_stage

@@ -1,4 +1,4 @@
-* duitune tuning: f0 against code at q 5, peak of |bp/in|
+* duitune tuning: f0 against code at q 5, peak of |bp/in|, and q at each setting at the 5 mhz code
 .include analog/duitune_biquad.spice
 .include analog/duitune_core.spice
 .include benches/next_stage.spice
@@ -8,7 +8,7 @@
 .nodeset v(bpp)=0.6 v(bpn)=0.6 v(xcore.n2p)=0.6 v(xcore.n2n)=0.6 v(vcm)=0.6 v(xcore.vdum)=0.6
 + v(xcore.vbn)=0.26 v(xcore.vbn_q)=0.18 v(xcore.vbp_q)=0.86 v(xcore.vbn_cmfb)=0.26
 + v(xcore.vbp_cm1)=0.75 v(xcore.vbp_cm2)=0.75
-.param code=31
+.param code=31 q=5
 
 * supplies
 vdda vdda 0 {vdd}
@@ -24,13 +24,24 @@ rinn innx inn 5k
 * control pins through kit cells
 xben en sen_on vddd 0 sg13g2_buf_1
 ven sen_on 0 {vddd}
-xbq1 qsel1 lo vddd 0 sg13g2_buf_1
-xbq2 qsel2 lo vddd 0 sg13g2_buf_1
-xbq3 qsel3 lo vddd 0 sg13g2_buf_1
-xbq5 qsel5 hi vddd 0 sg13g2_buf_1
-xbq10 qsel10 lo vddd 0 sg13g2_buf_1
+xbq1 qsel1 qs1 vddd 0 sg13g2_buf_1
+vqs1 qs1 0 {vddd*(q==1)}
+xbq2 qsel2 qs2 vddd 0 sg13g2_buf_1
+vqs2 qs2 0 {vddd*(q==2)}
+xbq3 qsel3 qs3 vddd 0 sg13g2_buf_1
+vqs3 qs3 0 {vddd*(q==3)}
+xbq5 qsel5 qs5 vddd 0 sg13g2_buf_1
+vqs5 qs5 0 {vddd*(q==5)}
+xbq10 qsel10 qs10 vddd 0 sg13g2_buf_1
+vqs10 qs10 0 {vddd*(q==10)}
 xbrf ref lo vddd 0 sg13g2_buf_1
 xbse sen lo vddd 0 sg13g2_buf_1
+xbsf sfall lo vddd 0 sg13g2_buf_1
+xbtr4 trim4 lo vddd 0 sg13g2_buf_1
+xbtr3 trim3 lo vddd 0 sg13g2_buf_1
+xbtr2 trim2 lo vddd 0 sg13g2_buf_1
+xbtr1 trim1 lo vddd 0 sg13g2_buf_1
+xbtr0 trim0 lo vddd 0 sg13g2_buf_1
 vlo lo 0 0
 vhi hi 0 {vddd}
 xcode
@@ -41,7 +52,7 @@ xcode
 xcore vdda vddd 0 inp inn bpp bpn ref en
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ qsel1 qsel2 qsel3 qsel5 qsel10 sen dec vcm duitune_core
++ qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
 
 * next stage
 xnext bpp bpn vdda 0 next_stage
@@ -78,6 +89,20 @@ foreach c 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 
   ac lin $points $fas $fbs
   let h = mag((v(bpp)-v(bpn))/(v(inp)-v(inn)))
   wrdata tuning_code{$c}.txt h
+end
+
+* q at each setting, at the code whose f0 lies nearest 5 mhz
+let code5 = floor(31*5e6/$funit + 0.5)
+set code5 = "$&code5"
+echo "code_5mhz = $code5"
+foreach qs 1 2 3 5 10
+  alterparam code=$code5
+  alterparam q=$qs
+  reset
+  op
+  ac dec 400 1e6 25e6
+  let h = mag((v(bpp)-v(bpn))/(v(inp)-v(inn)))
+  wrdata tuning_q{$qs}.txt h
 end
 .endc
 .end

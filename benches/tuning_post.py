@@ -7,6 +7,7 @@ from wrdata import read_rows, run
 
 LINEAR_CODES = range(8, 32)
 ALL_CODES = [1, *LINEAR_CODES]
+Q_SETTINGS = (1, 2, 3, 5, 10)
 
 
 def read_grid(path):
@@ -35,6 +36,24 @@ def peak_frequency(frequencies, magnitudes):
     return math.exp(vertex)
 
 
+def quality_factor(frequencies, magnitudes):
+    """Q of a bandpass response, from the points between 30 % and 80 % of the peak.
+
+    Each such point gives Q*(f/f0 - f0/f) = sqrt((H0/H)^2 - 1), and Q is fitted through the origin.
+    """
+    f0 = peak_frequency(frequencies, magnitudes)
+    top = max(magnitudes)
+    xs, ys = [], []
+    for f, h in zip(frequencies, magnitudes):
+        if 0.3 * top <= h <= 0.8 * top:
+            xs.append(abs(f / f0 - f0 / f))
+            ys.append(math.sqrt((top / h) ** 2 - 1))
+    below = sum(f < f0 for f, h in zip(frequencies, magnitudes) if 0.3 * top <= h <= 0.8 * top)
+    if below < 2 or len(xs) - below < 2:
+        raise ValueError("the grid does not reach 80 % of the peak on both sides")
+    return sum(x * y for x, y in zip(xs, ys)) / sum(x * x for x in xs)
+
+
 def linearity_error_pct(f0_by_code):
     """Largest deviation of f0 from a line through the origin, fitted by least squares."""
     slope = sum(n * f for n, f in f0_by_code.items()) / sum(n * n for n in f0_by_code)
@@ -48,6 +67,10 @@ def main(folder):
     print(f"f_low_mhz = {f0[1] / 1e6:.5f}")
     print(f"f_high_mhz = {f0[31] / 1e6:.5f}")
     print(f"lin_err_pct = {linearity_error_pct({c: f0[c] for c in LINEAR_CODES}):.4f}")
+    for setting in Q_SETTINGS:
+        frequencies, magnitudes = read_grid(Path(folder) / f"tuning_q{setting}.txt")
+        print(f"q_set{setting} = {quality_factor(frequencies, magnitudes):.3f}")
+        print(f"gain_q{setting} = {max(magnitudes):.4f}")
 
 
 if __name__ == "__main__":

@@ -57,14 +57,36 @@ def test_linearity_picks_worst_either_end(bent):
     assert 4 < error < 6
 
 
-def test_main_prints_figures(tmp_path, capsys):
+def write_q(folder, setting, q):
+    freqs = log_grid(1e6, 25e6)
+    lines = ["frequency h"] + [f"{f:.9e} {bandpass(f, 5.1e6, q, gain=0.8):.9e}" for f in freqs]
+    (folder / f"tuning_q{setting}.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_all(folder):
     for code in tuning_post.ALL_CODES:
-        write(tmp_path, code, *grid(0.42e6 * code, centre=0.42e6 * code * 1.03))
+        write(folder, code, *grid(0.42e6 * code, centre=0.42e6 * code * 1.03))
+    for setting in tuning_post.Q_SETTINGS:
+        write_q(folder, setting, 0.9 * setting)
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    write_all(tmp_path)
     tuning_post.main(tmp_path)
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(out["f_low_mhz"]) == pytest.approx(0.42, rel=1e-3)
     assert float(out["f_high_mhz"]) == pytest.approx(13.02, rel=1e-3)
     assert float(out["lin_err_pct"]) < 0.05
+    for setting in tuning_post.Q_SETTINGS:
+        assert float(out[f"q_set{setting}"]) == pytest.approx(0.9 * setting, rel=5e-3)
+        assert float(out[f"gain_q{setting}"]) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_missing_q_file_fails(tmp_path):
+    write_all(tmp_path)
+    (tmp_path / "tuning_q10.txt").unlink()
+    with pytest.raises(OSError):
+        tuning_post.main(tmp_path)
 
 
 def test_missing_file_fails(tmp_path):
@@ -85,3 +107,22 @@ def test_nan_fails():
     mags[15] = float("nan")
     with pytest.raises(ValueError):
         tuning_post.peak_frequency(freqs, mags)
+
+
+def log_grid(start, stop, per_decade=400):
+    count = int(math.log10(stop / start) * per_decade) + 1
+    return [start * 10 ** (i / per_decade) for i in range(count)]
+
+
+@pytest.mark.parametrize("q", [1, 2, 3.6, 5, 10])
+def test_q_known_answer(q):
+    freqs = log_grid(1e6, 25e6)
+    mags = [bandpass(f, 5.2e6, q, gain=0.7) for f in freqs]
+    assert tuning_post.quality_factor(freqs, mags) == pytest.approx(q, rel=5e-3)
+
+
+def test_q_narrow_grid_fails():
+    freqs = log_grid(4.9e6, 5.5e6)
+    mags = [bandpass(f, 5.2e6, 2) for f in freqs]
+    with pytest.raises(ValueError, match="both sides"):
+        tuning_post.quality_factor(freqs, mags)
