@@ -8,7 +8,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl synth test-rtl test loop layout layout-png clean
+.PHONY: all rtl synth test-rtl test loop layout layout-png crossings loop-mismatch clean
 
 all: rtl synth
 
@@ -71,6 +71,15 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/plot.py
+
+# runs too long for CI, recorded in doc/verification.rst
+CROSSINGS := ss_cold,ff_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,sf,fs
+
+crossings: rtl
+	signoff sim benches/crossings.toml bias cmfb trim_range wake tone2m --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+
+loop-mismatch: rtl
+	signoff sim benches/mismatch.toml loop --corner tt --samples 3 -j 3 --out $(BUILD)/loop_mismatch
 
 # signoff keeps its run folders in build/ too, so only these are removed
 clean:

@@ -39,21 +39,14 @@ xh3p N2P EN VCM VDDA sg13_lv_pmos w=0.3u l=0.13u
 xh4n N2N enb VCM VSS sg13_lv_nmos w=0.3u l=0.13u
 xh4p N2N EN VCM VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-* node wires, estimated for four 300 um rows and the capacitors
-cw1p BPP VSS 60f
-cw1n BPN VSS 60f
-cw2p N2P VSS 30f
-cw2n N2N VSS 30f
-cwin INP VSS 20f
-cwip INN VSS 20f
-
-* bias lines along the rows
-cwbn VBN VSS 40f
-cwbq VBN_Q VSS 40f
-cwbp VBP_Q VSS 40f
-cwc1 VBP_CM1 VSS 30f
-cwc2 VBP_CM2 VSS 30f
+* node hookup from the row ends to the capacitors, about 50 um each, not drawn; the rows' own
+* tracks and bias lines come with the extracted arrays
+cw1p BPP VSS 10f
+cw1n BPN VSS 10f
+cw2p N2P VSS 10f
+cw2n N2N VSS 10f
+cwin INP VSS 5f
+cwip INN VSS 5f
 cwcm VCM VSS 40f
-cwdm VDUM VSS 60f
 
 .ends duitune_biquad

@@ -1,0 +1,43 @@
+"""Wake-up time after a short and a long power-down, from the wake bench's waveform."""
+
+from pathlib import Path
+
+from loop_post import edges, settle_time
+from wrdata import read_rows, run
+
+COLUMNS = ("bp", "cm", "en")
+LOGIC_HIGH_V = 0.5
+PERIOD = 200e-9
+
+
+def read_wave(path):
+    rows = read_rows(path, 1 + len(COLUMNS), least=100)
+    wave = {"time": [r[0] for r in rows]}
+    for i, name in enumerate(COLUMNS, 1):
+        wave[name] = [r[i] for r in rows]
+    return wave
+
+
+def clip(wave, stop):
+    keep = [i for i, t in enumerate(wave["time"]) if t <= stop]
+    return {name: [values[i] for i in keep] for name, values in wave.items()}
+
+
+def main(folder):
+    wave = read_wave(Path(folder) / "wake_wave.txt")
+    downs = edges(wave["time"], wave["en"], LOGIC_HIGH_V, rising=False)
+    ups = edges(wave["time"], wave["en"], LOGIC_HIGH_V, rising=True)
+    if len(downs) != 2 or len(ups) != 2 or not downs[0] < ups[0] < downs[1] < ups[1]:
+        raise ValueError("expected two power-downs, each followed by a wake-up")
+
+    short = settle_time(clip(wave, downs[1]), ups[0], PERIOD)
+    long = settle_time(wave, ups[1], PERIOD)
+    print(f"pd_short_us = {(ups[0] - downs[0]) * 1e6:.3f}")
+    print(f"pd_long_us = {(ups[1] - downs[1]) * 1e6:.3f}")
+    print(f"wake_short_us = {short * 1e6:.4f}")
+    print(f"wake_long_us = {long * 1e6:.4f}")
+    print(f"wake_us = {max(short, long) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    run(main, "wake_post")
