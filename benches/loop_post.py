@@ -17,6 +17,8 @@ CM_V = 10e-3
 LOGIC_HIGH_V = 0.5
 # the logic drops its tone request on the edge that raises done
 DONE_SLACK_S = 20e-9
+# the held code replaces the last trial on that same edge, so it is read half a REF period later
+CODE_READ_S = 100e-9
 
 
 def read_wave(path):
@@ -177,7 +179,7 @@ def main(folder):
     half_period, _ = fit_line(list(range(len(tone))), tone)
     reference = 1 / (2 * half_period)
 
-    index = max(i for i, x in enumerate(t) if x <= stop[0])
+    index = max(i for i, x in enumerate(t) if x <= stop[0] + CODE_READ_S)
     code = sum(16 >> bit for bit, name in enumerate(("c4", "c3", "c2", "c1", "c0")) if wave[name][index] > LOGIC_HIGH_V)
     ring_times, keep = window(wave, stop[0], power_down[0])
     f0, q = ring_down(ring_times, [wave["bp"][i] for i in keep])

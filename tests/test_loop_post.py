@@ -136,3 +136,13 @@ def test_settled_level_known_answer(level):
 def test_settled_level_without_swings_fails():
     with pytest.raises(ValueError, match="swings"):
         loop_post.settled_level([1e-3] * 500)
+
+
+def test_code_read_after_the_last_trial(tmp_path, capsys):
+    rows = []
+    for row in synthetic():
+        t = row[0]
+        bits = (1.2, 0.0, 0.0, 0.0, 0.0) if t < T_STOP else (0.0, 1.2, 1.2, 1.2, 1.2)
+        rows.append(row[:8] + bits)
+    write(tmp_path, rows)
+    assert figures(tmp_path, capsys)["code_found"] == 15
