@@ -19,18 +19,13 @@ rn srcn inn 50k
 cp inp 0 2p
 cn inn 0 2p
 
-* trim drivers, kit buffers from vddd, set from the control section
-.param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
-vbit4 bitin4 0 {bit4*vddd}
-vbit3 bitin3 0 {bit3*vddd}
-vbit2 bitin2 0 {bit2*vddd}
-vbit1 bitin1 0 {bit1*vddd}
-vbit0 bitin0 0 {bit0*vddd}
-xbit4 trim4 bitin4 vddd 0 sg13g2_buf_1
-xbit3 trim3 bitin3 vddd 0 sg13g2_buf_1
-xbit2 trim2 bitin2 vddd 0 sg13g2_buf_1
-xbit1 trim1 bitin1 vddd 0 sg13g2_buf_1
-xbit0 trim0 bitin0 vddd 0 sg13g2_buf_1
+* trim at zero through kit buffers from vddd; the trim benches move it
+vbitlow bitlow 0 0
+xbit4 trim4 bitlow vddd 0 sg13g2_buf_1
+xbit3 trim3 bitlow vddd 0 sg13g2_buf_1
+xbit2 trim2 bitlow vddd 0 sg13g2_buf_1
+xbit1 trim1 bitlow vddd 0 sg13g2_buf_1
+xbit0 trim0 bitlow vddd 0 sg13g2_buf_1
 
 xdut inp inn clk trim4 trim3 trim2 trim1 trim0 dec vdda 0 slicer
 
@@ -142,95 +137,40 @@ let fall_level = fine_center + fine_span - (fall_edge - 0.5*period - fine_fall)*
 let estimate = (rise_level + fall_level)/2
 set center = "$&estimate"
 
-* 5 mV steps about the threshold for the delay, at zero trim and at full-scale trim of each sign
+* 5 mV steps about the threshold for the delay
 * each step overshoots for one period, so that the input pole reaches the new level at the next edge
 setplot const
-let zero_center = $center
-let setting = 0
-while setting < 3
-  setplot const
-  if setting eq 0
-    let step_center = zero_center
-    set table = slicer_step.txt
-  else
-    if setting eq 1
-      alterparam bit4 = 0
-      set table = slicer_step_pos.txt
-    else
-      alterparam bit4 = 1
-      set table = slicer_step_neg.txt
-    end
-    alterparam bit3 = 1
-    alterparam bit2 = 1
-    alterparam bit1 = 1
-    alterparam bit0 = 1
-    reset
-
-    * one up ramp over +-20 mV at 1 mV a cycle finds the trimmed threshold
-    setplot const
-    let ramp_low = zero_center - 20m
-    let ramp_start = first + 2.5*period
-    let ramp_end = ramp_start + 40*period
-    let ramp_stop = ramp_end + period
-    let ramp_slope = 40m/(ramp_end - ramp_start)
-    let wave = vector(6)
-    let wave[0] = 0
-    let wave[1] = ramp_low/2
-    let wave[2] = ramp_start
-    let wave[3] = ramp_low/2
-    let wave[4] = ramp_end
-    let wave[5] = (zero_center + 20m)/2
-    alter @vp[pwl] = wave
-    tran $&maxstep $&ramp_stop
-    if time[length(time) - 1] < ramp_stop - 1n
-      echo "error: the trimmed ramp stopped early"
-      quit 1
-    end
-    let high = v(dec) gt v(vdda)[0]/2
-    let rise_time = vecmin(time + 1 - high)
-    if rise_time > ramp_stop
-      echo "error: dec did not change on the trimmed ramp"
-      quit 1
-    end
-    let edge = first + floor((rise_time - first)/period)*period
-    let estimate = ramp_low + (edge - 0.5*period - ramp_start - pole)*ramp_slope
-    set trimmed = "$&estimate"
-    setplot const
-    let step_center = $trimmed
-  end
-
-  let step_size = 5m
-  let step_boost = 2*step_size/(1 - exp(-(period - 2n)/pole))
-  let step_up = first + 3*period + 2n
-  let step_down = step_up + 4*period
-  let step_stop = step_down + 4*period
-  let wave = vector(18)
-  let wave[0] = 0
-  let wave[1] = (step_center - step_size)/2
-  let wave[2] = step_up
-  let wave[3] = (step_center - step_size)/2
-  let wave[4] = step_up + 1n
-  let wave[5] = (step_center - step_size + step_boost)/2
-  let wave[6] = step_up + period
-  let wave[7] = (step_center - step_size + step_boost)/2
-  let wave[8] = step_up + period + 1n
-  let wave[9] = (step_center + step_size)/2
-  let wave[10] = step_down
-  let wave[11] = (step_center + step_size)/2
-  let wave[12] = step_down + 1n
-  let wave[13] = (step_center + step_size - step_boost)/2
-  let wave[14] = step_down + period
-  let wave[15] = (step_center + step_size - step_boost)/2
-  let wave[16] = step_down + period + 1n
-  let wave[17] = (step_center - step_size)/2
-  alter @vp[pwl] = wave
-  tran $&maxstep $&step_stop
-  if time[length(time) - 1] < step_stop - 1n
-    echo "error: the steps stopped early"
-    quit 1
-  end
-  wrdata $table v(clk) v(dec) v(srcp) v(srcn) v(vdda) i(vdda)
-  let const.setting = const.setting + 1
+let step_center = $center
+let step_size = 5m
+let step_boost = 2*step_size/(1 - exp(-(period - 2n)/pole))
+let step_up = first + 3*period + 2n
+let step_down = step_up + 4*period
+let step_stop = step_down + 4*period
+let wave = vector(18)
+let wave[0] = 0
+let wave[1] = (step_center - step_size)/2
+let wave[2] = step_up
+let wave[3] = (step_center - step_size)/2
+let wave[4] = step_up + 1n
+let wave[5] = (step_center - step_size + step_boost)/2
+let wave[6] = step_up + period
+let wave[7] = (step_center - step_size + step_boost)/2
+let wave[8] = step_up + period + 1n
+let wave[9] = (step_center + step_size)/2
+let wave[10] = step_down
+let wave[11] = (step_center + step_size)/2
+let wave[12] = step_down + 1n
+let wave[13] = (step_center + step_size - step_boost)/2
+let wave[14] = step_down + period
+let wave[15] = (step_center + step_size - step_boost)/2
+let wave[16] = step_down + period + 1n
+let wave[17] = (step_center - step_size)/2
+alter @vp[pwl] = wave
+tran $&maxstep $&step_stop
+if time[length(time) - 1] < step_stop - 1n
+  echo "error: the steps stopped early"
+  quit 1
 end
+wrdata slicer_step.txt v(clk) v(dec) v(srcp) v(srcn) v(vdda) i(vdda)
 .endc
 .end

@@ -13,8 +13,6 @@ from pathlib import Path
 COLUMNS = ["time", "v(clk)", "v(dec)", "v(srcp)", "v(srcn)", "v(vdda)", "i(vdda)"]
 RAMP_TABLE = "slicer_ramp.txt"
 STEP_TABLE = "slicer_step.txt"
-STEP_POS_TABLE = "slicer_step_pos.txt"
-STEP_NEG_TABLE = "slicer_step_neg.txt"
 
 # near its threshold the slicer can toggle for a few ramp steps (0.06 mV in one mismatch sample),
 # so changes within this band are averaged and a wider spread fails
@@ -162,14 +160,10 @@ def main(argv):
     try:
         ramp = read_table(folder / RAMP_TABLE)
         steps = read_table(folder / STEP_TABLE)
-        steps_pos = read_table(folder / STEP_POS_TABLE)
-        steps_neg = read_table(folder / STEP_NEG_TABLE)
         figures = [
             ("offset_mv", f"{offset(ramp) * 1e3:.4f}"),
             ("slicer_energy_fj", f"{energy_per_decision(ramp) * 1e15:.1f}"),
             ("slicer_delay_ns", f"{worst_delay(steps) * 1e9:.3f}"),
-            ("slicer_delay_trim_pos_ns", f"{worst_delay(steps_pos) * 1e9:.3f}"),
-            ("slicer_delay_trim_neg_ns", f"{worst_delay(steps_neg) * 1e9:.3f}"),
         ]
     except MeasureError as error:
         print(f"slicer_post: {error}", file=sys.stderr)

@@ -9,12 +9,14 @@ import os
 import sys
 from pathlib import Path
 
-from slicer_post import MeasureError, offset, read_table
+from slicer_post import MeasureError, offset, read_table, worst_delay
 
 RESIDUAL_TABLE = "trim_ramp.txt"
 ZERO_TABLE = "trim_ramp_zero.txt"
 POS_TABLE = "trim_ramp_pos.txt"
 NEG_TABLE = "trim_ramp_neg.txt"
+STEP_POS_TABLE = "trim_step_pos.txt"
+STEP_NEG_TABLE = "trim_step_neg.txt"
 FULL_SCALE = 15
 
 
@@ -35,6 +37,8 @@ def range_figures(folder):
         ("shift_neg_mv", f"{shift_neg * 1e3:.4f}"),
         ("range_mv", f"{min(shift_pos, shift_neg) * 1e3:.4f}"),
         ("step_mv", f"{(shift_pos + shift_neg) / (2 * FULL_SCALE) * 1e3:.4f}"),
+        ("delay_trim_pos_ns", f"{worst_delay(read_table(folder / STEP_POS_TABLE)) * 1e9:.3f}"),
+        ("delay_trim_neg_ns", f"{worst_delay(read_table(folder / STEP_NEG_TABLE)) * 1e9:.3f}"),
     ]
 
 

@@ -148,6 +148,49 @@ foreach setting 0 1 2
   if $setting = 0
     set zero_center = $center
   end
+
+  * 5 mV steps about each full-scale threshold for the decision delay
+  * each step overshoots for one period, so that the input pole reaches the new level at the next edge
+  if $setting > 0
+    if $setting = 1
+      set table = trim_step_pos.txt
+    else
+      set table = trim_step_neg.txt
+    end
+    setplot const
+    let step_center = $center
+    let step_size = 5m
+    let step_boost = 2*step_size/(1 - exp(-(period - 2n)/pole))
+    let step_up = first + 3*period + 2n
+    let step_down = step_up + 4*period
+    let step_stop = step_down + 4*period
+    let wave = vector(18)
+    let wave[0] = 0
+    let wave[1] = (step_center - step_size)/2
+    let wave[2] = step_up
+    let wave[3] = (step_center - step_size)/2
+    let wave[4] = step_up + 1n
+    let wave[5] = (step_center - step_size + step_boost)/2
+    let wave[6] = step_up + period
+    let wave[7] = (step_center - step_size + step_boost)/2
+    let wave[8] = step_up + period + 1n
+    let wave[9] = (step_center + step_size)/2
+    let wave[10] = step_down
+    let wave[11] = (step_center + step_size)/2
+    let wave[12] = step_down + 1n
+    let wave[13] = (step_center + step_size - step_boost)/2
+    let wave[14] = step_down + period
+    let wave[15] = (step_center + step_size - step_boost)/2
+    let wave[16] = step_down + period + 1n
+    let wave[17] = (step_center - step_size)/2
+    alter @vp[pwl] = wave
+    tran $&maxstep $&step_stop
+    if time[length(time) - 1] < step_stop - 1n
+      echo "error: the steps stopped early"
+      quit 1
+    end
+    wrdata $table v(clk) v(dec) v(srcp) v(srcn) v(vdda) i(vdda)
+  end
 end
 .endc
 .end

@@ -208,15 +208,11 @@ def test_read_table_rejects_garbled_input(tmp_path):
 def test_main_prints_figures(tmp_path, capsys):
     write_table(tmp_path / slicer_post.RAMP_TABLE, fine_ramp(-0.7e-3))
     write_table(tmp_path / slicer_post.STEP_TABLE, steps(4e-9, 5e-9))
-    write_table(tmp_path / slicer_post.STEP_POS_TABLE, steps(6e-9, 3e-9))
-    write_table(tmp_path / slicer_post.STEP_NEG_TABLE, steps(3e-9, 8e-9))
     assert slicer_post.main(["slicer_post.py", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["offset_mv"]) == pytest.approx(-0.7, abs=0.015)
     assert float(printed["slicer_energy_fj"]) == pytest.approx(1200, rel=1e-3)
     assert float(printed["slicer_delay_ns"]) == pytest.approx(5.0, abs=0.1)
-    assert float(printed["slicer_delay_trim_pos_ns"]) == pytest.approx(6.0, abs=0.1)
-    assert float(printed["slicer_delay_trim_neg_ns"]) == pytest.approx(8.0, abs=0.1)
 
 
 def test_main_fails_without_tables(tmp_path, capsys):
@@ -225,13 +221,3 @@ def test_main_fails_without_tables(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert slicer_post.STEP_TABLE in captured.err
-
-
-def test_main_fails_without_a_trimmed_step_table(tmp_path, capsys):
-    write_table(tmp_path / slicer_post.RAMP_TABLE, fine_ramp(0.0))
-    write_table(tmp_path / slicer_post.STEP_TABLE, steps(4e-9, 5e-9))
-    write_table(tmp_path / slicer_post.STEP_POS_TABLE, steps(4e-9, 5e-9))
-    assert slicer_post.main(["slicer_post.py", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert slicer_post.STEP_NEG_TABLE in captured.err
