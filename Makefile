@@ -76,7 +76,7 @@ layout-png: layout
 CROSSINGS := ss_cold,ff_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,sf,fs
 
 crossings: rtl
-	signoff sim benches/crossings.toml bias cmfb trim_range wake tone2m --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+	signoff sim benches/crossings.toml bias cmfb trim_range wake tone2m --corner $(CROSSINGS) -j 3 --out $(BUILD)/crossings
 
 loop-mismatch: rtl
 	signoff sim benches/mismatch.toml loop --corner tt --samples 3 -j 3 --out $(BUILD)/loop_mismatch

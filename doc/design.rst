@@ -36,8 +36,8 @@ effect at 1.14 V.
      - Size (W/L, µm)
      - Bias at tt
    * - NMOS input pairs, main and dummy
-     - 1.5/0.5
-     - 75 nA each, gm/Id near 30 /V
+     - 0.75/1
+     - 75 nA each
    * - PMOS input pairs, main and dummy
      - 2/0.5
      - 75 nA each, gm/Id near 29 /V
@@ -48,8 +48,20 @@ effect at 1.14 V.
      - 0.3/0.13
      - full-swing gates
 
+Every node is both an array input and an array output at VCM, so each NMOS input works with its
+drain at its gate, and its gm/gds sets much of the loss on node 1. The NMOS pairs have W/L = 0.75
+rather than 3 at the same gate area, which raises VGS and with it VDS. The attempt and its
+figures are recorded in the verification chapter.
+
 The array places its 31 slices in a common-centroid row, slice 1 in the middle, odd slices to one
 side and even slices to the other, with a dummy unit at each end whose tails are off.
+``layout/gm_array.py`` draws it with the kit's PCells: one unit of 8.96 by 15 µm, placed 33 times
+in a row of 296 µm, with the main and dummy halves drawn alike side by side and the node tracks
+on Metal3 over the pairs. Every filter bench simulates the four arrays and the next stage as
+extracted (capacitance only).
+
+.. image:: gm_array_layout.png
+   :width: 100%
 
 Common mode
 -----------
@@ -79,26 +91,43 @@ QSEL:
      - 6
      - 13
      - 22
-     - 47
-     - 180
+     - 42
+     - 124
 
 The counts include the arrays' output conductance, which is not scaled by the Q line. VCM is
 VDDA/2 from an rppd divider, with a keeper of about 40 nA that holds it in power-down. VDUM is a
 self-biased complementary diode pair. In power-down, series switches open every branch before a
-line is pulled to its off rail, and transmission gates hold the four integrating nodes at VCM.
+line is pulled to its off rail, and transmission gates hold the four integrating nodes and VDUM
+at VCM. VDUM must not go to a rail, because the dummy pairs' channels would then turn on or off
+under their gates and move charge onto the integrating nodes.
 
 Slicer
 ------
 
-A StrongARM comparator with NMOS inputs samples node 1 at REF's rising edge, gated by SEN through
-a kit AND cell. An SR latch of kit NAND cells holds DEC until the next decision. DEC is high when
-BPP is above BPN, which means the output leads the tone and f0 is above REF.
+A StrongARM comparator with NMOS inputs samples node 1. A kit mux selected by REF passes SEN while
+REF is high and SFALL while it is low, so the slicer evaluates at REF's rising edges while SEN is
+high and at a falling edge while SFALL is high. The logic changes each enable only while REF
+deselects it, so every evaluation follows a whole half-period of reset. An SR latch of kit NAND
+cells holds DEC until the next decision. DEC is high when BPP is above BPN, which means the output
+leads the tone and f0 is above REF.
+
+TRIM4 to TRIM0 set a trim of sign (TRIM4) and 4-bit magnitude. Each step moves a bank of
+minimum-width MOS gates from one latch output to the other and adds gates to the opposite input
+node, about 0.8 mV a step at tt. With TRIM4 low the trim acts as a positive input. The trim draws
+no static current.
 
 Search
 ------
 
-The search needs a sine tone of 60 mVpp differential at INP/INN, in phase with REF (its rising
-zero crossing at REF's rising edge), for the whole search. The logic runs on REF.
+A search first trims the slicer. With code 16 applied whatever code is held, Q = 1 and ``tone``
+low, the driving stage holds INP/INN at their common mode, so node 1 carries the slicer's and
+the Gm3 array's offset. After 3 REF cycles the sign is taken, then each magnitude bit from 3 down
+to 0 is tried and kept while the decision still equals the sign, each from the majority of 3
+decisions (22 cycles in all). The trim is held with the code, also through power-down.
+
+``tone`` then rises. The search needs a sine tone of 60 mVpp differential at INP/INN, in phase with
+REF (its rising zero crossing at REF's rising edge), while ``tone`` is high. The logic runs on
+REF.
 
 .. list-table::
    :header-rows: 1
@@ -119,11 +148,15 @@ zero crossing at REF's rising edge), for the whole search. The logic runs on REF
      - c if c[0] is 0, else c + 1
      - 5
 
-Each step applies its trial, waits 8 REF cycles and takes the majority of three decisions. A
-trial bit is kept where the output lags. In the last step the code steps down by one if c leads
-and up by one if c + 1 lags. The code never goes below 1, and range_err is set when all five bit
-decisions agree. A search takes 66 REF cycles (13.2 µs at 5 MHz). Afterwards the code is held
-with Q from q_code, also through power-down.
+Each step applies its trial, waits 3, 4 or 8 REF cycles at Q = 1, 2 or 5 and takes the majority
+of three decisions at rising edges. Within the wait it also takes one decision at a falling edge,
+1.5 to 6.5 cycles after the trial was applied. A trial bit is kept where the output lags. In the
+last step the code steps down by one if c leads and up by one if c + 1 lags. The code never goes
+below 1. range_err is set when all five bit decisions agree, and when no step gave a falling-edge
+decision opposite to its rising-edge majority, because a tone inverts the sample half a period
+later and a DC residual does not. The longest search takes 75 REF cycles (15.0 µs at 5 MHz).
+Afterwards the code and trim are held with Q from q_code, also through power-down. If en falls
+during a search, the old code and trim come back.
 
 .. list-table:: Logic ports
    :header-rows: 1
@@ -149,9 +182,19 @@ with Q from q_code, also through power-down.
    * - dec
      - in
      - slicer decision
-   * - therm[30:0], qsel[4:0], sen
+   * - therm[30:0], qsel[4:0]
      - out
-     - slice enables T1 to T31, Q select, slicer clock enable
+     - slice enables T1 to T31, Q select
+   * - trim[4:0]
+     - out
+     - slicer trim, sign in trim[4]
+   * - tone
+     - out
+     - high while the search needs its tone; while a search runs with tone low, the driving stage
+       holds INP/INN at their common mode
+   * - sen, sfall
+     - out
+     - slicer clock enables at REF's rising and falling edges
    * - busy, done, range_err, code[4:0]
      - out
      - search state and result
@@ -175,7 +218,11 @@ with Q from q_code, also through power-down.
      - slice enables, thermometer code
    * - QSEL1, QSEL2, QSEL3, QSEL5, QSEL10
      - one-hot Q select
-   * - SEN, DEC
-     - slicer clock enable and decision
+   * - SEN, SFALL
+     - slicer clock enables at REF's rising and falling edges
+   * - TRIM4 to TRIM0
+     - slicer trim, sign in TRIM4
+   * - DEC
+     - slicer decision
    * - VCM
      - mid-supply reference

@@ -123,3 +123,108 @@ design carries and the test or run that covers it. Runs named here are the bench
 Notes that are budgets rather than faults: the common-mode loop keeps its phase margin only while
 the P-tail line stays under about 0.5 pF, compression at slow_cold reaches about 5 %, and the loop
 deck holds about 2,900 MOS, so no planted fault aims at the loop rows.
+
+Second round
+------------
+
+After the first circuit landed, the changed plan, the landed netlists and RTL and the waveforms of
+a CI run were read again, with cases worked by hand and the landed RTL run in Icarus with each
+decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = Q·(f/f0 − f0/f)).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - Untrimmed offset far from lock. The slicer's sample never exceeds A/2 ≈ 13 mV, so a 3σ
+       offset of 7.5 mV reverses every decision outside 0.32 < \|y\| < 3.15. With +7.5 mV and lock
+       at code 17.5, bits 4 and 3 read lead and the search ends at code 1.
+     - breaks search_f0 under mismatch, unseen by corner rows
+     - The slicer has a 5-bit trim (sign and 4-bit magnitude of switched sub-femtofarad MOS
+       gates, no static current). The logic trims it before every search, with the tone off and
+       code 16 applied, against the whole offset at node 1.
+     - ``trim`` bench (residual over 30 samples, project row trim_residual) and ``trim_range``
+       (every corner, project row trim_range); ``rtl`` bench (directed test with ±7.5 mV
+       untrimmed, ±1.5 mV trimmed and ±7.5 mV with a working trim, at 126 lock positions, misses
+       listed); the loop on three mismatch samples (``make loop-mismatch``). The model's search
+       over the offset distribution is not built yet.
+   * - DR12
+     - A tracking phase proposed for DR11 held the code where the decision reversed, so a climb
+       from code 14 ended on 15 at tt.
+     - would break search_f0
+     - No tracking phase. The last step keeps the higher of the two lagging codes, as built.
+     - ``rtl`` bench: the same lock approached from held codes 1 and 31 ends on the same code.
+   * - DR13
+     - Q accuracy. Every NMOS input works at VDS = VGS, so its gm/gds falls towards 15 at
+       fast_hot, the array loss exceeds Gm2 at the Q = 10 setting, and the Q = 5 setting rang at
+       Q = 3.6 at fast_hot.
+     - Q settings wrong at corners, q10 stretch at risk
+     - The NMOS input pairs now have W/L = 0.75 at the same gate area, which raises VGS and with
+       it VDS, and the Q diodes were refitted. The Q line that tracks the loss is later work.
+     - ``tuning`` bench: Q at each setting at the 5 MHz code at every corner (verification
+       chapter). The model's q10 is not built yet.
+   * - DR14
+     - The trimmed search ends after the loop deck stopped its tone, so its last votes would see
+       no tone.
+     - would void the loop rows
+     - Settling waits of 3, 4 and 8 REF cycles at Q = 1, 2 and 5. The loop deck's tone follows the
+       logic's ``tone`` output, and its timeline follows the longest search (75 REF cycles).
+     - ``benches/loop_post.py`` fails when ``done`` has not risen by the time the tone stops.
+   * - DR15
+     - With a trimmed slicer and no tone, the Gm3 array's code-dependent offset (0.4 to 0.9 mV)
+       gives a fixed pattern of decisions that looks like a lock, so range_err stays low.
+     - breaks the function silently
+     - One vote a step at REF's falling edge. A tone inverts the sample half a period later, a DC
+       residual does not, and a search with no step showing opposite decisions on the two edges
+       raises range_err. The slicer clock is a kit mux of the two enables selected by REF.
+     - ``rtl`` bench: no tone with code-dependent offsets of 0.4 to 1 mV over several seeds. The
+       cocotb bench is not built yet.
+   * - DR16
+     - Power-down entry lifted node 1's common mode by about 90 mV at tt and 140 mV at fast_hot,
+       and the 40 nA keeper needed about 10 µs to restore it, so only the loop's 0.6 µs power-down
+       was covered.
+     - wakeup unproven for longer power-downs
+     - The kick came from VDUM, which was pulled to VDDA in power-down and turned the dummy
+       channels on under their gates. VDUM is now held at VCM.
+     - ``wake`` bench: fixed code, wake-up after 0.6 µs and 20 µs of power-down at every corner
+       (project row wake_after_pd).
+   * - DR17
+     - ``.ci/run`` took 42 minutes on eight cores because the power deck started after the loops.
+     - misses the 30-minute aim
+     - Benches are listed longest first, and the search is shorter.
+     - The whole ``.ci/run`` time, recorded in the verification chapter.
+   * - DR18
+     - Trimming at the held code: after a search that ended at code 1, the next trim sees one
+       slice's offset and every later search can collapse again until reset.
+     - breaks search_f0 under mismatch, unrecoverable
+     - The trim always runs at code 16.
+     - ``rtl`` bench: a search from held code 1 with an offset locks at 17.5.
+   * - DR19
+     - A trim step made of kit MIM capacitors is 25 to 40 times too large and delays the
+       decision by 12 to 20 ns, putting f0 4 to 7 % low at Q = 5.
+     - would break search_f0 at fast_hot
+     - The trim elements are minimum-width MOS gates switched between the StrongARM's nodes, so
+       the step costs no capacitor. The plan's 3 ns at full-scale trim is still missed: the
+       decision comes 6.6 to 8.4 ns after the clock edge, about 2 ns of it from the trim's load
+       (verification chapter, design targets missed).
+     - ``slicer`` bench (delay at zero trim) and ``trim_range`` (delay at full-scale trim of each
+       sign), every corner.
+   * - DR20
+     - A narrow step window allows too little spread between corners, so the range falls short at
+       one corner.
+     - trim range short at one corner
+     - Range at least ±10 mV at the corner with the smallest step; the residual is the row.
+     - ``trim_range`` at every corner and at the crossings.
+   * - DR21
+     - On mismatch samples node 1 carries 1 to 2 mV of DC, so the ring-down's zero crossings
+       between 5 and 0.2 mV stopped or misread Q.
+     - voids search_f0 and lock figures on any part with mismatch
+     - ``loop_post`` finds the DC level from successive extremes (a damped sine's extremes shrink
+       by a constant ratio about it) and removes it before timing crossings.
+     - ``tests/test_loop_post.py``: damped sines on ±2 mV of DC; the loop on three mismatch
+       samples.

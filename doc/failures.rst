@@ -50,6 +50,14 @@ Power-down kick on the integrating nodes
    that no current flows through the gate. The lift is now about 3 mV at tt (fixed-code run
    outside CI, power-down from 0.8 to 5.8 µs).
 
+VCM sinking in a long power-down at fast_hot
+   With VDUM held at VCM, the subthreshold leakage of the 132 N tails at fast_hot flows through
+   the dummy and main pairs from VCM, which the 40 nA keeper cannot supply. After 20 µs of
+   power-down at fast_hot node 1's common mode had fallen from 0.62 to 0.20 V, and wake-up took
+   1.95 µs against 0.45 µs at tt (``wake`` bench, a run outside CI on the schematic arrays).
+   It is not mended. A stiffer keeper costs power-down current at tt, and a class-AB keeper is
+   later work.
+
 Slicer
 ------
 
@@ -68,6 +76,31 @@ Slicer bench too slow and too fragile
    its ramps in three passes. Some mismatch samples stopped with a time step too small next to the
    clock source, whatever drove it. ``rshunt=1e10`` with ``chgtol=1e-16`` in the deck cured every
    recorded case, at about twice the run time, and moves no offset.
+
+Trim step spread with units on the input nodes
+   Minimum gates switched onto the StrongARM's input nodes alone gave a step of 0.42 mV at
+   slow_cold, 0.58 mV at tt and 0.74 mV at fast_hot, so no unit size reached ±10 mV at slow_cold
+   with a residual 3σ under 1.5 mV at tt. The units now load the latch outputs, with a smaller
+   opposing share on the input nodes whose shift grows faster from cold to hot, and the step at
+   slow_cold is 4 % below tt.
+
+Trim step compressed at high codes
+   Units added to one latch output only raised its load with the code, and the first step was 15 %
+   above the average of 15. A set bit now also takes as many units off the other output, which
+   keeps both loads constant.
+
+Trim bench stopped on a complete transient
+   The check that a transient reached its stop time compared 4e-7 with 4e-7 and failed on
+   rounding. The checks now allow 1 ns.
+
+Trim search read every trial as undecided
+   A ``let`` into the const plot failed while the vector did not exist there yet, and ngspice went
+   on with a warning, so the search ended at code 0. The vector is now created before the search.
+
+Slicer bench four times slower with the trim
+   The trim's gates and select cells raised a mismatch sample of the slicer bench from about 1.5
+   to 5.7 minutes, most of it in the delay steps at full-scale trim, so the 30 samples cost about
+   170 CPU minutes. Those steps now run in ``trim_range``, which has no samples.
 
 Search logic and co-simulation
 ------------------------------
@@ -89,6 +122,13 @@ Kit cell models unreadable by Yosys
    Yosys stops at the kit models' specify blocks and unnamed primitives, even with
    ``read_verilog -lib``. The Makefile keeps only the port declarations, which give the same pin
    order as the kit's SPICE subcircuits.
+
+Runt reset before the falling-edge vote
+   The first tone check made the slicer clock as SEN AND (REF XOR SFALL). SFALL, registered just
+   after REF's falling edge, then gave the StrongARM only the flip-flop's clock-to-output delay,
+   a few hundred picoseconds, of reset before the falling-edge evaluation, and a runt pulse when
+   it fell. The clock is now a kit mux selected by REF between SEN and SFALL, and the logic changes
+   each enable only while REF deselects it.
 
 Search
 ------
@@ -146,3 +186,15 @@ Control-language variables
    ``tuning_code$c.txt`` expands the variable ``c.txt``, and a ``meas ... when h=hmax`` never
    crosses its own maximum. Variables are written ``{$c}``, and the peak is found with
    ``vecmax``.
+
+Wake bench at 1 ns steps through the power-down
+   ngspice takes the smaller of TSTEP and a fiftieth of the run as the largest step when none is
+   given, so ``tran 1n 26.6u`` crawled through 20 µs of power-down at 1 ns steps and had not ended
+   after 20 minutes. With ``tran 20n 26.6u`` the tone still sets fine steps where it runs, and the
+   bench takes about 3 minutes at tt.
+
+Found code read on the last trial
+   Once the tone followed the logic's ``tone`` output, it stopped on the same REF edge on which the
+   held code replaced the last trial, and ``loop_post`` read the code at that instant. Three
+   mismatch runs reported code 16 while the ring-down ran at code 15. The code is now read half a
+   REF period after the tone stops.
