@@ -4,10 +4,11 @@ slicer offset, delay at zero and full-scale trim, and energy
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* reference clock, 10 MHz with 1 ns edges, from 200 ohm and 50 fF of wire, gated into the slicer clock
+* reference clock, 10 MHz with 1 ns edges, from 200 ohm and 100 fF of wire, gated into the slicer clock;
+* with 50 fF, mismatch sample 13 stopped on a time step too small at the ref node
 vref refsource 0 pulse(0 {vddd} 100n 1n 1n 49n 100n)
 rref refsource ref 200
-cref ref 0 50f
+cref ref 0 100f
 xgate clk ref vddd vddd 0 sg13g2_and2_1
 
 * filter node: 50 k and 2 pF a side, differential input set from the control section

@@ -97,6 +97,12 @@ Trim search read every trial as undecided
    A ``let`` into the const plot failed while the vector did not exist there yet, and ngspice went
    on with a warning, so the search ended at code 0. The vector is now created before the search.
 
+Slicer sample stopped at a clock edge
+   With the trim in place, mismatch sample 13 of the slicer bench stopped with a time step too
+   small at the REF node 1.1 µs into its delay steps (CI run of commit 7f53aab). The same deck
+   passed with 100 fF instead of 50 fF of wire on REF, with a 5 ns largest step, and with 2 ns
+   clock edges; 100 fF was kept.
+
 Slicer bench four times slower with the trim
    The trim's gates and select cells raised a mismatch sample of the slicer bench from about 1.5
    to 5.7 minutes, most of it in the delay steps at full-scale trim, so the 30 samples cost about
