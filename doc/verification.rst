@@ -6,14 +6,16 @@ which includes the locked limits. Its leaf cells are gm_array (with gm_unit), cm
 slicer. The decks include ``analog/duitune_biquad.spice`` and ``analog/duitune_core.spice``, and the
 logic enters either through d_cosim (Icarus) or as its Yosys netlist on the kit's cells. Every
 full-filter bench loads BPP/BPN with one more gm_array as the next stage and drives the control
-pins through kit cells. No layout exists yet, so every figure comes from the schematics with
-estimated wire loads.
+pins through kit cells. gm_array is drawn (``layout/gm_array.py``), so every filter bench simulates
+the four arrays and the next stage as extracted by the sign-off command (capacitance only). The
+other blocks are schematics with estimated wire loads. ``signoff/gm_array.toml``, of kind analog,
+holds the drawn array alone to DRC, LVS and its own row.
 
 Benches
 -------
 
-Wall times are from ``signoff sim`` runs of one bench at tt on this machine, with other runs
-sharing its eight cores, so an idle machine is faster.
+Bench wall times are from the CI run named in the results below, where the benches of both
+configurations shared the machine's eight cores, so an idle machine is faster.
 
 .. list-table::
    :header-rows: 1
@@ -24,96 +26,412 @@ sharing its eight cores, so an idle machine is faster.
      - Rows
      - Wall time at tt
    * - loop
-     - Power-on, then a search against a 5 MHz reference with the 60 mVpp sine tone, the logic in
-       d_cosim. The tone stops for a ring-down at Q = 5, timed once below 5 mV and corrected to ω0.
-       Power-down with Q = 2 selected, then wake-up with the tone on.
+     - Power-on, then a search against a 5 MHz reference, the logic in d_cosim. The 60 mVpp sine
+       tone follows the logic's ``tone`` output, so the trim runs with the input at its common
+       mode. After the search, a ring-down at Q = 5 timed once below 5 mV, with its DC level
+       removed, and corrected to ω0. Power-down with Q = 2 selected, then wake-up with the tone on.
      - lock_tt, search_f0, wakeup
-     - 23 min
+     - 29 min
    * - tuning
      - AC at codes 1 and 8 to 31, Q = 5, f0 at the peak of \|BP/IN\| by a parabola through the
-       largest point of a fine grid
+       largest point of a fine grid; then Q and centre gain at each of the five settings at the
+       5 MHz code, Q fitted to the points between 30 % and 80 % of the peak
      - tune_low_tt, tune_high_tt, tuning_linearity
-     - 14 min
-   * - slicer
-     - The slicer alone with its clock gate and load, narrowing input ramps in both directions
-     - slicer_offset (30 samples)
-     - 1.5 min a sample
-   * - thd
-     - Finds the 5 MHz code by AC, then a 30 mVpp differential 5 MHz tone at Q = 2 and ten periods
-       of spectrum
-     - thd
-     - 4.5 min
-   * - noise
-     - .noise from 1 to 20 MHz at the 5 MHz code and Q = 2, without KLU
-     - noise
-     - 1.2 min
+     - 18 min
    * - power
      - Both supplies, with the logic as its synthesised kit cells on transistors running a search,
        at codes 1, 16 and 31 and Q = 1 and 10, then EN low with REF running
      - power, pd_current, pd_current_hot
-     - 14 min
+     - 17 min
+   * - trim
+     - The slicer alone at zero input runs the logic's trim search (sign, then magnitude bits 3 to
+       0, majority of three) from the control section, then a fine ramp finds the threshold left
+     - trim_residual (own, 30 samples)
+     - 2.6 min a sample
+   * - slicer
+     - The slicer alone at zero trim with its clock gate and load, narrowing input ramps in both
+       directions, then 5 mV steps for the decision delay
+     - slicer_offset (30 samples)
+     - 3.3 min a sample
+   * - wake
+     - Fixed 5 MHz code found by AC, Q = 2, the 60 mVpp tone, wake-up after 0.6 µs and after
+       20 µs of power-down
+     - wake_after_pd (own)
+     - 3 min
+   * - thd
+     - Finds the 5 MHz code by AC, then a 30 mVpp differential 5 MHz tone at Q = 2 and ten periods
+       of spectrum
+     - thd
+     - 5 min
    * - cmfb
      - Loop gain of both common-mode loops by voltage and current injection at the CMFB output,
        and each node's closed-loop common-mode resistance, at codes 1 and 31
      - cmfb_stability
-     - 4 min
-   * - bias
-     - EN step and a 10 µs VDDA ramp, each line loaded by its tails, to the last line within 1 %
-     - bias_startup
-     - 0.3 min
+     - 3 min
    * - tone2m
      - Bit 4's trial (code 16, Q = 1) against a 2 MHz reference and its sine tone, slicer input at
        REF's rising edges
      - first_decision_2mhz (own)
      - 4 min
+   * - trim_range
+     - The slicer's threshold at trim 0, +15 and −15, and the decision delay at full-scale trim of
+       each sign
+     - trim_range (own)
+     - 7 min
+   * - noise
+     - .noise from 1 to 20 MHz at the 5 MHz code and Q = 2, without KLU
+     - noise
+     - 1 min
+   * - bias
+     - EN step and a 10 µs VDDA ramp, each line loaded by its tails, to the last line within 1 %
+     - bias_startup
+     - 13 s
    * - rtl
      - The directed Icarus test of the search logic
      - search_directed (own)
-     - 2 s
+     - seconds
+   * - array (``signoff/gm_array.toml``)
+     - The drawn array alone, extracted, inputs and outputs at VCM, tails from diodes at 150 nA a
+       unit: transconductance at codes 1 and 8 to 31 and port capacitance at codes 1 and 31
+     - gm_linearity
+     - 37 s
 
-The loop deck holds about 2,900 MOS and runs 21.3 µs of transient with trapezoidal steps at
-reltol 1e-3. The power deck holds about 4,600 MOS with gear steps. ``.ci/run`` in a fresh clone of
-commit a6ff9f4 took 27 minutes on eight cores; on 02c0b96, with other work sharing the machine,
-it took 34 minutes (214 CPU-minutes). The loop, the longest single run at 22 to 26 minutes a
-corner, bounds it from below.
+``.ci/run`` in a fresh clone of commit 9deec61 with an empty HOME took 63 minutes on the eight cores, most of them for the loop decks (about 2,900 MOS and 22.7 µs of transient each) and for the 30 samples each of the slicer and trim benches.
 
 Design targets missed
 ---------------------
 
-These are the plan's own targets, tighter than the specification, that the first cut misses. No
+These are the plan's own targets, tighter than the specification, that the design misses. No
 row of the specification rests on them.
 
 .. list-table::
    :header-rows: 1
 
    * - Target
-     - First cut
+     - Design
      - Consequence
    * - unit gm/gds at least 50
-     - about 30 (NMOS input pairs near 25)
-     - Q counts refitted; gain near 0.87 at Q = 1 and 0.66 at Q = 5 in AC runs at code 16 and tt,
-       and the Q = 5 setting rings at Q = 3.6 at fast_hot (``loop``)
+     - about 30 at tt, lower at fast_hot
+     - Q settings fall at fast_hot (see Q at each setting)
    * - f0(31) at least 11.5 MHz at tt
-     - 11.15 MHz (``tuning``)
-     - the 10 MHz row still holds with 11 % margin
+     - 10.45 MHz with the extracted arrays (``tuning``)
+     - the 10 MHz row holds with 4.5 % margin
    * - slicer offset sigma at most 2 mV alone
-     - 2.53 mV (``slicer``)
-     - the 10 mV row holds
+     - σ = 2.43 mV over 30 samples (``slicer``)
+     - the 10 mV row holds, and the trim cancels it
+   * - slicer aperture delay at most 3 ns at full-scale trim
+     - 6.5 to 6.9 ns at zero trim at tt, 7.0 to 8.4 ns at full scale from the clock edge to DEC (``slicer``, ``trim_range``)
+     - the sample is taken about 12° late at 5 MHz, which puts f0 near 2 % high at Q = 5 and is
+       part of every loop figure; a tail of three times the current gave 3.1 to 3.5 ns in a
+       scratch deck outside CI, but a step of 1.15 mV
+   * - output capacitance equal within 0.1 fF between a slice on and off
+     - 2.56 fF more at code 1 than at code 31 on each output (``array``, schematic and extracted
+       alike)
+     - the dummy drains sit on VDUM, so the outputs see the main pairs switch; tuning linearity
+       stays near 0.1 %
    * - VDUM source impedance at most 50 kΩ
      - 95 kΩ, from a run at tt outside CI that drew ±0.5 µA from VDUM, not kept as a bench
      - VDUM moves about ±47 mV for ±0.5 µA of dummy current imbalance
+   * - ``.ci/run`` within 30 minutes
+     - 63 minutes (CI run of commit 9deec61)
+     - the 30-sample slicer and trim rows and the three loop runs set the CPU time
+
+Q at each setting
+-----------------
+
+The tuning bench fits Q at each setting at the code whose f0 lies nearest 5 MHz, with the
+extracted arrays, in the CI run named above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Q, settings 1 / 2 / 3 / 5 / 10
+     - Centre gain, settings 1 / 2 / 3 / 5 / 10
+   * - tt
+     - 15
+     - 1.07 / 2.04 / 3.13 / 5.16 / 10.48
+     - 0.92 / 0.88 / 0.84 / 0.76 / 0.56
+   * - slow_cold
+     - 19
+     - 1.09 / 2.09 / 3.25 / 5.47 / 11.49
+     - 0.93 / 0.90 / 0.86 / 0.79 / 0.59
+   * - fast_hot
+     - 11
+     - 1.02 / 1.82 / 2.64 / 3.95 / 6.43
+     - 0.86 / 0.79 / 0.72 / 0.60 / 0.38
+
+At tt every setting lies within 5 % of its nominal Q, so the plan's ±20 % at tt holds. At
+slow_cold the settings lie up to 15 % high (the Q = 10 setting at 11.5). At fast_hot the Q = 3, 5
+and 10 settings fall 12 %, 21 % and 36 % short, because the loss grows with the NMOS inputs' gds.
+
+The first lever on Q was tried as the plan asks: a lower NMOS W/L at the same gate area. AC runs
+at the 5 MHz code outside CI, on the schematic arrays (``qscratch`` decks, not kept), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS pair (W/L, µm)
+     - Q diodes (K)
+     - Q at tt, settings 1 / 2 / 3 / 5 / 10
+     - Q at fast_hot, settings 1 / 2 / 3 / 5 / 10
+   * - 1.5/0.5 (first cut)
+     - 6, 13, 22, 47, 180
+     - 1.02 / 1.94 / 2.94 / 5.06 / 10.06
+     - 0.95 / 1.69 / 2.40 / 3.64 / 5.53
+   * - 1.0/0.75
+     - 6, 13, 22, 47, 180
+     - 1.03 / 1.96 / 3.01 / 5.31 / 11.36
+     - 0.97 / 1.73 / 2.47 / 3.84 / 6.14
+   * - 0.75/1.0
+     - 6, 13, 22, 47, 180
+     - 1.04 / 1.98 / 3.05 / 5.50 / 12.56
+     - 0.99 / 1.78 / 2.59 / 4.14 / 7.10
+   * - 0.75/1.0, kept
+     - 6, 13, 22, 42, 124
+     - 1.04 / 1.98 / 3.05 / 5.06 / 10.35
+     - 0.99 / 1.78 / 2.59 / 3.89 / 6.38
+
+The kept change raises Q at the Q = 5 and Q = 10 settings at fast_hot by 7 % and 15 % and holds
+every locked row in the CI run. The Q = 10 setting still falls about 36 % short at fast_hot, so
+the model's q10 stretch row will likely miss there. A Q line that tracks the loss is later work.
+
+Directed test of the search
+---------------------------
+
+``make test-rtl`` runs ``tests/rtl/test_ctrl.sv`` against the RTL with a slicer model that takes
+each decision as the sign of A·y/(1+y²) plus an offset and the trim's effect (A = 26 mV,
+y = Q·(f/f0 − f0/f)), evaluating at every rising edge of REF ? sen : sfall, with the tone inverted
+at falling-edge evaluations. Locks run from code 4 to 29 in steps of 0.2 (126 positions). The
+counts of searches that end outside ±12 % of the lock are listed misses, not failures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Outside ±12 %
+   * - no offset
+     - 3 (locks 4.6, 4.8 and 5.8 end one code low, the quantisation floor)
+   * - untrimmed, +7.5 mV and −7.5 mV
+     - 31 (26 at +7.5 mV collapse to code 1, 5 at −7.5 mV end at code 31)
+   * - residual of ±1.5 mV after trim
+     - 11
+   * - ±7.5 mV with the trim search at a 0.75 mV step
+     - 11
+
+Every trimmed miss is a lock at or below code 8 that ends one code low: the quantisation misses
+above, and integer locks where a leftover offset toward lead makes the lock code read lead. The
+test also checks, as failures: range_err with no tone and code-dependent offsets of 0.4 to 1 mV
+over several seeds, a search from held code 1 that then locks at 17.5, the same lock reached from
+held codes 1 and 31, the trim found to within one step of a known offset of either sign, trim
+held through power-down and restored on abort, the enables' edges and overlap, and the falling
+vote at least 1.5 cycles after its step's change. It reports 0 failures, a longest search of 75
+REF cycles and a trim phase of 22 (run of 9deec61).
+
+Trim
+----
+
+The trim's step and range at the three corners, and its decision delay, come from the CI run
+named above (``trim_range``, every corner; ``slicer``, zero trim):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step (mV)
+     - Range +15 / −15 (mV, ≥ 10)
+     - Delay at +15 / −15 (ns)
+   * - tt
+     - 0.742
+     - 11.13 / 11.14
+     - 7.02 / 6.97
+   * - slow_cold
+     - 0.713
+     - 10.70 / 10.70
+     - 8.40 / 8.34
+   * - fast_hot
+     - 0.843
+     - 12.65 / 12.65
+     - 7.43 / 7.39
+
+At zero trim the decision comes 6.53 to 6.87 ns after the clock edge at tt, over the 30 samples of the slicer bench.
+
+The residual after the trim search over 30 fixed-seed samples at tt (``trim``) has a 3σ of
+1.28 mV about a mean of -0.02 mV, with values from -0.70 to +0.73 mV against the project row's 1.5 mV. The successive approximation keeps a bit while the
+decision still equals the sign, so the residual lies between zero and one step on the offset's
+side and its mean is about half a step.
+
+Wake-up after power-down
+------------------------
+
+The ``wake`` bench holds the 5 MHz code and Q = 2 with no search, and times the wake-up after
+0.6 µs and after 20 µs of power-down. Before VDUM was held at VCM, entering power-down lifted
+node 1 by about 90 mV at tt; the lift is now about 3 mV. In the CI run named above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - After 0.6 µs (µs)
+     - After 20 µs (µs)
+     - Loop, after 0.6 µs (µs)
+   * - tt
+     - 15
+     - 0.25
+     - 0.45
+     - 0.35
+   * - slow_cold
+     - 19
+     - 0.25
+     - 0.25
+     - 0.45
+   * - fast_hot
+     - 11
+     - 0.75
+     - 1.95
+     - 0.76
+
+The project row wake_after_pd holds the worst of both to the wakeup limit of 2 µs. It is met with little margin at fast_hot, where VCM sinks during the long power-down (failures chapter).
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at six crossings of the specification's
+ranges, from ``benches/crossings.toml``, outside CI. bias, cmfb, wake, tone2m and three trim_range
+corners ran on commit c9c1d60 with the extracted arrays; the other three trim_range corners ran
+again on commit 7f53aab, because the first run's post script had changed under it and read none
+of their figures. The trim_range deck's threshold ramps are the same in both commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+   * - ss_cold
+     - ss, 1.20 V, 0 °C, typical
+   * - ff_hot_low
+     - ff, 1.14 V, 85 °C, bcs
+   * - ff_wcs_cold_low
+     - ff, 1.14 V, 0 °C, wcs (fast MOS against slow passives)
+   * - ss_bcs_hot_high
+     - ss, 1.26 V, 85 °C, bcs (slow MOS against fast passives)
+   * - sf
+     - sf, 1.20 V, 27 °C, typical
+   * - fs
+     - fs, 1.20 V, 27 °C, typical
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bias start-up, µs (≤ 1)
+     - CMFB phase margin, worst, ° (≥ 45)
+     - wake-up after 0.6 / 20 µs, µs (≤ 2)
+     - first decision at 2 MHz, mV (≥ 7.5)
+     - trim range, mV (≥ 10)
+   * - ss_cold
+     - 0.453
+     - 62.8
+     - 0.25 / 0.25 (code 17)
+     - 10.35
+     - 10.84
+   * - ff_hot_low
+     - 0.446
+     - 60.2
+     - 0.75 / 1.95 (code 12)
+     - 7.24, missed
+     - 12.21
+   * - ff_wcs_cold_low
+     - 0.444
+     - 63.0
+     - 0.57 / 0.57 (code 15)
+     - 10.50
+     - 10.50
+   * - ss_bcs_hot_high
+     - 0.454
+     - 60.4
+     - 0.47 / 0.87 (code 12)
+     - 8.05
+     - 12.25
+   * - sf
+     - 0.444
+     - 61.6
+     - 0.45 / 0.45 (code 15)
+     - 9.83
+     - 10.04
+   * - fs
+     - 0.451
+     - 61.9
+     - 0.45 / 0.85 (code 14)
+     - 9.14
+     - 12.26
+
+The first decision at 2 MHz misses at ff_hot_low as it does at fast_hot, and stays listed with
+that row. Wake-up after the long power-down is slowest where the N tails leak most (ff and
+85 °C), because VCM sinks during the power-down (failures chapter); it holds at 1.95 µs. A scratch
+deck outside CI with the slicer's clock driven directly gave a trim range of 9.81 mV at sf with
+wcs passives, 1.14 V and 0 °C, a crossing not in this set; it is listed in ``signoff/pending``.
+
+Loop on mismatch samples
+------------------------
+
+``make loop-mismatch`` ran the whole loop at tt on three fixed-seed mismatch samples (seeds 1 to
+3), with the extracted arrays, outside CI on commit c9c1d60. The nominal run came with it. The
+first three runs' post script read the code on the edge where the held code replaces the last
+trial (failures chapter), so their codes below come from the same waveforms read again by the
+mended script of commit d56eda2; f0 and Q are unchanged by it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code found
+     - f0 (MHz)
+     - f0 error (±12 %)
+     - Q of the ring-down (setting 5)
+     - Wake-up (µs)
+   * - nominal, no mismatch
+     - 15
+     - 5.061
+     - +1.22 %
+     - 5.03
+     - 0.35
+   * - seed 1
+     - 15
+     - 5.151
+     - +3.01 %
+     - 5.36
+     - 0.35
+   * - seed 2
+     - 15
+     - 5.182
+     - +3.65 %
+     - 5.25
+     - 0.35
+   * - seed 3
+     - 16
+     - 4.973
+     - −0.53 %
+     - 6.01
+     - 0.35
+
+Every search finished at 18.1 µs with range_err low, and the ring-down was timed on each sample
+with its DC level removed. The project row lock_mismatch in ``benches/mismatch.toml`` holds all
+three samples to ±12 %, and was met.
 
 Measurement code
 ----------------
 
 Each post script in ``benches/`` has its tests in ``tests/``, run by ``make test``. They feed
-signals with a known answer (biquad magnitudes, two-pole and right-half-plane loop gains,
-harmonic mixes, damped sines, supply currents), unequal values in both orders where a worst is
-picked, and missing or garbled files, which must fail.
+signals with a known answer (biquad magnitudes and Q, two-pole and right-half-plane loop gains,
+harmonic mixes, damped sines with and without a DC level, wake-up envelopes, supply currents,
+comparator ramps and steps), unequal values in both orders where a worst is picked, and missing
+or garbled files, which must fail.
 
 Not run yet
 -----------
 
-The model and its bench, the cocotb bench with the reset test, the OpenROAD flow, the layout of
-gm_array, the planted faults and the crossing runs are not built yet. ``signoff/pending`` lists
-each of them.
+The model and its bench, the cocotb bench with the reset test, the OpenROAD flow, the model's
+circuit fault and the logic fault are not built yet. ``signoff/pending`` lists each of them.

@@ -32,44 +32,46 @@ B. Venkataramani), Sections 2 and 3.
 | duitune_biquad | `analog/duitune_biquad.spice` | four arrays, 1 pF cap_cmim a side of each node, power-down hold gates |
 | cmfb | `analog/cmfb.spice` | differential-difference common-mode amplifier driving a P-tail line |
 | bias | `analog/bias.spice` | constant-gm cell on rppd, Q-scaled line, VCM, VDUM, start-up, power-down |
-| slicer | `analog/slicer.spice` | StrongARM comparator with an SR latch |
+| slicer | `analog/slicer.spice` | StrongARM comparator with an SR latch and a 5-bit offset trim |
 | duitune_core | `analog/duitune_core.spice` | the analog top level |
 | duitune_ctrl | `rtl/duitune_ctrl.sv` | search logic with the kit clock gate, and `rtl/duitune_therm.sv` |
 
-The search tone is a 60 mVpp differential sine in phase with REF, applied at INP/INN during a
-search. The search tries bit 4 at Q = 1, bits 3 and 2 at Q = 2 and bits 1 and 0 at Q = 5, then
-takes a last step at Q = 5 that repairs a wrong upper bit near lock.
+A search first trims the slicer at code 16 with the input held at its common mode, then asks for
+the search tone, a 60 mVpp differential sine in phase with REF, at INP/INN. It tries bit 4 at
+Q = 1, bits 3 and 2 at Q = 2 and bits 1 and 0 at Q = 5, then takes a last step at Q = 5 that
+repairs a wrong upper bit near lock. One decision a step at REF's falling edge tells a tone from
+a DC residual, so a missing tone raises range_err.
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/duitune.toml` inside `.ci/run`, in a
-fresh clone of commit a6ff9f4 with an empty HOME, which took 27 minutes on this machine's eight
-cores and ended SIGNOFF OPEN (an earlier run on 02c0b96 gave the same figures). All figures are from the schematics of the table above (kind models,
-no layout yet), with estimated wire loads. Each row names its bench and the corners it ran at.
+Every figure below comes from one run: `signoff run` on both configurations inside `.ci/run`, in a fresh clone of commit 9deec61 with an empty HOME, which took 63 minutes on this machine's eight cores. `signoff/duitune.toml` ended SIGNOFF OPEN, with every open item on `signoff/pending`, and `signoff/gm_array.toml` ended SIGNOFF PASS. The four transconductor arrays and the next stage are simulated as drawn and extracted (capacitance only); the other blocks are schematics with estimated wire loads.
 
-| Row | Limit | Figure | Bench (run) | Status |
+| Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| lock_tt | ±12 % | +0.52 % (code 14, f0 5.026 MHz) | `loop`, tt | met |
-| search_f0 | ±12 % | −3.86 % (fast_hot, code 10) to +0.99 % (slow_cold, code 19) | `loop`, each corner | met |
-| wakeup | ≤ 2 µs | 1.16 µs worst (tt) | `loop`, each corner | met |
-| tune_low_tt | ≤ 2 MHz | 0.359 MHz | `tuning`, tt | met |
-| tune_high_tt | ≥ 10 MHz | 11.15 MHz | `tuning`, tt | met |
-| tuning_linearity | ≤ 3 % | 0.21 % worst (fast_hot) | `tuning`, each corner | met |
-| slicer_offset | σ ≤ 10 mV | σ = 2.53 mV | `slicer`, 30 mismatch samples at tt | met |
-| thd | ≤ −35 dB | −56.4 dB worst (slow_cold) | `thd`, each corner | met |
-| noise | ≤ 400 µVrms | 123.8 µVrms | `noise`, tt, estimated from .noise | met |
-| power | ≤ 150 µW | 56.8 µW worst (code 16, Q = 1) | `power`, tt | met |
-| pd_current | ≤ 1 µA | 0.41 µA | `power`, tt | met |
-| cmfb_stability | ≥ 45° | 60.9° worst (fast_hot, node 2, code 31) | `cmfb`, each corner | met |
-| bias_startup | ≤ 1 µs | 0.462 µs worst (slow_cold) | `bias`, each corner | met |
+| lock_tt | ±12 % | +1.22 % (code 15, f0 5.061 MHz) | `loop`, tt | met |
+| search_f0 | ±12 % | −2.95 % (fast_hot, code 11) to +1.22 % | `loop`, each corner | met |
+| wakeup | ≤ 2 µs | 0.76 µs worst (fast_hot) | `loop`, each corner | met |
+| tune_low_tt | ≤ 2 MHz | 0.337 MHz | `tuning`, tt | met |
+| tune_high_tt | ≥ 10 MHz | 10.45 MHz | `tuning`, tt | met |
+| tuning_linearity | ≤ 3 % | 0.13 % worst | `tuning`, each corner | met |
+| slicer_offset | σ ≤ 10 mV | σ = 2.47 mV before trim | `slicer`, 30 mismatch samples at tt | met |
+| thd | ≤ −35 dB | −57.6 dB worst (tt) | `thd`, each corner | met |
+| noise | ≤ 400 µVrms | 126.5 µVrms | `noise`, tt, estimated from .noise | met |
+| power | ≤ 150 µW | 49.4 µW worst | `power`, tt | met |
+| pd_current | ≤ 1 µA | 0.44 µA | `power`, tt | met |
+| cmfb_stability | ≥ 45° | 59.7° worst (fast_hot) | `cmfb`, each corner | met |
+| bias_startup | ≤ 1 µs | 0.46 µs worst (slow_cold) | `bias`, each corner | met |
+| gm_linearity | ≤ 3 % | 8.3e-04 % worst | `array` (`signoff/gm_array.toml`), drawn and extracted, each corner | met |
 | model_f0, q10 | ≤ 2 %, 8 to 12 | none | the model is not built yet | pending |
 | logic_bench, flow_* | 0, ≥ 0 ns | none | the cocotb bench and the flow are not built yet | pending |
-| pd_current_hot (stretch) | ≤ 1 µA at 85 °C | 0.79 µA | `power`, tt at 85 °C | met |
-| first_decision_2mhz (own row) | ≥ 7.5 mV | 6.16 mV at fast_hot (8.73 at tt, 10.85 at slow_cold) | `tone2m`, each corner | missed, pending |
+| pd_current_hot (stretch) | ≤ 1 µA at 85 °C | 0.83 µA | `power`, tt at 85 °C | met |
+| trim_residual (own row) | 3σ ≤ 1.5 mV | 1.28 mV | `trim`, 30 mismatch samples at tt | met |
+| trim_range (own row) | ≥ 10 mV | 10.70 mV worst (slow_cold) | `trim_range`, each corner | met |
+| wake_after_pd (own row) | ≤ 2 µs | 1.95 µs worst (fast_hot, after 20 µs) | `wake`, each corner | met |
+| first_decision_2mhz (own row) | ≥ 7.5 mV | 6.97 mV at fast_hot | `tone2m`, each corner | missed, pending |
 | search_directed (own row) | 0 failures | 0 | `rtl`, directed Icarus test of the RTL | met |
 
-The bench wall times are in `doc/verification.rst`, the faults found in the plan and their cover in
-`doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
+The Q at each setting, the directed test's misses, the crossings and the loop on mismatch samples are in `doc/verification.rst`, the faults found in the plan and their cover in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
 
 ## Use
 
@@ -77,21 +79,26 @@ Two commands do all the work. The kit must be under `$PDK_ROOT` (default `/opt/p
 
 ```
 make loop    # the whole circuit searches against a 5 MHz reference at tt: prints code_found and f0_err_pct
-make test    # the project's tests: bench measurements (pytest) and the directed logic test (Icarus)
+make test    # the project's tests: bench measurements (pytest, installed from PyPI) and the directed logic test (Icarus)
 ```
 
-`make loop` takes about 20 minutes. `.ci/run` builds everything from source, runs `make test`,
-then runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`.
+`make loop` takes about 30 minutes. `make layout` draws gm_array into `build/layout/gm_array.gds`,
+which every filter bench simulates as extracted. `make crossings` and `make loop-mismatch` run the
+crossing corners and the loop on three mismatch samples, which are too long for CI. `.ci/run`
+builds everything from source, runs `make test`, then runs `signoff run` whole on each
+configuration in `signoff/` and prints `signoff/pending`.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff` (installed on the design machine, see
 `signoff help`). It judges every row of the locked limits in `signoff/duitune.limits.toml`
-through the configuration `signoff/duitune.toml`. Only a run whose last line is SIGNOFF PASS is
+through the configuration `signoff/duitune.toml`, and the drawn array's row, DRC and LVS through
+`signoff/gm_array.toml`. Only a run whose last line is SIGNOFF PASS is
 signed off. Until then the open items stand in `signoff/pending`, each with its reason, and the
 verdict is SIGNOFF OPEN at best.
 
 ## Tools
 
 ngspice 45 with d_cosim and Icarus Verilog 13 for the loop, Yosys with the kit's sg13g2 standard
-cells for the logic's netlist, Python 3 with pytest for the measurement tests.
+cells for the logic's netlist, KLayout's Python module with the kit's PCells for the layout, Python
+3 with pytest for the measurement tests.
