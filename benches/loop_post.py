@@ -21,10 +21,10 @@ DONE_SLACK_S = 20e-9
 CODE_READ_S = 100e-9
 
 
-def read_wave(path):
-    rows = read_rows(path, 1 + len(COLUMNS), least=100)
+def read_wave(path, columns=COLUMNS):
+    rows = read_rows(path, 1 + len(columns), least=100)
     wave = {"time": [r[0] for r in rows]}
-    for i, name in enumerate(COLUMNS, 1):
+    for i, name in enumerate(columns, 1):
         wave[name] = [r[i] for r in rows]
     return wave
 

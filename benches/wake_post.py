@@ -2,20 +2,12 @@
 
 from pathlib import Path
 
-from loop_post import edges, settle_time
-from wrdata import read_rows, run
+from loop_post import edges, read_wave, settle_time
+from wrdata import run
 
 COLUMNS = ("bp", "cm", "en")
 LOGIC_HIGH_V = 0.5
 PERIOD = 200e-9
-
-
-def read_wave(path):
-    rows = read_rows(path, 1 + len(COLUMNS), least=100)
-    wave = {"time": [r[0] for r in rows]}
-    for i, name in enumerate(COLUMNS, 1):
-        wave[name] = [r[i] for r in rows]
-    return wave
 
 
 def clip(wave, stop):
@@ -24,7 +16,7 @@ def clip(wave, stop):
 
 
 def main(folder):
-    wave = read_wave(Path(folder) / "wake_wave.txt")
+    wave = read_wave(Path(folder) / "wake_wave.txt", COLUMNS)
     downs = edges(wave["time"], wave["en"], LOGIC_HIGH_V, rising=False)
     ups = edges(wave["time"], wave["en"], LOGIC_HIGH_V, rising=True)
     if len(downs) != 2 or len(ups) != 2 or not downs[0] < ups[0] < downs[1] < ups[1]:
