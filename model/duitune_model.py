@@ -1,0 +1,198 @@
+"""Small-signal and decision model of the Duitune filter.
+
+The two integrating nodes are solved as a differential two-node circuit. Each array is a
+differential two-port whose admittances are a conductance and a capacitance, and each is linear in
+the number of enabled slices, so the residual capacitance that switching leaves and the output
+conductance of enabled and disabled slices both follow the code. With node 1 the bandpass output
+and node 2 the gyrator node,
+
+    f0 = sqrt(gm3 gm4 + G1 G2) / (2 pi sqrt(C1 C2))        ~ N gu / (2 pi sqrt(C1 C2))
+    Q  = sqrt(C1 / C2) N gu / (Gm2 + Gloss)
+    A0 = Gm1 / (Gm2 + Gloss)
+
+but f0, Q and the centre gain below come from the full response, which also carries Gm1's
+feedthrough and the arrays' reverse capacitance.
+"""
+
+import cmath
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from tuning_post import peak_frequency, quality_factor  # noqa: E402
+
+SLICES = 31
+Q_SETTINGS = (1, 2, 3, 5, 10)
+QSEL_SETTING = {0b00001: 1, 0b00010: 2, 0b00100: 3, 0b01000: 5, 0b10000: 10}
+
+
+@dataclass(frozen=True)
+class Admittance:
+    g: float
+    c: float
+
+    def at(self, s):
+        return self.g + s * self.c
+
+    def __add__(self, other):
+        return Admittance(self.g + other.g, self.c + other.c)
+
+    def scaled(self, k):
+        return Admittance(k * self.g, k * self.c)
+
+
+@dataclass(frozen=True)
+class TwoPort:
+    """Differential admittances: current into a port is (iP - iN)/2, its voltage vP - vN."""
+
+    y11: Admittance
+    y12: Admittance
+    y21: Admittance
+    y22: Admittance
+
+    def __add__(self, other):
+        return TwoPort(self.y11 + other.y11, self.y12 + other.y12, self.y21 + other.y21, self.y22 + other.y22)
+
+    def scaled(self, k):
+        return TwoPort(self.y11.scaled(k), self.y12.scaled(k), self.y21.scaled(k), self.y22.scaled(k))
+
+
+@dataclass(frozen=True)
+class Array:
+    """An array at code 0 (every slice on its dummy) and the step that each enabled slice adds."""
+
+    off: TwoPort
+    step: TwoPort
+
+    @classmethod
+    def from_codes(cls, at_zero, at_full):
+        return cls(at_zero, (at_full + at_zero.scaled(-1)).scaled(1 / SLICES))
+
+    def at(self, code):
+        return self.off + self.step.scaled(code)
+
+    @property
+    def gu(self):
+        """Transconductance of one slice, positive for a non-inverting slice."""
+        return self.step.y21.g
+
+
+@dataclass(frozen=True)
+class Slicer:
+    """Input-referred offset spread before and after trim, and the trim step."""
+
+    sigma_v: float
+    residual_sigma_v: float
+    trim_step_v: float
+
+    def trim_v(self, trim):
+        """Magnitude trim[3:0] in steps, added to the input for trim[4] = 0 and taken off for 1."""
+        magnitude = trim & 0b1111
+        return (1 if trim & 0b10000 == 0 else -1) * magnitude * self.trim_step_v
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    gm1: dict
+    gm2: dict
+    gm3: Array
+    gm4: Array
+    node1: Admittance
+    node2: Admittance
+    noise_v: dict
+
+    def node_matrix(self, code, q):
+        """Admittances of nodes 1 and 2, and the transadmittance from the input into node 1.
+
+        Array ports map onto the nodes as the biquad wires them: Gm1 from the input to node 1,
+        Gm2 from node 1 back to itself with its output reversed, Gm3 from node 1 to node 2 and Gm4
+        from node 2 back to node 1, reversed.
+        """
+        a1, a2 = self.gm1[q].at(code), self.gm2[q].at(code)
+        a3, a4 = self.gm3.at(code), self.gm4.at(code)
+        minus = lambda admittance: admittance.scaled(-1)
+        y11 = (self.node1 + a1.y22 + a2.y11 + minus(a2.y12) + minus(a2.y21) + a2.y22
+               + a3.y11 + a4.y22)
+        y12 = a3.y12 + minus(a4.y21)
+        y21 = a3.y21 + minus(a4.y12)
+        y22 = self.node2 + a3.y22 + a4.y11
+        return (y11, y12, y21, y22), minus(a1.y21)
+
+    def response(self, code, q, frequency):
+        """Node 1, the bandpass output, over the input, both differential."""
+        s = 2j * math.pi * frequency
+        (y11, y12, y21, y22), drive = self.node_matrix(code, q)
+        y11, y12, y21, y22 = (y.at(s) for y in (y11, y12, y21, y22))
+        return drive.at(s) * y22 / (y11 * y22 - y12 * y21)
+
+    def f0_estimate(self, code, q=5):
+        """sqrt(G11 G22 - G12 G21) / (2 pi sqrt(C1 C2)), the gyrator and loss terms over the node capacitances."""
+        (y11, y12, y21, y22), _ = self.node_matrix(code, q)
+        gyrator = y11.g * y22.g - y12.g * y21.g
+        if gyrator <= 0 or y11.c <= 0 or y22.c <= 0:
+            raise ValueError(f"{self.name}: no resonance at code {code}")
+        return math.sqrt(gyrator / (y11.c * y22.c)) / (2 * math.pi)
+
+    def grid(self, code, q, span, points):
+        centre = self.f0_estimate(code, q)
+        frequencies = [centre * math.exp(span * (2 * k / (points - 1) - 1)) for k in range(points)]
+        return frequencies, [abs(self.response(code, q, f)) for f in frequencies]
+
+    def f0(self, code, q=5):
+        return peak_frequency(*self.grid(code, q, span=0.15, points=61))
+
+    def quality(self, code, q):
+        return quality_factor(*self.grid(code, q, span=1.5, points=601))
+
+    def centre_gain(self, code, q):
+        return abs(self.response(code, q, self.f0(code, q)))
+
+    def code_nearest(self, frequency):
+        return min(range(1, SLICES + 1), key=lambda code: abs(self.f0(code) - frequency))
+
+    def edge_sample(self, code, q, f_ref, amplitude, phase=0.0, harmonics=()):
+        """Slicer input at REF's rising edge in the steady state, for a tone amplitude*sin(w t + phase).
+
+        harmonics lists (order, amplitude relative to the fundamental, phase) of the tone's other
+        components.
+        """
+        total = 0.0
+        for order, relative, angle in ((1, 1.0, phase), *harmonics):
+            h = self.response(code, q, order * f_ref)
+            total += amplitude * relative * abs(h) * math.sin(angle + cmath.phase(h))
+        return total
+
+    def settling(self, code, q, cycles, f_ref):
+        """Part of a step in the tone's envelope left after a number of REF cycles, exp(-pi f0 t / Q)."""
+        return math.exp(-math.pi * self.f0(code, q) / self.quality(code, q) * cycles / f_ref)
+
+
+def two_port(record):
+    return TwoPort(*(Admittance(*map(float, record[name])) for name in ("y11", "y12", "y21", "y22")))
+
+
+def array(record):
+    return Array.from_codes(two_port(record["code0"]), two_port(record["code31"]))
+
+
+def load(path):
+    """A corner's parameters as the model bench writes them; a missing or garbled entry raises."""
+    record = json.loads(Path(path).read_text())
+    return Corner(
+        name=str(record["corner"]),
+        gm1={q: array(record["gm1"][f"q{q}"]) for q in Q_SETTINGS},
+        gm2={q: array(record["gm2"][f"q{q}"]) for q in Q_SETTINGS},
+        gm3=array(record["gm3"]),
+        gm4=array(record["gm4"]),
+        node1=Admittance(*map(float, record["node1"])),
+        node2=Admittance(*map(float, record["node2"])),
+        noise_v={int(q): float(v) for q, v in record["noise_v"].items()},
+    )
+
+
+def load_slicer(record):
+    return Slicer(*(float(record[name]) for name in ("sigma_v", "residual_sigma_v", "trim_step_v")))
