@@ -8,7 +8,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl synth test-rtl test loop layout layout-png crossings loop-mismatch clean
+.PHONY: all rtl synth test-rtl test logic loop layout layout-png crossings loop-mismatch clean
 
 all: rtl synth
 
@@ -31,6 +31,21 @@ $(BUILD)/rtl/test_ctrl.vvp: tests/rtl/test_ctrl.sv $(RTL)
 
 test-rtl: $(BUILD)/rtl/test_ctrl.vvp
 	vvp -n $<
+
+# cocotb bench around the model, and the reset test
+# The slicer record is read from its own file until the corner's parameter
+# file carries it under "slicer".
+LOGIC_PARAMS := $(BUILD)/model_params_tt.json tb/slicer_tt.json
+COCOTB := cocotb==2.1.0
+
+$(BUILD)/logic/%.vvp: tb/%.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s $* -o $@ $^ $(CELL_MODELS) 2> $@.log || { cat $@.log; exit 1; }
+	@grep -v 'sorry: ifnone' $@.log || true
+
+logic: $(BUILD)/logic/logic_top.vvp $(BUILD)/logic/reset_test.vvp
+	python3 -m pip install -q --disable-pip-version-check $(COCOTB)
+	python3 tb/run_logic.py $(LOGIC_PARAMS)
 
 # synthesis on the kit's cells
 synth: $(BUILD)/synth/duitune_ctrl.spice
@@ -83,4 +98,4 @@ loop-mismatch: rtl
 
 # signoff keeps its run folders in build/ too, so only these are removed
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/synth
+	rm -rf $(BUILD)/rtl $(BUILD)/synth $(BUILD)/logic

@@ -136,6 +136,16 @@ Runt reset before the falling-edge vote
    it fell. The clock is now a kit mux selected by REF between SEN and SFALL, and the logic changes
    each enable only while REF deselects it.
 
+Missing tone not flagged near zero residual
+   With no tone at the filter, the logic bench's missing_tone test found range_err low in 2 of
+   its 16 searches (5 MHz, parts 1 and 7, residual offsets after trim of −0.14 and +0.18 mV). The
+   filter's noise at the slicer, 0.10 to 0.18 mV rms at Q = 1 to 5, then flips single
+   decisions. A falling-edge vote differs from its step's majority of three, which sets
+   tone_seen, and the trials read neither all lead nor all lag, so range_err stays low.
+   A run outside CI with 200 parts at each of 2 and 5 MHz left 82 of the 400 searches unflagged,
+   every one with a residual within ±0.27 mV. It is not mended, and the logic_bench row is
+   missed.
+
 Search
 ------
 
@@ -204,3 +214,13 @@ Found code read on the last trial
    held code replaced the last trial, and ``loop_post`` read the code at that instant. Three
    mismatch runs reported code 16 while the ring-down ran at code 15. The code is now read half a
    REF period after the tone stops.
+
+Logic bench read the outputs before reset
+   The cocotb bench started its REF and monitors in the same time step as it asserted reset, so
+   the first read found every output unknown. Reset is now asserted 1 ns before REF starts.
+
+Second crossing from the residual
+   The first listed-miss rule looked for the crossing of the Q = 5 samples plus the part's
+   residual offset over all codes. At 0.5 MHz the samples above code 21 are smaller than the
+   −0.30 mV residual of part 2, which gave a second sign change, and the lock test stopped. The
+   rule now looks only at the two codes that bracket the model's own crossing.

@@ -6,5 +6,6 @@ Duitune reference manual
 
    design
    verification
+   logic_bench
    design_review
    failures

@@ -90,6 +90,11 @@ configurations shared the machine's eight cores, so an idle machine is faster.
      - The directed Icarus test of the search logic
      - search_directed (own)
      - seconds
+   * - logic
+     - The cocotb bench of the search logic against the Python model, and the reset test (see the
+       logic bench chapter)
+     - logic_bench
+     - 10 s outside CI
    * - array (``signoff/gm_array.toml``)
      - The drawn array alone, extracted, inputs and outputs at VCM, tails from diodes at 150 nA a
        unit: transconductance at codes 1 and 8 to 31 and port capacitance at codes 1 and 31
