@@ -1,0 +1,252 @@
+"""The search of rtl/duitune_ctrl.sv run on the model, over a fixed-seed draw of slicer offsets.
+
+Each vote is the sign of the slicer input at REF's rising edge: the tone's part from the model,
+with the envelope still settling from the previous trial, plus the part's offset, the trim and
+the noise that .noise gives at the slicer input. The steps, settling waits, Q settings and repair
+follow the RTL.
+"""
+
+import csv
+import math
+import random
+import sys
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from duitune_model import Q_SETTINGS, Slicer, load
+
+TRIM_CODE = 16
+TONE_AMPLITUDE = 0.03
+VOTES = 3
+# (probe bit, Q setting, settling wait) of each step of the code search
+CODE_STEPS = ((16, 1, 3), (8, 2, 4), (4, 2, 4), (2, 5, 8), (1, 5, 8))
+TRIM_SIGN_WAIT = 3
+TRIM_BIT_WAIT = 1
+REPAIR_Q, REPAIR_WAIT = 5, 8
+
+
+@dataclass(frozen=True)
+class Tone:
+    amplitude: float = TONE_AMPLITUDE
+    phase: float = 0.0
+    harmonics: tuple = ()
+
+    @classmethod
+    def square(cls, amplitude=TONE_AMPLITUDE, phase=0.0, orders=(3, 5, 7, 9, 11)):
+        """A square tone whose fundamental has the given amplitude."""
+        return cls(amplitude, phase, tuple((n, 1 / n, n * phase) for n in orders))
+
+
+@dataclass
+class Result:
+    code: int
+    trim: int
+    range_err: bool
+
+
+class Tones:
+    """Steady slicer inputs and settling of one corner at one reference, shared by every part."""
+
+    def __init__(self, corner, f_ref, tone=Tone()):
+        self.corner, self.f_ref, self.tone = corner, f_ref, tone
+        self.steady = lru_cache(maxsize=None)(self._steady)
+        self.decay = lru_cache(maxsize=None)(self._decay)
+
+    def _steady(self, code, q, tone_on):
+        if not tone_on:
+            return 0.0
+        t = self.tone
+        return self.corner.edge_sample(code, q, self.f_ref, t.amplitude, t.phase, t.harmonics)
+
+    def _decay(self, code, q, cycles):
+        return self.corner.settling(code, q, cycles, self.f_ref)
+
+
+class Part:
+    """One filter and slicer: a corner's model with one drawn offset and its own noise."""
+
+    def __init__(self, corner, slicer, offset_v, f_ref, tone=Tone(), seed=1, tones=None):
+        self.corner, self.slicer, self.offset_v = corner, slicer, offset_v
+        self.tones = tones or Tones(corner, f_ref, tone)
+        self.random = random.Random(seed)
+        self.previous = 0.0
+
+    def noise(self, q):
+        table = self.corner.noise_v
+        return table[q] if q in table else table[min(table, key=lambda s: abs(s - q))]
+
+    def trial(self, code, q, wait, trim, tone_on):
+        """Majority of the votes after the settling wait; True where the slicer reads high."""
+        steady = self.tones.steady(code, q, tone_on)
+        start = self.previous
+        highs = 0
+        for vote in range(VOTES):
+            envelope = steady + (start - steady) * self.tones.decay(code, q, wait + vote)
+            level = envelope + self.offset_v + self.slicer.trim_v(trim) + self.random.gauss(0, self.noise(q))
+            highs += level > 0
+        self.previous = steady
+        return highs * 2 > VOTES
+
+    def trim_search(self):
+        trim = (1 << 4) if self.trial(TRIM_CODE, 1, TRIM_SIGN_WAIT, 0, False) else 0
+        for bit in (8, 4, 2, 1):
+            if self.trial(TRIM_CODE, 1, TRIM_BIT_WAIT, trim | bit, False) == bool(trim & 16):
+                trim |= bit
+        return trim
+
+    def trim_search_residual(self):
+        return self.offset_v + self.slicer.trim_v(self.trim_search())
+
+    def search(self, trimmed=True):
+        trim = self.trim_search() if trimmed else 0
+        approx = 0
+        for bit, q, wait in CODE_STEPS:
+            trial = approx | bit
+            if not self.trial(trial, q, wait, trim, True):
+                approx = trial
+        if approx == 31:
+            return Result(31, trim, True)
+        one_sided = approx == 0
+        approx = max(approx, 1)
+        trial = approx + (approx & 1)
+        lead = self.trial(trial, REPAIR_Q, REPAIR_WAIT, trim, True)
+        return Result(trial - lead, trim, one_sided)
+
+
+def zero_phase_code(corner, f_ref, q=5, tone=Tone()):
+    """Highest code whose slicer input at REF's rising edge is not above zero, 0 where none is."""
+    below = [code for code in range(1, 32)
+             if corner.edge_sample(code, q, f_ref, tone.amplitude, tone.phase, tone.harmonics) <= 0]
+    return max(below, default=0)
+
+
+def f0_error_pct(corner, code, f_ref):
+    return (corner.f0(code) / f_ref - 1) * 100
+
+
+def yield_share(corner, slicer, f_ref, parts, seed, trimmed=True, tone=Tone(), window_pct=12.0):
+    """Share of parts whose final f0 lies within the window, and the worst error seen."""
+    draw = random.Random(seed)
+    tones = Tones(corner, f_ref, tone)
+    inside, worst = 0, 0.0
+    for index in range(parts):
+        part = Part(corner, slicer, draw.gauss(0, slicer.sigma_v), f_ref, seed=seed * 100003 + index, tones=tones)
+        error = f0_error_pct(corner, part.search(trimmed).code, f_ref)
+        inside += abs(error) <= window_pct
+        worst = max(worst, abs(error))
+    return inside / parts, worst
+
+
+def trim_residual_rms(corner, slicer, parts, seed):
+    draw = random.Random(seed)
+    residuals = [Part(corner, slicer, draw.gauss(0, slicer.sigma_v), 1e6, seed=seed * 100003 + index)
+                 .trim_search_residual() for index in range(parts)]
+    return math.sqrt(sum(r * r for r in residuals) / parts)
+
+
+def in_range(corner, f_ref):
+    return corner.f0(1) <= f_ref <= corner.f0(31)
+
+
+def lock_error(corner, slicer, f_ref, tone, offset_v=0.0):
+    """f0 error of one part of the given offset, untrimmed, where only the tone can move the result."""
+    part = Part(corner, slicer, offset_v, f_ref, tone, seed=1)
+    return f0_error_pct(corner, part.search(trimmed=False).code, f_ref)
+
+
+def read_values(path, row):
+    """Values of one row in a signoff values.csv, by where they were measured; none fails."""
+    found = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] == row:
+                found.setdefault(record["where"], []).append(float(record["value"]))
+    if not found:
+        raise ValueError(f"{path}: no values of row {row}")
+    return found
+
+
+def sample_sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+
+
+REFERENCES = (2e6, 5e6, 10e6)
+PARTS = 400
+SEED = 7
+SKEWS_DEG = (-60, -45, -30, -15, 0, 15, 30, 45, 60)
+AMPLITUDES = (0.005, 0.01, 0.02, 0.03, 0.045)
+
+
+def load_runs(folder):
+    """Corners from the model bench's run folders, the trim step from trim_range, the offset from slicer."""
+    folder = Path(folder)
+    corners = {}
+    for path in sorted((folder / "filter/spec/model").glob("*/model_params.json")):
+        corners[path.parent.name] = load(path)
+    if "tt" not in corners:
+        raise ValueError(f"{folder}: no model_params.json at tt under filter/spec/model")
+    ranges = read_values(folder / "filter/spec/values.csv", "trim_range")
+    offsets = [v for values in read_values(folder / "slicer/spec/values.csv", "slicer_offset").values()
+               for v in values]
+    if len(offsets) < 10:
+        raise ValueError(f"only {len(offsets)} slicer offset samples")
+    sigma = sample_sigma(offsets) * 1e-3
+    slicers = {}
+    for name in corners:
+        if name not in ranges:
+            raise ValueError(f"trim_range has no value at {name}")
+        slicers[name] = Slicer(sigma_v=sigma, residual_sigma_v=0.0, trim_step_v=min(ranges[name]) / 15 * 1e-3)
+    return corners, slicers, len(offsets)
+
+
+def main(folder):
+    corners, slicers, samples = load_runs(folder)
+    print(f"slicer offset sigma {slicers['tt'].sigma_v * 1e3:.2f} mV from {samples} mismatch samples at tt")
+
+    print("\nf0 (MHz) at every code, Q 5")
+    print("code " + " ".join(f"{name:>10}" for name in corners))
+    for code in range(1, 32):
+        print(f"{code:4d} " + " ".join(f"{c.f0(code) / 1e6:10.4f}" for c in corners.values()))
+
+    print("\nQ at each setting, code nearest 5 MHz")
+    for name, c in corners.items():
+        code = c.code_nearest(5e6)
+        print(f"{name:>10} code {code:2d} " + " ".join(f"Q{q}={c.quality(code, q):.2f}" for q in Q_SETTINGS))
+
+    print(f"\nsearch yield within +-12 %, {PARTS} parts, seed {SEED}")
+    for name, c in corners.items():
+        slicer = slicers[name]
+        print(f"{name:>10} trim step {slicer.trim_step_v * 1e3:.3f} mV, residual rms after trim "
+              f"{trim_residual_rms(c, slicer, 200, SEED) * 1e3:.3f} mV")
+        for f_ref in REFERENCES:
+            note = "" if in_range(c, f_ref) else f"  outside this corner's range {c.f0(1) / 1e6:.2f} to {c.f0(31) / 1e6:.2f} MHz"
+            untrimmed = yield_share(c, slicer, f_ref, PARTS, SEED, trimmed=False)
+            trimmed = yield_share(c, slicer, f_ref, PARTS, SEED, trimmed=True)
+            print(f"{name:>10} {f_ref / 1e6:4.0f} MHz  untrimmed {untrimmed[0] * 100:6.2f} % (worst {untrimmed[1]:5.1f} %)"
+                  f"  trimmed {trimmed[0] * 100:6.2f} % (worst {trimmed[1]:5.1f} %){note}")
+
+    print("\nf0 error (%) against the tone's phase skew to REF, zero offset, 5 MHz")
+    print("skew_deg " + " ".join(f"{name + ' sine':>14} {name + ' square':>14}" for name in corners))
+    for skew in SKEWS_DEG:
+        phase = math.radians(skew)
+        cells = []
+        for name, c in corners.items():
+            for tone in (Tone(phase=phase), Tone.square(phase=phase)):
+                cells.append(f"{lock_error(c, slicers[name], 5e6, tone):14.2f}")
+        print(f"{skew:8d} " + " ".join(cells))
+
+    print(f"\nsearch yield within +-12 % against tone amplitude, trimmed, 5 MHz, {PARTS} parts")
+    for amplitude in AMPLITUDES:
+        shares = [yield_share(c, slicers[name], 5e6, PARTS, SEED, tone=Tone(amplitude))[0]
+                  for name, c in corners.items()]
+        print(f"{amplitude * 2e3:5.0f} mVpp " + " ".join(f"{name} {s * 100:6.2f} %" for name, s in zip(corners, shares)))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1])
+    except (OSError, ValueError, KeyError, IndexError) as error:
+        print(f"Error: model search: {error}")
+        sys.exit(1)
