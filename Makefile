@@ -8,7 +8,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl synth test-rtl test loop layout layout-png crossings loop-mismatch clean
+.PHONY: all rtl synth flow test-rtl test loop layout layout-png crossings loop-mismatch clean
 
 all: rtl synth
 
@@ -53,6 +53,11 @@ $(BUILD)/synth/duitune_ctrl.spice: $(BUILD)/synth/duitune_ctrl.raw.spice
 	@echo "cells = $$(grep -c '^X' $@)"
 	@echo "flip_flops = $$(grep -c ' sg13g2_df' $@)"
 
+# the logic through the stock OpenROAD flow to a routed layout, then its slacks and violations
+flow:
+	flow/flow.sh
+	python3 benches/flow_post.py $(BUILD)/flow/reports/ihp-sg13g2/duitune/base
+
 # unit tests of the benches' measurements, then the directed logic test; pytest comes from PyPI
 PYTEST := pytest==9.2.0
 
@@ -83,4 +88,4 @@ loop-mismatch: rtl
 
 # signoff keeps its run folders in build/ too, so only these are removed
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/synth
+	rm -rf $(BUILD)/rtl $(BUILD)/synth $(BUILD)/flow

@@ -5,6 +5,7 @@ Duitune reference manual
    :maxdepth: 2
 
    design
+   flow
    verification
    design_review
    failures

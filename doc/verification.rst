@@ -58,6 +58,12 @@ configurations shared the machine's eight cores, so an idle machine is faster.
        20 µs of power-down
      - wake_after_pd (own)
      - 3 min
+   * - flow
+     - ``flow/flow.sh``: the logic through the stock OpenROAD flow to a routed layout, timed at
+       the slow and fast corners, then ``benches/flow_post.py`` reads its slacks and violations
+       (physical flow chapter)
+     - flow_setup, flow_hold, flow_violations
+     - 3 min, outside CI
    * - thd
      - Finds the 5 MHz code by AC, then a 30 mVpp differential 5 MHz tone at Q = 2 and ten periods
        of spectrum

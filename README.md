@@ -63,7 +63,8 @@ Every figure below comes from one run: `signoff run` on both configurations insi
 | bias_startup | ≤ 1 µs | 0.46 µs worst (slow_cold) | `bias`, each corner | met |
 | gm_linearity | ≤ 3 % | 8.3e-04 % worst | `array` (`signoff/gm_array.toml`), drawn and extracted, each corner | met |
 | model_f0, q10 | ≤ 2 %, 8 to 12 | none | the model is not built yet | pending |
-| logic_bench, flow_* | 0, ≥ 0 ns | none | the cocotb bench and the flow are not built yet | pending |
+| logic_bench | 0 | none | the cocotb bench is not built yet | pending |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 25.07 ns, 0.116 ns (fast), 0 | `flow`, slow and fast corners in one run, outside the CI run above | met |
 | pd_current_hot (stretch) | ≤ 1 µA at 85 °C | 0.83 µA | `power`, tt at 85 °C | met |
 | trim_residual (own row) | 3σ ≤ 1.5 mV | 1.28 mV | `trim`, 30 mismatch samples at tt | met |
 | trim_range (own row) | ≥ 10 mV | 10.70 mV worst (slow_cold) | `trim_range`, each corner | met |
@@ -82,11 +83,13 @@ make loop    # the whole circuit searches against a 5 MHz reference at tt: print
 make test    # the project's tests: bench measurements (pytest, installed from PyPI) and the directed logic test (Icarus)
 ```
 
-`make loop` takes about 30 minutes. `make layout` draws gm_array into `build/layout/gm_array.gds`,
-which every filter bench simulates as extracted. `make crossings` and `make loop-mismatch` run the
-crossing corners and the loop on three mismatch samples, which are too long for CI. `.ci/run`
-builds everything from source, runs `make test`, then runs `signoff run` whole on each
-configuration in `signoff/` and prints `signoff/pending`.
+`make loop` takes about 30 minutes. `make flow` takes the logic through OpenROAD's stock flow to a
+routed layout in `build/flow` in about 3 minutes and prints its worst slacks and violation count.
+`make layout` draws gm_array into `build/layout/gm_array.gds`, which every filter bench simulates as
+extracted. `make crossings` and `make loop-mismatch` run the crossing corners and the loop on three
+mismatch samples, which are too long for CI. `.ci/run` builds everything from source, runs
+`make test`, then runs `signoff run` whole on each configuration in `signoff/` and prints
+`signoff/pending`.
 
 ## Sign-off
 
@@ -100,5 +103,5 @@ verdict is SIGNOFF OPEN at best.
 ## Tools
 
 ngspice 45 with d_cosim and Icarus Verilog 13 for the loop, Yosys with the kit's sg13g2 standard
-cells for the logic's netlist, KLayout's Python module with the kit's PCells for the layout, Python
-3 with pytest for the measurement tests.
+cells for the logic's netlist, OpenROAD-flow-scripts (`$FLOW_HOME`) for its layout, KLayout's Python
+module with the kit's PCells for the layout, Python 3 with pytest for the measurement tests.
