@@ -25,6 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from tuning_post import peak_frequency, quality_factor  # noqa: E402
 
 SLICES = 31
+SOURCE_OHM = 5e3
 Q_SETTINGS = (1, 2, 3, 5, 10)
 QSEL_SETTING = {0b00001: 1, 0b00010: 2, 0b00100: 3, 0b01000: 5, 0b10000: 10}
 
@@ -129,6 +130,12 @@ class Corner:
         y11, y12, y21, y22 = (y.at(s) for y in (y11, y12, y21, y22))
         return drive.at(s) * y22 / (y11 * y22 - y12 * y21)
 
+    def tone_response(self, code, q, frequency, source_ohm=SOURCE_OHM):
+        """Node 1 over a tone source of source_ohm a side, which Gm1's input admittance loads."""
+        s = 2j * math.pi * frequency
+        divider = 1 / (1 + 2 * source_ohm * self.gm1[q].at(code).y11.at(s))
+        return divider * self.response(code, q, frequency)
+
     def f0_estimate(self, code, q=5):
         """sqrt(G11 G22 - G12 G21) / (2 pi sqrt(C1 C2)), the gyrator and loss terms over the node capacitances."""
         (y11, y12, y21, y22), _ = self.node_matrix(code, q)
@@ -154,15 +161,15 @@ class Corner:
     def code_nearest(self, frequency):
         return min(range(1, SLICES + 1), key=lambda code: abs(self.f0(code) - frequency))
 
-    def edge_sample(self, code, q, f_ref, amplitude, phase=0.0, harmonics=()):
+    def edge_sample(self, code, q, f_ref, amplitude, phase=0.0, harmonics=(), source_ohm=SOURCE_OHM):
         """Slicer input at REF's rising edge in the steady state, for a tone amplitude*sin(w t + phase).
 
         harmonics lists (order, amplitude relative to the fundamental, phase) of the tone's other
-        components.
+        components. The tone comes through source_ohm a side.
         """
         total = 0.0
         for order, relative, angle in ((1, 1.0, phase), *harmonics):
-            h = self.response(code, q, order * f_ref)
+            h = self.tone_response(code, q, order * f_ref, source_ohm)
             total += amplitude * relative * abs(h) * math.sin(angle + cmath.phase(h))
         return total
 

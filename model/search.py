@@ -9,6 +9,7 @@ follow the RTL.
 import csv
 import math
 import random
+import re
 import sys
 from dataclasses import dataclass
 from functools import lru_cache
@@ -167,9 +168,16 @@ def read_values(path, row):
     return found
 
 
-def sample_sigma(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+def offset_sigma(by_where):
+    """The slicer_offset row's sigma in volts and its sample count, from where it says 'sigma of N samples'."""
+    for where, values in by_where.items():
+        match = re.search(r"sigma of (\d+) samples", where)
+        if match and len(values) == 1:
+            samples = int(match.group(1))
+            if samples < 10:
+                raise ValueError(f"only {samples} slicer offset samples")
+            return values[0] * 1e-3, samples
+    raise ValueError(f"no sigma of the slicer offset among {list(by_where)}")
 
 
 REFERENCES = (2e6, 5e6, 10e6)
@@ -188,17 +196,13 @@ def load_runs(folder):
     if "tt" not in corners:
         raise ValueError(f"{folder}: no model_params.json at tt under filter/spec/model")
     ranges = read_values(folder / "filter/spec/values.csv", "trim_range")
-    offsets = [v for values in read_values(folder / "slicer/spec/values.csv", "slicer_offset").values()
-               for v in values]
-    if len(offsets) < 10:
-        raise ValueError(f"only {len(offsets)} slicer offset samples")
-    sigma = sample_sigma(offsets) * 1e-3
+    sigma_v, samples = offset_sigma(read_values(folder / "slicer/spec/values.csv", "slicer_offset"))
     slicers = {}
     for name in corners:
         if name not in ranges:
             raise ValueError(f"trim_range has no value at {name}")
-        slicers[name] = Slicer(sigma_v=sigma, residual_sigma_v=0.0, trim_step_v=min(ranges[name]) / 15 * 1e-3)
-    return corners, slicers, len(offsets)
+        slicers[name] = Slicer(sigma_v=sigma_v, residual_sigma_v=0.0, trim_step_v=min(ranges[name]) / 15 * 1e-3)
+    return corners, slicers, samples
 
 
 def main(folder):

@@ -1,3 +1,4 @@
+import cmath
 import json
 import math
 import sys
@@ -95,3 +96,15 @@ def test_garbled_value_fails(tmp_path):
     data["node1"] = ["1e-12x", 0.0]
     with pytest.raises(ValueError):
         model.load(write(tmp_path, data))
+
+
+def test_tone_source_lags_by_its_rc(tmp_path):
+    data = record()
+    c_in = 0.2e-12
+    for q in model.Q_SETTINGS:
+        for code in ("code0", "code31"):
+            data["gm1"][f"q{q}"][code]["y11"] = [0.0, c_in]
+    corner = model.load(write(tmp_path, data))
+    f = corner.f0(16)
+    lag = cmath.phase(corner.tone_response(16, 5, f) / corner.response(16, 5, f))
+    assert lag == pytest.approx(-math.atan(2 * math.pi * f * 2 * model.SOURCE_OHM * c_in), rel=1e-3)

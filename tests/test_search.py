@@ -72,5 +72,9 @@ def test_read_values_fails_on_a_missing_row(tmp_path):
         search.read_values(path, "trim_range")
 
 
-def test_sample_sigma_known_answer():
-    assert search.sample_sigma([1.0, 3.0]) == pytest.approx(2 ** 0.5)
+def test_offset_sigma_reads_the_row_in_volts():
+    assert search.offset_sigma({"tt, sigma of 30 samples": [2.47]}) == (pytest.approx(2.47e-3), 30)
+    with pytest.raises(ValueError):
+        search.offset_sigma({"tt": [2.47]})
+    with pytest.raises(ValueError):
+        search.offset_sigma({"tt, sigma of 3 samples": [2.47]})
