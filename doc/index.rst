@@ -6,6 +6,7 @@ Duitune reference manual
 
    design
    flow
+   model
    verification
    design_review
    failures

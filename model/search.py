@@ -183,8 +183,8 @@ def offset_sigma(by_where):
 REFERENCES = (2e6, 5e6, 10e6)
 PARTS = 400
 SEED = 7
-SKEWS_DEG = (-60, -45, -30, -15, 0, 15, 30, 45, 60)
-AMPLITUDES = (0.005, 0.01, 0.02, 0.03, 0.045)
+SKEWS_DEG = tuple(range(-40, 45, 5))
+AMPLITUDES = (0.0005, 0.001, 0.0025, 0.005, 0.015, 0.03, 0.045)
 
 
 def load_runs(folder):
