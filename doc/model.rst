@@ -110,9 +110,8 @@ after 4, bits 1 and 0 and the repair step at Q 5 after 8. Each vote is the sign 
 edge sample with the envelope still settling from the previous trial (exp(−π f0 t / Q)), plus
 the part's offset, the trim and a noise draw. Offsets are drawn from the slicer's sigma with a
 fixed seed. ``make model-search`` runs the block benches and then the search, and writes
-``build/model_search/search.txt``. The tables below come from block runs on commit b57f965 and
-the search of commit 2db6911 with the tone's source divider of the commit after it, 400 parts
-each, seed 7.
+``build/model_search/search.txt``. The tables below come from the block runs above (commit b57f965)
+and the search as committed in 1861557, 400 parts each, seed 7.
 
 Share of parts whose f0 after the search lies within ±12 % of the reference, with the worst
 error met:

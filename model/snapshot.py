@@ -17,8 +17,8 @@ def main(folder):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
     slicer = slicers["tt"]
-    record["generated_by"] = (f"model/snapshot.py from `make model-search` on commit {commit}: the model bench "
-                              f"and trim_range at tt, and {samples} slicer mismatch samples; do not edit")
+    record["generated_by"] = (f"model/snapshot.py at commit {commit} from the run folder {folder} of `make model-search` "
+                              f"(the model bench and trim_range at tt, {samples} slicer mismatch samples); do not edit")
     record["slicer"] = {"sigma_v": slicer.sigma_v, "residual_sigma_v": trim_residual_rms(corners["tt"], slicer, 200, SEED),
                         "trim_step_v": slicer.trim_step_v}
     TARGET.parent.mkdir(parents=True, exist_ok=True)
