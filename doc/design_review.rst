@@ -31,8 +31,8 @@ design carries and the test or run that covers it. Runs named here are the bench
      - Bit 4 runs at Q = 1 (see R1), bits 3 and 2 at Q = 2, bits 1 and 0 at Q = 5, followed by a
        last step at Q = 5 (see R2). The slicer is sized for an offset sigma of 2.5 mV.
      - ``rtl`` bench (directed test: a wrong upper-bit decision near lock in both directions);
-       ``slicer`` bench (row slicer_offset). The model's search over the offset distribution is not
-       built yet.
+       ``slicer`` bench (row slicer_offset); ``make model-search``: 100 % of 400 trimmed parts within
+       ±12 % at 5 MHz at every corner (model chapter).
    * - DR3
      - A reference below f0(1), no tone, or an offset towards lead makes every trial lead. The
        search ends at code 0, no slice is on, both common-mode loops lose their actuator and
@@ -69,15 +69,16 @@ design carries and the test or run that covers it. Runs named here are the bench
        8 MHz.
      - breaks tune_high_tt
      - Tails of 150 nA at gm/Id near 29 /V, with C1 and C2 budgeted apart.
-     - ``tuning`` bench: ``f_high_mhz`` (row tune_high_tt). The model bench is not built yet.
+     - ``tuning`` bench: ``f_high_mhz`` (row tune_high_tt); ``model`` bench: C1 and C2 of each
+       corner (2.63 and 1.58 pF a side at tt).
    * - DR8
      - The 31 Gm1 main pairs feed the input forward through their gate-drain overlaps, so zero
        phase of BP/IN sits 1 to 2 % below the natural frequency.
      - uses most of model_f0's 2 %
      - f0 is defined as the natural frequency: the peak of \|BP/IN\| in AC and the ring-down
        corrected to ω0 in the loop. The search budget counts the feedthrough.
-     - ``tuning`` bench (peak of \|BP/IN\|) and ``loop`` bench (ring-down). The model, which must
-       carry the feedthrough, is not built yet.
+     - ``tuning`` bench (peak of \|BP/IN\|) and ``loop`` bench (ring-down); ``model`` bench, whose
+       arrays carry Gm1's feedthrough capacitance (row model_f0, 0.03 % worst).
    * - DR9
      - The ring-down at slow_cold starts near 24 mV, where compression lowers f0 by about 4 %, and
        the damped frequency is 0.5 % below ω0, so crossings from the first cycles flatter by 2 to
@@ -105,8 +106,8 @@ design carries and the test or run that covers it. Runs named here are the bench
      - ``tone2m`` bench: the slicer input at REF's rising edges with bit 4's trial against a 2 MHz
        reference (project row first_decision_2mhz). The plan's case was run once at tt outside CI,
        as the same deck with a 40 mVpp square tone and Q = 2: the slicer saw −2.0 mV and decided
-       lag, so the case held. The model's offset-distribution search at 2 and 10 MHz is not built
-       yet.
+       lag, so the case held. ``make model-search`` at 2 and 10 MHz (model chapter): every trimmed
+       part within ±12 % at 2 MHz at slow_cold and fast_hot, 88.5 % at tt (DR22).
    * - R2
      - fast_hot, lock just above code 11. A 1.6 σ offset keeps bit 2 (trial 12), the low bits then
        lead and the code ends at 12. The untried neighbour, 11, lags as it would if 12 were right,
@@ -151,8 +152,8 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
      - ``trim`` bench (residual over 30 samples, project row trim_residual) and ``trim_range``
        (every corner, project row trim_range); ``rtl`` bench (directed test with ±7.5 mV
        untrimmed, ±1.5 mV trimmed and ±7.5 mV with a working trim, at 126 lock positions, misses
-       listed); the loop on three mismatch samples (``make loop-mismatch``). The model's search
-       over the offset distribution is not built yet.
+       listed); the loop on three mismatch samples (``make loop-mismatch``); ``make model-search``
+       over 400 parts at each corner and reference.
    * - DR12
      - A tracking phase proposed for DR11 held the code where the decision reversed, so a climb
        from code 14 ended on 15 at tt.
@@ -167,7 +168,8 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
      - The NMOS input pairs now have W/L = 0.75 at the same gate area, which raises VGS and with
        it VDS, and the Q diodes were refitted. The Q line that tracks the loss is later work.
      - ``tuning`` bench: Q at each setting at the 5 MHz code at every corner (verification
-       chapter). The model's q10 is not built yet.
+       chapter); ``model`` bench: q10 (stretch) 10.55 at tt, 11.65 at slow_cold and 6.45 at
+       fast_hot, missed there.
    * - DR14
      - The trimmed search ends after the loop deck stopped its tone, so its last votes would see
        no tone.
@@ -228,3 +230,13 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
        by a constant ratio about it) and removes it before timing crossings.
      - ``tests/test_loop_post.py``: damped sines on ±2 mV of DC; the loop on three mismatch
        samples.
+   * - DR22
+     - The search keeps the highest code that lags the reference at the slicer, so its error lies
+       between minus one code step and zero. At 2 MHz a step is 16 to 22 % of f0, and at tt
+       2 MHz lies 0.9 % below f0(6): a residual offset decides between code 6 and code 5
+       (−16 %).
+     - 11.5 % of trimmed parts outside ±12 % at 2 MHz at tt; no row is set at 2 MHz
+     - None in this release. The error band could be centred by a repair step that compares the
+       two neighbours' phases, which is later work. The datasheet states the yield at 2, 5 and
+       10 MHz.
+     - ``make model-search`` (model chapter).
