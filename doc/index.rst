@@ -6,6 +6,7 @@ Duitune reference manual
 
    design
    flow
+   model
    verification
    logic_bench
    design_review
