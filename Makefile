@@ -33,9 +33,7 @@ test-rtl: $(BUILD)/rtl/test_ctrl.vvp
 	vvp -n $<
 
 # cocotb bench around the model, and the reset test
-# The slicer record is read from its own file until the corner's parameter
-# file carries it under "slicer".
-LOGIC_PARAMS := $(BUILD)/model_params_tt.json tb/slicer_tt.json
+LOGIC_PARAMS := tests/cases/model_tt.json
 COCOTB := cocotb==2.1.0
 
 $(BUILD)/logic/%.vvp: tb/%.sv $(RTL)

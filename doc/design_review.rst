@@ -184,8 +184,9 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
      - One vote a step at REF's falling edge. A tone inverts the sample half a period later, a DC
        residual does not, and a search with no step showing opposite decisions on the two edges
        raises range_err. The slicer clock is a kit mux of the two enables selected by REF.
-     - ``rtl`` bench: no tone with code-dependent offsets of 0.4 to 1 mV over several seeds. The
-       cocotb bench is not built yet.
+     - ``rtl`` bench: no tone with code-dependent offsets of 0.4 to 1 mV over several seeds.
+       ``logic`` bench: no tone with the model's noise over eight parts, which leaves range_err
+       low where the residual after trim is within the noise (see the design failures).
    * - DR16
      - Power-down entry lifted node 1's common mode by about 90 mV at tt and 140 mV at fast_hot,
        and the 40 nA keeper needed about 10 µs to restore it, so only the loop's 0.6 µs power-down

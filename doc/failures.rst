@@ -137,14 +137,13 @@ Runt reset before the falling-edge vote
    each enable only while REF deselects it.
 
 Missing tone not flagged near zero residual
-   With no tone at the filter, the logic bench's missing_tone test found range_err low in 2 of
-   its 16 searches (5 MHz, parts 1 and 7, residual offsets after trim of −0.14 and +0.18 mV). The
-   filter's noise at the slicer, 0.10 to 0.18 mV rms at Q = 1 to 5, then flips single
-   decisions. A falling-edge vote differs from its step's majority of three, which sets
-   tone_seen, and the trials read neither all lead nor all lag, so range_err stays low.
-   A run outside CI with 200 parts at each of 2 and 5 MHz left 82 of the 400 searches unflagged,
-   every one with a residual within ±0.27 mV. It is not mended, and the logic_bench row is
-   missed.
+   With no tone at the filter, the logic bench's missing_tone test found range_err low in 1 of
+   its 16 searches (5 MHz, part 7, a residual offset after trim of +0.12 mV). The filter's noise
+   at the slicer, 0.10 to 0.18 mV rms at Q = 1 to 5, then flips single decisions. A falling-edge
+   vote differs from its step's majority of three, which sets tone_seen, and the trials read
+   neither all lead nor all lag, so range_err stays low. A run outside CI with 200 parts at each
+   of 2 and 5 MHz left 77 of the 400 searches unflagged, every one with a residual within
+   ±0.22 mV. It is not mended, and the logic_bench row is missed.
 
 Search
 ------

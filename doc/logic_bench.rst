@@ -40,11 +40,10 @@ evaluation is the sum below, and ``dec`` is 1 when it is positive.
    * - Missing tone
      - The tone term is held at 0
 
-The parameter file is named once, by ``LOGIC_PARAMS`` in the Makefile. It holds a corner's file
-from the model bench and, while that file has no ``slicer`` record, a second file with the record
-alone (``tb/slicer_tt.json``). The figures below were made with the model bench's tt file and
-sigma_v = 2.47 mV, residual_sigma_v = 0.43 mV and trim_step_v = 0.71 mV. The eight parts have
-these offsets:
+The parameter file is named once, by ``LOGIC_PARAMS`` in the Makefile, and is now
+``tests/cases/model_tt.json``, the typical corner's filter parameters with the slicer record under
+``slicer`` (sigma_v = 2.47 mV, residual_sigma_v = 0.44 mV, trim_step_v = 0.742 mV). The eight parts
+have these offsets:
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +81,7 @@ case holds and the bracketing code on that side has a tone sample within the par
 offset after trim, plus three noise sigmas at Q = 5, of zero. That code can then read either way,
 and the logic cannot know the zero-phase code more closely than the trim leaves it. Every search
 must also leave the residual offset, offset plus ``trim_v(trim)``, within one trim step plus three
-noise sigmas at Q = 1 (0.71 + 0.31 mV).
+noise sigmas at Q = 1 (0.742 + 0.308 mV).
 
 Monitors run through every test and fail it when an output is unknown at a REF edge, when
 ``therm`` is not the thermometer code of ``code``, when ``qsel`` is not a one-hot Q setting, and
@@ -134,7 +133,7 @@ Results
 -------
 
 ``signoff sim signoff/duitune.toml logic`` prints ``failures = 1``, so the logic_bench row is
-missed. Of the 178 cases, 170 pass, 6 are listed misses and 2 fail. The reset test passes, and
+missed. Of the 178 cases, 175 pass, 2 are listed misses and 1 fails. The reset test passes, and
 so do six of the seven cocotb tests. ``build/logic/misses.txt`` lists every case that did not
 pass, and the bench prints the same lines.
 
@@ -144,22 +143,21 @@ pass, and the bench prints the same lines.
    * - Case
      - Outcome
      - Residual after trim
-   * - 1 MHz, parts 6, 7 and 8
+   * - 1 MHz, part 8
      - listed miss, code 2 against 3 or 4
-     - +0.34, +0.18 and +0.68 mV
-   * - 2 MHz, parts 6, 7 and 8
+     - +0.64 mV
+   * - 2 MHz, part 8
      - listed miss, code 5 against 6 or 7
-     - +0.34, +0.18 and +0.68 mV
-   * - missing tone, 5 MHz, part 1
-     - failure, range_err low at code 16
-     - −0.14 mV
+     - +0.64 mV
    * - missing tone, 5 MHz, part 7
      - failure, range_err low at code 3
-     - +0.18 mV
+     - +0.12 mV
 
-At 1 MHz the tone sample at code 3 is −0.11 mV and at 2 MHz the one at code 6 is −0.04 mV, so a
-positive residual makes those codes read lead and the lock ends one code lower. The missing-tone
-failures are a weakness of the logic and are described with the design failures.
+At 1 MHz the tone sample at code 3 is −0.39 mV and at 2 MHz the one at code 6 is −0.61 mV, so a
+residual of +0.64 mV makes those codes read lead and the lock ends one code lower. The noise
+during the trim search gives the same part different trims from one search to the next, so the
+residual is given for each case. The missing-tone failure is a weakness of the logic and is
+described with the design failures.
 
 Planted fault
 -------------

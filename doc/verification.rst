@@ -444,5 +444,5 @@ or garbled files, which must fail.
 Not run yet
 -----------
 
-The model and its bench, the cocotb bench with the reset test, the OpenROAD flow, the model's
-circuit fault and the logic fault are not built yet. ``signoff/pending`` lists each of them.
+The model and its bench, the OpenROAD flow and the model's circuit fault are not built yet.
+``signoff/pending`` lists each of them.

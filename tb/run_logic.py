@@ -1,9 +1,8 @@
 """Runs the cocotb logic bench and the reset test, and prints the failed tests of both as failures.
 
-usage: python3 tb/run_logic.py PARAMS [SLICER]
+usage: python3 tb/run_logic.py PARAMS
 
-PARAMS is a corner's parameter file from the model bench. Its "slicer" record may instead come from
-SLICER, a JSON file that holds that record alone.
+PARAMS is a corner's parameter file from the model bench, with the slicer record under "slicer".
 """
 
 import json
@@ -20,11 +19,9 @@ TEST_MODULE = ROOT / "tb" / "test_logic.py"
 SLICER_KEYS = ("sigma_v", "residual_sigma_v", "trim_step_v")
 
 
-def merge_params(params, slicer=None):
-    """The corner's record with its slicer record, from the second file where one is given."""
+def read_params(params):
+    """The corner's record, which must hold a whole slicer record."""
     record = json.loads(Path(params).read_text())
-    if slicer is not None:
-        record["slicer"] = json.loads(Path(slicer).read_text())
     if "slicer" not in record:
         raise ValueError(f"{params}: no slicer record")
     missing = [key for key in SLICER_KEYS if key not in record["slicer"]]
@@ -120,11 +117,11 @@ def run_reset_test():
 
 
 def main(arguments):
-    if len(arguments) not in (1, 2):
+    if len(arguments) != 1:
         sys.exit(__doc__)
     BUILD.mkdir(parents=True, exist_ok=True)
     try:
-        record = merge_params(*arguments)
+        record = read_params(arguments[0])
         (BUILD / "params.json").write_text(json.dumps(record, indent=1))
         outcomes, cases = run_cocotb()
         reset_passed, reset_problems = run_reset_test()

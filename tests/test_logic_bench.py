@@ -158,16 +158,17 @@ def test_reset_verdict():
         run_logic.reset_verdict("PASS reset_test\nFAIL reset_test\n")
 
 
-def test_slicer_record_merged(tmp_path):
-    corner = tmp_path / "corner.json"
-    corner.write_text(json.dumps({"corner": "tt"}))
-    record = tmp_path / "slicer.json"
-    record.write_text(json.dumps({"sigma_v": 1, "residual_sigma_v": 2, "trim_step_v": 3}))
-    assert run_logic.merge_params(corner, record)["slicer"]["trim_step_v"] == 3
+def test_slicer_record_required(tmp_path):
+    params = tmp_path / "model.json"
+    slicer = {"sigma_v": 1, "residual_sigma_v": 2, "trim_step_v": 3}
+    params.write_text(json.dumps({"corner": "tt", "slicer": slicer}))
+    assert run_logic.read_params(params)["slicer"]["trim_step_v"] == 3
+    params.write_text(json.dumps({"corner": "tt"}))
     with pytest.raises(ValueError):
-        run_logic.merge_params(corner)
-    record.write_text(json.dumps({"sigma_v": 1, "trim_step_v": 3}))
+        run_logic.read_params(params)
+    del slicer["residual_sigma_v"]
+    params.write_text(json.dumps({"corner": "tt", "slicer": slicer}))
     with pytest.raises(ValueError):
-        run_logic.merge_params(corner, record)
+        run_logic.read_params(params)
     with pytest.raises(OSError):
-        run_logic.merge_params(tmp_path / "missing.json", record)
+        run_logic.read_params(tmp_path / "missing.json")

@@ -63,7 +63,7 @@ Every figure below comes from one run: `signoff run` on both configurations insi
 | bias_startup | ≤ 1 µs | 0.46 µs worst (slow_cold) | `bias`, each corner | met |
 | gm_linearity | ≤ 3 % | 8.3e-04 % worst | `array` (`signoff/gm_array.toml`), drawn and extracted, each corner | met |
 | model_f0, q10 | ≤ 2 %, 8 to 12 | none | the model is not built yet | pending |
-| logic_bench | 0 | none | the cocotb bench is not built yet | pending |
+| logic_bench | 0 | 1 failed test (missing_tone, see `doc/logic_bench.rst`) | `logic`, outside the CI run above | missed, pending |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 25.07 ns, 0.116 ns (fast), 0 | `flow`, slow and fast corners in one run, outside the CI run above | met |
 | pd_current_hot (stretch) | ≤ 1 µA at 85 °C | 0.83 µA | `power`, tt at 85 °C | met |
 | trim_residual (own row) | 3σ ≤ 1.5 mV | 1.28 mV | `trim`, 30 mismatch samples at tt | met |
