@@ -4,6 +4,7 @@ Duitune reference manual
 .. toctree::
    :maxdepth: 2
 
+   datasheet
    design
    flow
    model

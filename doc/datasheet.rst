@@ -1,0 +1,389 @@
+Datasheet
+=========
+
+Duitune is a tunable, fully differential Gm-C bandpass filter for the IF of a duty-cycled low-IF
+receiver, on IHP SG13G2 at 1.2 V. One second-order section of four switched transconductor arrays
+sets its centre frequency from 0.34 to 10.45 MHz at tt in 31 equal steps, with a Q of 1, 2, 3, 5
+or 10. An on-chip search trims the phase slicer's offset, then finds the code whose centre
+frequency matches a reference clock (REF) against a search tone, and holds it through power-down,
+so the filter wakes in under 2 µs with no retune. The filter draws under 50 µW at any code and
+under 1 µA in power-down.
+
+Every figure below names its source: the model, the schematic, or the extracted layout (the four
+transconductor arrays are simulated as drawn and extracted in every filter bench; the bias, CMFB
+and slicer are schematics with estimated wire loads). "CI run of 9deec61" is ``.ci/run`` on that
+commit in a fresh clone; other runs are named where they are used.
+
+Block diagram
+-------------
+
+::
+
+    INP/INN ──[Gm1 ×31]──► node 1 (C1) ── BPP/BPN ──► next stage
+                            ▲    │  ▲
+                  [Gm2 ×31]─┘    │  └──[Gm4 ×31]◄── node 2 (C2) ◄──[Gm3 ×31]◄── node 1
+                                 └──► [slicer, 5-bit trim] ── DEC ──► duitune_ctrl
+    [bias: constant-gm, Q line]   [CMFB ×2]                 REF ──► duitune_ctrl ──► T1…T31, QSEL, TRIM, SEN, SFALL, TONE
+
+Pins
+----
+
+Analog core (``duitune_core``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA, VDDD, VSS
+     - supply
+     - 1.2 V analog and digital supplies, ground
+   * - INP, INN
+     - in
+     - filter input, common mode at VDDA/2; the search tone is applied here
+   * - BPP, BPN
+     - out
+     - bandpass output, common mode at VCM; the benches load it with one transconductor array
+   * - REF
+     - in
+     - reference clock, also the logic's clock; selects the slicer clock
+   * - EN
+     - in
+     - enable; low holds every node at VCM and draws under 1 µA
+   * - T1 … T31
+     - in
+     - thermometer code from the logic
+   * - QSEL1, QSEL2, QSEL3, QSEL5, QSEL10
+     - in
+     - one-hot Q setting
+   * - SEN, SFALL
+     - in
+     - slicer enables for REF's rising and falling edges
+   * - TRIM4 … TRIM0
+     - in
+     - slicer trim, sign and magnitude
+   * - DEC
+     - out
+     - slicer decision, high when BPP is above BPN
+   * - VCM
+     - out
+     - common-mode reference, VDDA/2
+
+Search logic (``duitune_ctrl``, on REF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - REF, at most 10 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, low active; the held code resets to 16
+   * - en
+     - in
+     - enable, synchronised; a search may start 8 REF cycles after it rises
+   * - start
+     - in
+     - rising edge starts a search when ready; ignored while busy
+   * - q_code[2:0]
+     - in
+     - Q after the search: 0 Q 1, 1 Q 2, 2 Q 3, 3 Q 5, 4 Q 10, others Q 1
+   * - dec
+     - in
+     - slicer decision
+   * - therm[30:0], qsel[4:0], trim[4:0], sen, sfall
+     - out
+     - to the core
+   * - tone
+     - out
+     - high while the search tone must be applied
+   * - busy, done, range_err
+     - out
+     - search in progress, search ended, reference outside the range or no tone seen
+   * - code[4:0]
+     - out
+     - the held code, or the trial code while busy
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - VDDA, VDDD
+     - 1.14 to 1.26 V
+   * - Temperature
+     - 0 to 85 °C
+   * - REF
+     - 0.25 to 10 MHz within the corner's tuning range, 50 % duty
+   * - Input source
+     - 5 kΩ a side (the benches' source), common mode VDDA/2
+   * - Output load
+     - one transconductor array of the next stage
+
+Search tone
+-----------
+
+The search tone is applied at INP/INN while ``tone`` is high. It is a differential sine at REF's
+frequency, rising through zero at REF's rising edge, from 5 kΩ a side. The model's search
+(``make model-search``, model chapter) sets its tolerances at 5 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Basis
+   * - Amplitude
+     - 60 mVpp nominal; 10 mVpp or more for every one of 400 trimmed parts within ±12 % at every
+       corner; 5 mVpp gives 78.75 % at fast_hot
+     - model
+   * - Phase to REF
+     - −25° to +30° (sine), −25° to +25° (square of the same fundamental), positive leading REF
+     - model, zero offset, without the slicer's sampling delay
+   * - Harmonics
+     - a square tone (odd harmonics 1/n) moves the result by at most one code within −25° to +25°
+     - model
+
+The transistor loop (``loop`` bench) uses the 60 mVpp sine at zero phase.
+
+Performance
+-----------
+
+Rows of the specification and the project's own rows. "Extracted" means the filter with its
+arrays as drawn and extracted and its other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 24 14 28
+
+   * - Row
+     - Limit
+     - Figure
+     - Source
+     - Run
+   * - lock_tt
+     - ±12 %
+     - +1.22 % (code 15, 5.061 MHz)
+     - extracted
+     - ``loop``, tt, CI run of 9deec61
+   * - search_f0
+     - ±12 %
+     - −2.95 % (fast_hot, code 11) to +1.22 %
+     - extracted
+     - ``loop``, every corner, CI run of 9deec61
+   * - wakeup
+     - ≤ 2 µs
+     - 0.76 µs worst
+     - extracted
+     - ``loop``, every corner, CI run of 9deec61
+   * - tune_low_tt
+     - ≤ 2 MHz
+     - 0.337 MHz
+     - extracted
+     - ``tuning``, CI run of 9deec61
+   * - tune_high_tt
+     - ≥ 10 MHz
+     - 10.45 MHz
+     - extracted
+     - ``tuning``, CI run of 9deec61
+   * - tuning_linearity
+     - ≤ 3 %
+     - 0.13 % worst
+     - extracted
+     - ``tuning``, every corner, CI run of 9deec61
+   * - slicer_offset
+     - σ ≤ 10 mV
+     - σ = 2.47 mV before trim
+     - schematic
+     - ``slicer``, 30 samples at tt, CI run of 9deec61
+   * - thd
+     - ≤ −35 dB
+     - −57.6 dB worst
+     - extracted
+     - ``thd``, 30 mVpp, Q 2, every corner, CI run of 9deec61
+   * - noise
+     - ≤ 400 µVrms
+     - 126.5 µVrms, estimated from .noise
+     - extracted
+     - ``noise``, tt, CI run of 9deec61
+   * - power
+     - ≤ 150 µW
+     - 49.4 µW worst over code
+     - extracted
+     - ``power``, tt, CI run of 9deec61
+   * - pd_current
+     - ≤ 1 µA
+     - 0.44 µA
+     - extracted
+     - ``power``, tt, CI run of 9deec61
+   * - pd_current_hot (stretch)
+     - ≤ 1 µA
+     - 0.83 µA at 85 °C
+     - extracted
+     - ``power``, CI run of 9deec61
+   * - cmfb_stability
+     - ≥ 45°
+     - 59.7° worst
+     - schematic
+     - ``cmfb``, every corner, CI run of 9deec61
+   * - bias_startup
+     - ≤ 1 µs
+     - 0.46 µs worst
+     - schematic
+     - ``bias``, every corner, CI run of 9deec61
+   * - gm_linearity
+     - ≤ 3 %
+     - 8.3e-4 % worst
+     - extracted
+     - ``array`` in ``signoff/gm_array.toml``, CI run of 9deec61
+   * - model_f0
+     - ≤ 2 %
+     - 0.032 % worst
+     - model against extracted
+     - ``model``, every corner, commit b57f965 (model chapter)
+   * - q10 (stretch)
+     - 8 to 12
+     - 10.55 tt, 11.65 slow_cold, 6.45 fast_hot (missed)
+     - model
+     - ``model``, commit b57f965
+   * - logic_bench
+     - 0 failures
+     - see the logic bench chapter
+     - RTL with the model
+     - ``logic``
+   * - flow_setup, flow_hold
+     - ≥ 0 ns
+     - 25.07 ns, 0.116 ns (fast corner)
+     - routed layout
+     - ``flow``, outside CI (flow chapter)
+   * - flow_violations
+     - 0
+     - 0
+     - routed layout
+     - ``flow``, outside CI
+   * - trim_residual (own)
+     - 3σ ≤ 1.5 mV
+     - 1.28 mV
+     - schematic
+     - ``trim``, 30 samples at tt, CI run of 9deec61
+   * - trim_range (own)
+     - ≥ 10 mV
+     - 10.70 mV worst (slow_cold)
+     - schematic
+     - ``trim_range``, CI run of 9deec61
+   * - wake_after_pd (own)
+     - ≤ 2 µs
+     - 1.95 µs worst (fast_hot, after 20 µs)
+     - extracted
+     - ``wake``, CI run of 9deec61
+   * - first_decision_2mhz (own)
+     - ≥ 7.5 mV
+     - 6.97 mV at fast_hot, missed after three attempts
+     - extracted
+     - ``tone2m``, CI run of 9deec61
+   * - search_directed (own)
+     - 0 failures
+     - 0
+     - RTL
+     - ``rtl``, CI run of 9deec61
+
+Q at each setting
+-----------------
+
+Q at the code nearest 5 MHz. The tuning bench fits it on the extracted filter (CI run of
+9deec61); the model gives it from its own response (commit b57f965).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Q settings 1 / 2 / 3 / 5 / 10, extracted
+     - model
+     - Centre gain, extracted
+   * - tt
+     - 15
+     - 1.07 / 2.04 / 3.13 / 5.16 / 10.48
+     - 1.06 / 2.02 / 3.11 / 5.16 / 10.55
+     - 0.92 / 0.88 / 0.84 / 0.76 / 0.56
+   * - slow_cold
+     - 19 (model 20)
+     - 1.09 / 2.09 / 3.25 / 5.47 / 11.49
+     - 1.06 / 2.07 / 3.24 / 5.48 / 11.65
+     - 0.93 / 0.90 / 0.86 / 0.79 / 0.59
+   * - fast_hot
+     - 11
+     - 1.02 / 1.82 / 2.64 / 3.95 / 6.43
+     - 1.03 / 1.82 / 2.64 / 3.95 / 6.45
+     - 0.86 / 0.79 / 0.72 / 0.60 / 0.38
+
+At fast_hot the Q = 3, 5 and 10 settings fall short, because the array loss grows with the NMOS
+inputs' output conductance.
+
+Centre frequency against code
+-----------------------------
+
+f0 from the model at Q 5 (``make model-search``, commit b57f965):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (MHz)
+     - slow_cold (MHz)
+     - fast_hot (MHz)
+   * - 1
+     - 0.336
+     - 0.250
+     - 0.466
+   * - 8
+     - 2.692
+     - 1.998
+     - 3.539
+   * - 16
+     - 5.387
+     - 3.999
+     - 7.068
+   * - 31
+     - 10.451
+     - 7.756
+     - 13.702
+
+A 10 MHz reference lies outside slow_cold's range (0.25 to 7.76 MHz): the search ends at code 31
+with range_err set.
+
+Search yield
+------------
+
+Share of 400 parts of a fixed-seed offset draw (σ = 2.47 mV) whose f0 after the trimmed search
+lies within ±12 % of the reference, from the model (model chapter): 100 % at 5 and 10 MHz at
+every corner where the reference is in range, and at 2 MHz 88.50 % at tt, 100 % at slow_cold and
+at fast_hot. The search keeps the highest code that lags, so its error lies between minus one
+code step and zero; at 2 MHz a step is 16 to 22 % of f0 (design review, DR22).
+
+Wake-up and power-down
+----------------------
+
+Wake-up from EN to gain within 1 dB and output common mode within 10 mV is 0.76 µs worst after
+the loop's 0.6 µs power-down, and 1.95 µs worst at fast_hot after 20 µs (``loop`` and ``wake``,
+CI run of 9deec61). At ff and 85 °C the N-tail leakage lets VCM sink during a long power-down,
+which sets that margin. Power-down current is 0.44 µA at tt and 0.83 µA at 85 °C with REF
+running.
+
+Layout
+------
+
+The transconductor array is drawn with the kit's PCells: a unit of 8.96 by 15 µm, 33 units
+(31 slices and two end dummies) in a common-centroid row of 296 µm. The search logic is placed and
+routed by the stock OpenROAD flow (519 cells with buffers, 6552 µm² of cells, in a 140 µm die).
+
+.. image:: gm_array_layout.png
+   :width: 100%
