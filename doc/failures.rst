@@ -204,3 +204,18 @@ Found code read on the last trial
    held code replaced the last trial, and ``loop_post`` read the code at that instant. Three
    mismatch runs reported code 16 while the ring-down ran at code 15. The code is now read half a
    REF period after the tone stops.
+
+Noise analysis under KLU
+   The model bench's first deck ran .noise with ``option klu``, which ngspice does not support
+   for noise, and no ``onoise_total`` was made. The noise runs now have a deck of their own
+   without KLU.
+
+Model search one code low
+   The first search on the model ended on code 14 at tt and 5 MHz where the transistor loop ends
+   on code 15. The model took the tone's phase at the core's input pins, but the tone comes
+   through 5 kΩ a side into Gm1's input capacitance, which lags it by about 4° at 5 MHz. The
+   model now carries that divider, and ends on the loop's code at every corner.
+
+Offset samples not in the table
+   The search first read the slicer's 30 offsets from the signoff table, which holds only the
+   row's sigma with its sample count. It now reads the sigma and the count from that row.
