@@ -152,9 +152,13 @@ Each step applies its trial, waits 3, 4 or 8 REF cycles at Q = 1, 2 or 5 and tak
 of three decisions at rising edges. Within the wait it also takes one decision at a falling edge,
 1.5 to 6.5 cycles after the trial was applied. A trial bit is kept where the output lags. In the
 last step the code steps down by one if c leads and up by one if c + 1 lags. The code never goes
-below 1. range_err is set when all five bit decisions agree, and when no step gave a falling-edge
-decision opposite to its rising-edge majority, because a tone inverts the sample half a period
-later and a DC residual does not. The longest search takes 75 REF cycles (15.0 µs at 5 MHz).
+below 1. range_err is set when all five bit decisions agree, and when no step at Q = 5 gave a
+falling-edge decision opposite to its rising-edge majority, because a tone inverts the sample half
+a period later and a DC residual does not. The steps at Q = 5 run with the trim one step short of
+the one found, so the slicer reads as it did untrimmed by at least a step (0.74 mV at tt), about
+four noise sigmas. With no tone every such decision then reads the same way. The step moves the
+lock by about a tenth of a code near lock, and the upper bits keep the full trim because their
+trials at Q = 1 and 2 can see under 2 mV. The longest search takes 75 REF cycles (15.0 µs at 5 MHz).
 Afterwards the code and trim are held with Q from q_code, also through power-down. If en falls
 during a search, the old code and trim come back.
 

@@ -143,7 +143,11 @@ Missing tone not flagged near zero residual
    vote differs from its step's majority of three, which sets tone_seen, and the trials read
    neither all lead nor all lag, so range_err stays low. A run outside CI with 200 parts at each
    of 2 and 5 MHz left 77 of the 400 searches unflagged, every one with a residual within
-   ±0.22 mV. It is not mended, and the logic_bench row is missed.
+   ±0.22 mV. The steps at Q = 5 now run one trim step short of the trim found, and only they
+   count as showing the tone, so with no tone their decisions all read the way the untrimmed
+   slicer read. Running the whole search one step short was tried first: at 0.2 MHz the trials
+   at Q = 1 see about 1 mV of tone, less than the step's extra offset, and the search ended at
+   code 31 instead of code 1. With the step at Q = 5 alone every missing-tone case is flagged.
 
 Search
 ------

@@ -46,6 +46,13 @@ class Result:
     range_err: bool
 
 
+def one_step_short(trim):
+    """The trim of the steps at Q 5, one step short of the trim found, which leaves the slicer
+    reading as it read untrimmed by at least a step."""
+    magnitude, sign = trim & 0b1111, trim & 0b10000
+    return sign | (magnitude - 1) if magnitude else (sign ^ 0b10000) | 1
+
+
 class Tones:
     """Steady slicer inputs and settling of one corner at one reference, shared by every part."""
 
@@ -101,17 +108,18 @@ class Part:
 
     def search(self, trimmed=True):
         trim = self.trim_search() if trimmed else 0
+        fine = one_step_short(trim)
         approx = 0
         for bit, q, wait in CODE_STEPS:
             trial = approx | bit
-            if not self.trial(trial, q, wait, trim, True):
+            if not self.trial(trial, q, wait, fine if q == REPAIR_Q else trim, True):
                 approx = trial
         if approx == 31:
             return Result(31, trim, True)
         one_sided = approx == 0
         approx = max(approx, 1)
         trial = approx + (approx & 1)
-        lead = self.trial(trial, REPAIR_Q, REPAIR_WAIT, trim, True)
+        lead = self.trial(trial, REPAIR_Q, REPAIR_WAIT, fine, True)
         return Result(trial - lead, trim, one_sided)
 
 
@@ -151,9 +159,9 @@ def in_range(corner, f_ref):
 
 
 def lock_error(corner, slicer, f_ref, tone, offset_v=0.0):
-    """f0 error of one part of the given offset, untrimmed, where only the tone can move the result."""
+    """f0 error of one trimmed part of the given offset, where the tone moves the result."""
     part = Part(corner, slicer, offset_v, f_ref, tone, seed=1)
-    return f0_error_pct(corner, part.search(trimmed=False).code, f_ref)
+    return f0_error_pct(corner, part.search().code, f_ref)
 
 
 def read_values(path, row):
@@ -231,7 +239,7 @@ def main(folder):
             print(f"{name:>10} {f_ref / 1e6:4.0f} MHz  untrimmed {untrimmed[0] * 100:6.2f} % (worst {untrimmed[1]:5.1f} %)"
                   f"  trimmed {trimmed[0] * 100:6.2f} % (worst {trimmed[1]:5.1f} %){note}")
 
-    print("\nf0 error (%) against the tone's phase skew to REF, zero offset, 5 MHz")
+    print("\nf0 error (%) against the tone's phase skew to REF, zero offset, trimmed, 5 MHz")
     print("skew_deg " + " ".join(f"{name + ' sine':>14} {name + ' square':>14}" for name in corners))
     for skew in SKEWS_DEG:
         phase = math.radians(skew)

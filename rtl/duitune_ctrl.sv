@@ -30,6 +30,7 @@ module duitune_ctrl (
   // search steps
   localparam logic [3:0] TRIM_SIGN = 4'd0;
   localparam logic [3:0] CODE_FIRST = 4'd5;
+  localparam logic [3:0] FINE_FIRST = 4'd8;
   localparam logic [3:0] CODE_LAST = 4'd9;
   localparam logic [3:0] REPAIR = 4'd10;
 
@@ -62,7 +63,7 @@ module duitune_ctrl (
 
   // search state
   logic [4:0] held, held_trim, approx, trim_work;
-  logic [4:0] probe, code_trial, trim_trial, settled;
+  logic [4:0] probe, code_trial, trim_trial, trim_search, settled;
   logic [4:0] result;
   logic [3:0] step, settle, last_vote;
   logic [1:0] leads;
@@ -117,6 +118,15 @@ module duitune_ctrl (
 
   // trim[4] = 0 adds the magnitude to the slicer input, so a slicer that
   // reads high at zero trim needs trim[4] = 1
+  // The steps at Q = 5 run one step short of the trim, which leaves the
+  // slicer reading the way it read before trim by at least a step, and only
+  // they can show the tone. Noise then cannot turn a missing tone into mixed
+  // decisions. Near lock the tone moves node 1 by several mV a code at
+  // Q = 5, so the step moves the lock by about a tenth of a code, and the
+  // upper bits, whose trials at Q = 1 may see under 2 mV, keep the full trim.
+  assign trim_search = (trim_work[3:0] != 4'd0) ? {trim_work[4], trim_work[3:0] - 4'd1}
+                                                : {~trim_work[4], 4'd1};
+
   always_comb
     case (step)
       TRIM_SIGN: trim_trial = 5'b00000;
@@ -124,7 +134,7 @@ module duitune_ctrl (
       4'd2:      trim_trial = trim_work | 5'b00100;
       4'd3:      trim_trial = trim_work | 5'b00010;
       4'd4:      trim_trial = trim_work | 5'b00001;
-      default:   trim_trial = trim_work;
+      default:   trim_trial = (step >= FINE_FIRST) ? trim_search : trim_work;
     endcase
 
   // search
@@ -199,7 +209,7 @@ module duitune_ctrl (
         count <= READY_COUNT;
 
       end else begin
-        if (fall_lead != majority) tone_seen <= 1'b1;
+        if (fall_lead != majority && step >= FINE_FIRST) tone_seen <= 1'b1;
         count <= 4'd0;
         leads <= 2'd0;
 

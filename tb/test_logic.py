@@ -7,6 +7,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import duitune_model as model
+from search import one_step_short as search_trim
 from slicer_model import Filter, Slicer, part_offset, tolerance_codes, zero_phase_codes
 
 LOCK_REFERENCES_MHZ = (0.5, 0.75, 1, 1.5, 2, 3, 4, 5, 6, 7, 8, 9, 10)
@@ -276,10 +277,10 @@ async def lock_across_range(dut):
                 problems.append("the model puts this reference outside the range")
             verdict = "FAIL"
             if result is not None and result.code not in accepted and sum(map(bool, problems)) == 1:
-                residual = bench.slicer.residual_v(result.trim)
+                residual = bench.slicer.residual_v(search_trim(result.trim))
                 samples = bench.filter.lock_samples(f_ref)
                 if result.code in tolerance_codes(samples, accepted, residual, bench.filter.noise(5)):
-                    problems.append("the residual offset after trim moves the crossing by a code")
+                    problems.append("the offset left at the Q 5 steps moves the crossing by a code")
                     verdict = "MISS"
             bench.case(f"{f_mhz} MHz part {part}", problems, result, verdict)
     bench.finish()

@@ -78,3 +78,11 @@ def test_offset_sigma_reads_the_row_in_volts():
         search.offset_sigma({"tt": [2.47]})
     with pytest.raises(ValueError):
         search.offset_sigma({"tt, sigma of 3 samples": [2.47]})
+
+
+def test_one_step_short_keeps_the_untrimmed_reading():
+    step = slicer().trim_step_v
+    for offset, trim in ((5e-3, 0b10111), (-5e-3, 0b00111), (0.3e-3, 0b10000), (-0.3e-3, 0b00000)):
+        residual = offset + slicer().trim_v(search.one_step_short(trim))
+        assert (residual > 0) == (offset > 0)
+        assert abs(residual) >= step * 0.99 or abs(offset) < step

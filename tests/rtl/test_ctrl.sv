@@ -251,6 +251,11 @@ module test_ctrl;
     end
   endfunction
 
+  // the steps at Q = 5 run one trim step short of the trim found, and only they show the tone
+  function automatic logic [4:0] search_trim(input logic [4:0] value);
+    return (value[3:0] != 4'd0) ? {value[4], value[3:0] - 4'd1} : {~value[4], 4'd1};
+  endfunction
+
   task automatic reference;
     int approx, trial, votes, lead_count, settle;
     logic [4:0] trim_value, trim_try, q;
@@ -283,13 +288,14 @@ module test_ctrl;
       trial = (step < 5) ? approx | (16 >> step) : approx + approx % 2;
       q = (step == 0) ? Q1 : (step <= 2) ? Q2 : Q5;
       settle = (step == 0) ? 3 : (step <= 2) ? 4 : 8;
+      if (step == 3) trim_value = search_trim(trim_value);
       votes = 0;
       for (int vote_age = settle; vote_age < settle + 3; vote_age++)
         votes += slicer(trial, q, trim_value, 1'b1, 1'b0, vote_age);
       lead = votes >= 2;
       fall = slicer(trial, q, trim_value, 1'b1, 1'b1, settle - 2);
       expected_falls.push_back(settle - 2);
-      if (fall != lead) tone_seen = 1'b1;
+      if (fall != lead && step >= 3) tone_seen = 1'b1;
       expect_segment(trial, q, trim_value, 1'b1, settle + 3);
 
       if (step < 5) begin
@@ -494,8 +500,9 @@ module test_ctrl;
     search("ages 7 and 8 flipped", 13, 13, 0, 0);
     noise = 32'h0000_0c00;
     search("ages 10 and 11 flipped", 13, 13, 0, 0);
+    // every Q 5 majority is wrong, so those steps show no tone and the range is flagged
     noise = 32'h0000_0500;
-    search("ages 8 and 10 flipped", 13, 16, 0, 0);
+    search("ages 8 and 10 flipped", 13, 16, 1, 0);
     noise = 32'h0000_0030;
     search("ages 4 and 5 flipped", 13, 27, 0, 5'b10000);
     noise = 32'h0000_000c;
