@@ -142,8 +142,8 @@ frequency, rising through zero at REF's rising edge, from 5 kΩ a side. The mode
      - Value
      - Basis
    * - Amplitude
-     - 60 mVpp nominal; 10 mVpp or more for every one of 400 trimmed parts within ±12 % at every
-       corner; 5 mVpp gives 78.75 % at fast_hot
+     - 60 mVpp nominal; 30 mVpp or more for every one of 400 trimmed parts within ±12 % at every
+       corner; 10 mVpp gives 70.75 % at fast_hot
      - model
    * - Phase to REF
      - −25° to +30° (sine), −25° to +25° (square of the same fundamental), positive leading REF
@@ -365,9 +365,11 @@ Search yield
 
 Share of 400 parts of a fixed-seed offset draw (σ = 2.47 mV) whose f0 after the trimmed search
 lies within ±12 % of the reference, from the model (model chapter): 100 % at 5 and 10 MHz at
-every corner where the reference is in range, and at 2 MHz 88.50 % at tt, 100 % at slow_cold and
+every corner where the reference is in range, and at 2 MHz 48.50 % at tt, 100 % at slow_cold and
 at fast_hot. The search keeps the highest code that lags, so its error lies between minus one
-code step and zero; at 2 MHz a step is 16 to 22 % of f0 (design review, DR22).
+code step and zero; at 2 MHz a step is 16 to 22 % of f0, and at tt 2 MHz lies 0.9 % below
+f0(6), where the offset that the steps at Q 5 keep to flag a missing tone decides (design review,
+DR22 and DR23).
 
 Wake-up and power-down
 ----------------------

@@ -107,7 +107,7 @@ design carries and the test or run that covers it. Runs named here are the bench
        reference (project row first_decision_2mhz). The plan's case was run once at tt outside CI,
        as the same deck with a 40 mVpp square tone and Q = 2: the slicer saw −2.0 mV and decided
        lag, so the case held. ``make model-search`` at 2 and 10 MHz (model chapter): every trimmed
-       part within ±12 % at 2 MHz at slow_cold and fast_hot, 88.5 % at tt (DR22).
+       part within ±12 % at 2 MHz at slow_cold and fast_hot, 48.5 % at tt (DR22, DR23).
    * - R2
      - fast_hot, lock just above code 11. A 1.6 σ offset keeps bit 2 (trial 12), the low bits then
        lead and the code ends at 12. The untried neighbour, 11, lags as it would if 12 were right,
@@ -185,8 +185,8 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
        residual does not, and a search with no step showing opposite decisions on the two edges
        raises range_err. The slicer clock is a kit mux of the two enables selected by REF.
      - ``rtl`` bench: no tone with code-dependent offsets of 0.4 to 1 mV over several seeds.
-       ``logic`` bench: no tone with the model's noise over eight parts, which leaves range_err
-       low where the residual after trim is within the noise (see the design failures).
+       ``logic`` bench: no tone with the model's noise over eight parts at 2 and 5 MHz, every
+       search flagged since DR23.
    * - DR16
      - Power-down entry lifted node 1's common mode by about 90 mV at tt and 140 mV at fast_hot,
        and the 40 nA keeper needed about 10 µs to restore it, so only the loop's 0.6 µs power-down
@@ -236,8 +236,19 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
        between minus one code step and zero. At 2 MHz a step is 16 to 22 % of f0, and at tt
        2 MHz lies 0.9 % below f0(6): a residual offset decides between code 6 and code 5
        (−16 %).
-     - 11.5 % of trimmed parts outside ±12 % at 2 MHz at tt; no row is set at 2 MHz
+     - trimmed parts outside ±12 % at 2 MHz at tt (11.5 %, 51.5 % with DR23's step); the
+       specification sets its search rows at 5 MHz
      - None in this release. The error band could be centred by a repair step that compares the
        two neighbours' phases, which is later work. The datasheet states the yield at 2, 5 and
        10 MHz.
      - ``make model-search`` (model chapter).
+   * - DR23
+     - No tone at the filter, a trimmed slicer with 0.1 mV of residual offset, and 0.10 to
+       0.18 mV rms of noise at the slicer: single decisions flip, a falling-edge vote differs from
+       its step's majority, and range_err stays low on 77 of 400 such searches in the logic bench's
+       model.
+     - breaks the missing-tone flag
+     - The steps at Q = 5 run one trim step short of the trim found, and only they can show the
+       tone. The cost is the 2 MHz yield at tt in DR22.
+     - ``logic`` bench, missing_tone test (row logic_bench); ``rtl`` bench (directed test with
+       its reference updated).

@@ -132,37 +132,20 @@ Cases
 Results
 -------
 
-``signoff sim signoff/duitune.toml logic`` prints ``failures = 1``, so the logic_bench row is
-missed. Of the 178 cases, 175 pass, 2 are listed misses and 1 fails. The reset test passes, and
-so do six of the seven cocotb tests. ``build/logic/misses.txt`` lists every case that did not
-pass, and the bench prints the same lines.
+``make -s logic`` on commit 8efa879 printed ``failures = 0``, so the logic_bench row is met. Of the
+178 cases, 167 pass and 11 are listed misses, and the reset test passes. ``build/logic/misses.txt``
+lists every case that did not pass, and the bench prints the same lines.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Outcome
-     - Residual after trim
-   * - 1 MHz, part 8
-     - listed miss, code 2 against 3 or 4
-     - +0.64 mV
-   * - 2 MHz, part 8
-     - listed miss, code 5 against 6 or 7
-     - +0.64 mV
-   * - missing tone, 5 MHz, part 7
-     - failure, range_err low at code 3
-     - +0.12 mV
-
-At 1 MHz the tone sample at code 3 is −0.39 mV and at 2 MHz the one at code 6 is −0.61 mV, so a
-residual of +0.64 mV makes those codes read lead and the lock ends one code lower. The noise
-during the trim search gives the same part different trims from one search to the next, so the
-residual is given for each case. The missing-tone failure is a weakness of the logic and is
-described with the design failures.
+Every miss is a lock one code low at 1, 2, 3 or 4 MHz on parts 6, 7 and 8, whose offsets are
+positive. At tt these references lie 0.9 % below f0 of codes 3, 6, 9 and 12, where the tone gives
+the slicer only 0.4 to 0.6 mV at Q = 5. The steps at Q = 5 run one trim step short of the trim
+found (design review, DR23), which leaves 0.9 to 1.4 mV of offset the way the untrimmed slicer
+read, so those codes read lead and the lock ends one code lower. Before that change the same
+cases gave 2 listed misses and one failure: a missing tone at 5 MHz on part 7 left range_err low.
 
 Planted fault
 -------------
 
 ``tests/faults/trim_sign_inverted.patch`` sets the trim sign from the inverted majority. On a copy
 of the project with the patch applied, ``make -s logic`` printed ``failures = 6``, with every part
-left with its whole offset. The fault is listed in ``signoff/duitune.toml`` to fail logic_bench,
-but that row also fails without it until the missing tone is flagged.
+left with its whole offset. The fault is listed in ``signoff/duitune.toml`` to fail logic_bench.

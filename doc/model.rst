@@ -106,12 +106,14 @@ Search over the offset distribution
 
 ``model/search.py`` runs the RTL's sequence on the model: the trim at code 16 with no tone (sign,
 then four magnitude bits, three votes each), bit 4 at Q 1 after 3 cycles, bits 3 and 2 at Q 2
-after 4, bits 1 and 0 and the repair step at Q 5 after 8. Each vote is the sign of the tone's
+after 4, bits 1 and 0 and the repair step at Q 5 after 8, these three with the trim one step
+short of the one found. Each vote is the sign of the tone's
 edge sample with the envelope still settling from the previous trial (exp(−π f0 t / Q)), plus
 the part's offset, the trim and a noise draw. Offsets are drawn from the slicer's sigma with a
 fixed seed. ``make model-search`` runs the block benches and then the search, and writes
 ``build/model_search/search.txt``. The tables below come from the block runs above (commit b57f965)
-and the search as committed in 1861557, 400 parts each, seed 7.
+and the search as committed in 8efa879 with the phase-skew runs trimmed (commit after it), 400
+parts each, seed 7.
 
 Share of parts whose f0 after the search lies within ±12 % of the reference, with the worst
 error met:
@@ -125,19 +127,19 @@ error met:
      - Trimmed
    * - tt
      - 2 MHz
-     - 56.25 % (15.9 %)
-     - 88.50 % (15.9 %)
+     - 67.25 % (15.9 %)
+     - 48.50 % (15.9 %)
    * - tt
      - 5 MHz
      - 100 % (5.7 %)
-     - 100 % (1.0 %)
+     - 100 % (5.7 %)
    * - tt
      - 10 MHz
      - 100 % (4.5 %)
      - 100 % (1.1 %)
    * - slow_cold
      - 2 MHz
-     - 88.00 % (12.6 %)
+     - 92.25 % (12.6 %)
      - 100 % (0.1 %)
    * - slow_cold
      - 5 MHz
@@ -149,11 +151,11 @@ error met:
      - same
    * - fast_hot
      - 2 MHz
-     - 98.00 % (585 %)
+     - 95.00 % (585 %)
      - 100 % (11.1 %)
    * - fast_hot
      - 5 MHz
-     - 100 % (6.1 %)
+     - 99.00 % (41.4 %)
      - 100 % (2.8 %)
    * - fast_hot
      - 10 MHz
@@ -162,9 +164,11 @@ error met:
 
 The search ends on the highest code whose f0 lies below the reference as the slicer sees it, so
 its error lies between minus one code step and zero, moved by the tone's phase at the slicer.
-At 2 MHz a code step is 16 to 22 % of f0. At tt the reference lies 0.9 % below f0(6), so a
-residual offset of either sign decides between code 6 (+0.9 %) and code 5 (−16 %), and 11.5 % of
-trimmed parts end at code 5. At fast_hot 2 MHz lies between codes 4 and 5, 11 % from each, which
+At 2 MHz a code step is 16 to 22 % of f0. At tt the reference lies 0.9 % below f0(6), where the
+tone gives the slicer only about 0.6 mV, so the offset left at the steps at Q 5 decides between
+code 6 (+0.9 %) and code 5 (−16 %): with the trim one step short (0.74 to 1.5 mV the way the
+untrimmed slicer read), 51.5 % of trimmed parts end at code 5. That step is the price of flagging
+a missing tone (design review, DR23); without it 88.5 % of parts met ±12 % here. At fast_hot 2 MHz lies between codes 4 and 5, 11 % from each, which
 passes narrowly. Untrimmed, an offset larger than the tone's edge sample at a trial clears or
 keeps a bit for good: one part at fast_hot ends at code 31. The model's residual rms after trim
 is 0.44 mV at tt (0.42 at slow_cold, 0.50 at fast_hot), against 1.28/3 = 0.43 mV from the trim
@@ -173,13 +177,13 @@ bench's 30 samples.
 Tone requirements
 -----------------
 
-At 5 MHz and zero offset, the search ends within ±12 % at every corner for a sine tone whose phase
+At 5 MHz, for a trimmed part of zero offset, the search ends within ±12 % at every corner for a sine tone whose phase
 to REF lies between −25° and +30° (positive leads REF) and for a square tone between −25° and
 +25°. Inside −15° to 0° the result is the code that the transistor loop finds at each corner
 (tt code 15, slow_cold 20, fast_hot 11). The harmonics of a square tone of the same fundamental
 move the result by at most one code inside that window. Trimmed, every part of the 400 at each
-corner meets ±12 % at 10 mVpp and above; at 5 mVpp 78.75 % do at fast_hot, where the noise at
-the slicer input is largest against the edge sample.
+corner meets ±12 % at 30 mVpp and above; at 10 mVpp 70.75 % do at fast_hot, where the offset left
+at the steps at Q 5 is largest against the edge sample.
 
 .. list-table::
    :header-rows: 1
@@ -189,18 +193,22 @@ the slicer input is largest against the edge sample.
      - slow_cold
      - fast_hot
    * - 1 mVpp
-     - 14.00 %
-     - 24.25 %
-     - 12.75 %
+     - 5.25 %
+     - 7.50 %
+     - 5.00 %
    * - 2 mVpp
-     - 35.00 %
-     - 53.75 %
-     - 28.50 %
+     - 5.50 %
+     - 8.75 %
+     - 6.00 %
    * - 5 mVpp
-     - 90.00 %
-     - 99.00 %
-     - 78.75 %
-   * - 10 to 90 mVpp
+     - 27.00 %
+     - 42.00 %
+     - 11.00 %
+   * - 10 mVpp
+     - 91.00 %
+     - 100 %
+     - 70.75 %
+   * - 30 to 90 mVpp
      - 100 %
      - 100 %
      - 100 %
