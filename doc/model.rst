@@ -112,7 +112,7 @@ edge sample with the envelope still settling from the previous trial (exp(−π 
 the part's offset, the trim and a noise draw. Offsets are drawn from the slicer's sigma with a
 fixed seed. ``make model-search`` runs the block benches and then the search, and writes
 ``build/model_search/search.txt``. The tables below come from the block runs above (commit b57f965)
-and the search as committed in 8efa879 with the phase-skew runs trimmed (commit after it), 400
+and the search as committed in 8efa879, 400
 parts each, seed 7.
 
 Share of parts whose f0 after the search lies within ±12 % of the reference, with the worst

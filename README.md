@@ -39,12 +39,18 @@ B. Venkataramani), Sections 2 and 3.
 A search first trims the slicer at code 16 with the input held at its common mode, then asks for
 the search tone, a 60 mVpp differential sine in phase with REF, at INP/INN. It tries bit 4 at
 Q = 1, bits 3 and 2 at Q = 2 and bits 1 and 0 at Q = 5, then takes a last step at Q = 5 that
-repairs a wrong upper bit near lock. One decision a step at REF's falling edge tells a tone from
-a DC residual, so a missing tone raises range_err.
+repairs a wrong upper bit near lock. The steps at Q = 5 run with the trim one step short of the
+one found, and one decision in each of them at REF's falling edge tells a tone from a DC
+residual, so a missing tone raises range_err.
+
+A Python model (`model/duitune_model.py`) solves the biquad from the extracted array's two-port
+admittances, the node loads and the core's operating point, all simulated at the corner by the
+`model` bench, and runs the search over a draw of slicer offsets. The datasheet is
+`doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from one run: `signoff run` on both configurations inside `.ci/run`, in a fresh clone of commit 9deec61 with an empty HOME, which took 63 minutes on this machine's eight cores. `signoff/duitune.toml` ended SIGNOFF OPEN, with every open item on `signoff/pending`, and `signoff/gm_array.toml` ended SIGNOFF PASS. The four transconductor arrays and the next stage are simulated as drawn and extracted (capacitance only); the other blocks are schematics with estimated wire loads.
+The figures below come, unless the row names another run, from one run: `signoff run` on both configurations inside `.ci/run`, in a fresh clone of commit 9deec61 with an empty HOME, which took 63 minutes on this machine's eight cores. `signoff/duitune.toml` ended SIGNOFF OPEN, with every open item on `signoff/pending`, and `signoff/gm_array.toml` ended SIGNOFF PASS. The four transconductor arrays and the next stage are simulated as drawn and extracted (capacitance only); the other blocks are schematics with estimated wire loads.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -62,8 +68,9 @@ Every figure below comes from one run: `signoff run` on both configurations insi
 | cmfb_stability | ≥ 45° | 59.7° worst (fast_hot) | `cmfb`, each corner | met |
 | bias_startup | ≤ 1 µs | 0.46 µs worst (slow_cold) | `bias`, each corner | met |
 | gm_linearity | ≤ 3 % | 8.3e-04 % worst | `array` (`signoff/gm_array.toml`), drawn and extracted, each corner | met |
-| model_f0, q10 | ≤ 2 %, 8 to 12 | none | the model is not built yet | pending |
-| logic_bench | 0 | 1 failed test (missing_tone, see `doc/logic_bench.rst`) | `logic`, outside the CI run above | missed, pending |
+| model_f0 | ≤ 2 % | 0.032 % worst (slow_cold) | `model`, each corner, on commit b57f965 outside the CI run above | met |
+| q10 (stretch) | 8 to 12 | 10.55 tt, 11.65 slow_cold, 6.45 fast_hot | `model`, each corner, on commit b57f965 | missed at fast_hot |
+| logic_bench | 0 | 0 failed, 11 listed misses of 178 cases | `logic`, cocotb and the reset test, on commit 8efa879 outside the CI run above | met |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 25.07 ns, 0.116 ns (fast), 0 | `flow`, slow and fast corners in one run, outside the CI run above | met |
 | pd_current_hot (stretch) | ≤ 1 µA at 85 °C | 0.83 µA | `power`, tt at 85 °C | met |
 | trim_residual (own row) | 3σ ≤ 1.5 mV | 1.28 mV | `trim`, 30 mismatch samples at tt | met |
@@ -82,6 +89,11 @@ Two commands do all the work. The kit must be under `$PDK_ROOT` (default `/opt/p
 make loop    # the whole circuit searches against a 5 MHz reference at tt: prints code_found and f0_err_pct
 make test    # the project's tests: bench measurements (pytest, installed from PyPI) and the directed logic test (Icarus)
 ```
+
+`make logic` runs the cocotb bench around the model and the reset test (cocotb from PyPI, about
+10 s). `make model-search` runs the model bench and trim_range at the three corners and the slicer
+on 30 mismatch samples (about 40 minutes), then the search over the offset draw; its results are
+in `doc/model.rst`.
 
 `make loop` takes about 30 minutes. `make flow` takes the logic through OpenROAD's stock flow to a
 routed layout in `build/flow` in about 3 minutes and prints its worst slacks and violation count.
