@@ -5,7 +5,7 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
 model files and typical Liberty. A second reading of the plan and the specification added two
 cases (R1 and R2). Each finding below states the failing case, its severity, the fix that the
 design carries and the test or run that covers it. Runs named here are the benches of
-``signoff/duitune.toml``; a bench listed as not built yet covers nothing today.
+``signoff/duitune.toml`` and the make targets named.
 
 .. list-table::
    :header-rows: 1

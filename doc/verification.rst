@@ -441,8 +441,12 @@ harmonic mixes, damped sines with and without a DC level, wake-up envelopes, sup
 comparator ramps and steps), unequal values in both orders where a worst is picked, and missing
 or garbled files, which must fail.
 
-Not run yet
------------
+Model, logic and flow
+---------------------
 
-The model and its bench, the OpenROAD flow and the model's circuit fault are not built yet.
-``signoff/pending`` lists each of them.
+The model bench, the logic bench and the flow are described in their own chapters (model, logic
+bench, flow). Their figures in those chapters come from runs outside the CI run above, each named
+there. The planted faults are ``trim_drop_on_wrong_output`` (caught by trim_range),
+``gyrator_tails_on_q_line`` (caught by model_f0, 71 % at tt on a patched copy),
+``trim_sign_inverted`` (caught by logic_bench, 6 failed tests on a patched copy) and
+``dummy_drain_on_outp`` (caught by LVS in ``signoff/gm_array.toml``).
