@@ -150,7 +150,11 @@ class Corner:
         return frequencies, [abs(self.response(code, q, f)) for f in frequencies]
 
     def f0(self, code, q=5):
-        return peak_frequency(*self.grid(code, q, span=0.15, points=61))
+        """Peak of |H|: a wide grid around the estimate finds the largest sample, a fine one refines it."""
+        frequencies, magnitudes = self.grid(code, q, span=1.0, points=201)
+        top = frequencies[max(range(len(magnitudes)), key=magnitudes.__getitem__)]
+        fine = [top * math.exp(0.03 * (2 * k / 60 - 1)) for k in range(61)]
+        return peak_frequency(fine, [abs(self.response(code, q, f)) for f in fine])
 
     def quality(self, code, q):
         return quality_factor(*self.grid(code, q, span=1.5, points=601))
@@ -159,7 +163,10 @@ class Corner:
         return abs(self.response(code, q, self.f0(code, q)))
 
     def code_nearest(self, frequency):
-        return min(range(1, SLICES + 1), key=lambda code: abs(self.f0(code) - frequency))
+        """f0 is near proportional to the code, so the code is placed from f0(31) and its neighbours compared."""
+        guess = min(max(round(SLICES * frequency / self.f0(SLICES)), 1), SLICES)
+        candidates = range(max(guess - 1, 1), min(guess + 1, SLICES) + 1)
+        return min(candidates, key=lambda code: abs(self.f0(code) - frequency))
 
     def edge_sample(self, code, q, f_ref, amplitude, phase=0.0, harmonics=(), source_ohm=SOURCE_OHM):
         """Slicer input at REF's rising edge in the steady state, for a tone amplitude*sin(w t + phase).
