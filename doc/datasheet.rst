@@ -11,8 +11,9 @@ under 1 µA in power-down.
 
 Every figure below names its source: the model, the schematic, or the extracted layout (the four
 transconductor arrays are simulated as drawn and extracted in every filter bench; the bias, CMFB
-and slicer are schematics with estimated wire loads). "CI run of 9deec61" is ``.ci/run`` on that
-commit in a fresh clone; other runs are named where they are used.
+and slicer are schematics with estimated wire loads). "CI run of dc088fd" is ``.ci/run`` on that
+commit in a fresh clone, whose faults check failed on the model bench's error under the planted
+gyrator fault, mended afterwards (failures chapter); other runs are named where they are used.
 
 Block diagram
 -------------
@@ -173,127 +174,127 @@ arrays as drawn and extracted and its other blocks as schematics.
      - ±12 %
      - +1.22 % (code 15, 5.061 MHz)
      - extracted
-     - ``loop``, tt, CI run of 9deec61
+     - ``loop``, tt, CI run of dc088fd
    * - search_f0
      - ±12 %
      - −2.95 % (fast_hot, code 11) to +1.22 %
      - extracted
-     - ``loop``, every corner, CI run of 9deec61
+     - ``loop``, every corner, CI run of dc088fd
    * - wakeup
      - ≤ 2 µs
      - 0.76 µs worst
      - extracted
-     - ``loop``, every corner, CI run of 9deec61
+     - ``loop``, every corner, CI run of dc088fd
    * - tune_low_tt
      - ≤ 2 MHz
      - 0.337 MHz
      - extracted
-     - ``tuning``, CI run of 9deec61
+     - ``tuning``, CI run of dc088fd
    * - tune_high_tt
      - ≥ 10 MHz
      - 10.45 MHz
      - extracted
-     - ``tuning``, CI run of 9deec61
+     - ``tuning``, CI run of dc088fd
    * - tuning_linearity
      - ≤ 3 %
      - 0.13 % worst
      - extracted
-     - ``tuning``, every corner, CI run of 9deec61
+     - ``tuning``, every corner, CI run of dc088fd
    * - slicer_offset
      - σ ≤ 10 mV
      - σ = 2.47 mV before trim
      - schematic
-     - ``slicer``, 30 samples at tt, CI run of 9deec61
+     - ``slicer``, 30 samples at tt, CI run of dc088fd
    * - thd
      - ≤ −35 dB
      - −57.6 dB worst
      - extracted
-     - ``thd``, 30 mVpp, Q 2, every corner, CI run of 9deec61
+     - ``thd``, 30 mVpp, Q 2, every corner, CI run of dc088fd
    * - noise
      - ≤ 400 µVrms
      - 126.5 µVrms, estimated from .noise
      - extracted
-     - ``noise``, tt, CI run of 9deec61
+     - ``noise``, tt, CI run of dc088fd
    * - power
      - ≤ 150 µW
-     - 49.4 µW worst over code
+     - 50.7 µW worst over code
      - extracted
-     - ``power``, tt, CI run of 9deec61
+     - ``power``, tt, CI run of dc088fd
    * - pd_current
      - ≤ 1 µA
      - 0.44 µA
      - extracted
-     - ``power``, tt, CI run of 9deec61
+     - ``power``, tt, CI run of dc088fd
    * - pd_current_hot (stretch)
      - ≤ 1 µA
-     - 0.83 µA at 85 °C
+     - 0.85 µA at 85 °C
      - extracted
-     - ``power``, CI run of 9deec61
+     - ``power``, CI run of dc088fd
    * - cmfb_stability
      - ≥ 45°
      - 59.7° worst
      - schematic
-     - ``cmfb``, every corner, CI run of 9deec61
+     - ``cmfb``, every corner, CI run of dc088fd
    * - bias_startup
      - ≤ 1 µs
      - 0.46 µs worst
      - schematic
-     - ``bias``, every corner, CI run of 9deec61
+     - ``bias``, every corner, CI run of dc088fd
    * - gm_linearity
      - ≤ 3 %
      - 8.3e-4 % worst
      - extracted
-     - ``array`` in ``signoff/gm_array.toml``, CI run of 9deec61
+     - ``array`` in ``signoff/gm_array.toml``, CI run of dc088fd
    * - model_f0
      - ≤ 2 %
      - 0.032 % worst
      - model against extracted
-     - ``model``, every corner, commit b57f965 (model chapter)
+     - ``model``, every corner, CI run of dc088fd
    * - q10 (stretch)
      - 8 to 12
      - 10.55 tt, 11.65 slow_cold, 6.45 fast_hot (missed)
      - model
-     - ``model``, commit b57f965
+     - ``model``, CI run of dc088fd
    * - logic_bench
      - 0 failures
-     - see the logic bench chapter
+     - 0, with 11 listed misses of 178 cases (logic bench chapter)
      - RTL with the model
-     - ``logic``
+     - ``logic``, CI run of dc088fd
    * - flow_setup, flow_hold
      - ≥ 0 ns
-     - 25.07 ns, 0.116 ns (fast corner)
+     - 25.08 ns, 0.122 ns
      - routed layout
-     - ``flow``, outside CI (flow chapter)
+     - ``flow``, CI run of dc088fd
    * - flow_violations
      - 0
      - 0
      - routed layout
-     - ``flow``, outside CI
+     - ``flow``, CI run of dc088fd
    * - trim_residual (own)
      - 3σ ≤ 1.5 mV
      - 1.28 mV
      - schematic
-     - ``trim``, 30 samples at tt, CI run of 9deec61
+     - ``trim``, 30 samples at tt, CI run of dc088fd
    * - trim_range (own)
      - ≥ 10 mV
      - 10.70 mV worst (slow_cold)
      - schematic
-     - ``trim_range``, CI run of 9deec61
+     - ``trim_range``, CI run of dc088fd
    * - wake_after_pd (own)
      - ≤ 2 µs
      - 1.95 µs worst (fast_hot, after 20 µs)
      - extracted
-     - ``wake``, CI run of 9deec61
+     - ``wake``, CI run of dc088fd
    * - first_decision_2mhz (own)
      - ≥ 7.5 mV
      - 6.97 mV at fast_hot, missed after three attempts
      - extracted
-     - ``tone2m``, CI run of 9deec61
+     - ``tone2m``, CI run of dc088fd
    * - search_directed (own)
      - 0 failures
      - 0
      - RTL
-     - ``rtl``, CI run of 9deec61
+     - ``rtl``, CI run of dc088fd
 
 Q at each setting
 -----------------
@@ -376,8 +377,8 @@ Wake-up and power-down
 
 Wake-up from EN to gain within 1 dB and output common mode within 10 mV is 0.76 µs worst after
 the loop's 0.6 µs power-down, and 1.95 µs worst at fast_hot after 20 µs (``loop`` and ``wake``,
-CI run of 9deec61). At ff and 85 °C the N-tail leakage lets VCM sink during a long power-down,
-which sets that margin. Power-down current is 0.44 µA at tt and 0.83 µA at 85 °C with REF
+CI run of dc088fd). At ff and 85 °C the N-tail leakage lets VCM sink during a long power-down,
+which sets that margin. Power-down current is 0.44 µA at tt and 0.85 µA at 85 °C with REF
 running.
 
 Layout

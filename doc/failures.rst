@@ -242,3 +242,11 @@ Second crossing from the residual
    residual offset over all codes. At 0.5 MHz the samples above code 21 are smaller than the
    −0.30 mV residual of part 2, which gave a second sign change, and the lock test stopped. The
    rule now looks only at the two codes that bracket the model's own crossing.
+
+Model bench void under the planted gyrator fault
+   In the CI run of dc088fd the faults check ran the model bench on the circuit with Gm3's tails on
+   the Q line. At fast_hot the model of that circuit has no resonance at code 1, and the bench
+   looked for the 5 MHz code by computing f0 at every code, so it stopped with an error after
+   printing an f0 error of 62.8 %. A run that gives no value does not count as a catch, and the
+   faults check failed. The model now finds its peak on a wide grid before the fine one, and
+   places the 5 MHz code from f0(31) and compares only its neighbours, as the tuning bench does.

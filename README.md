@@ -50,7 +50,7 @@ admittances, the node loads and the core's operating point, all simulated at the
 
 ## Results
 
-The figures below come, unless the row names another run, from one run: `signoff run` on both configurations inside `.ci/run`, in a fresh clone of commit 9deec61 with an empty HOME, which took 63 minutes on this machine's eight cores. `signoff/duitune.toml` ended SIGNOFF OPEN, with every open item on `signoff/pending`, and `signoff/gm_array.toml` ended SIGNOFF PASS. The four transconductor arrays and the next stage are simulated as drawn and extracted (capacitance only); the other blocks are schematics with estimated wire loads.
+The figures below come from one run: `signoff run` on both configurations inside `.ci/run`, in a fresh clone of commit dc088fd with an empty HOME, which took 95 minutes on this machine's eight cores while other runs shared them. `signoff/gm_array.toml` ended SIGNOFF PASS. `signoff/duitune.toml` ended SIGNOFF FAIL: every row was met or on `signoff/pending`, but the faults check failed because the model bench stopped with an error on the planted gyrator fault at fast_hot (failures chapter of the manual). The fix (commit d2e7977) was checked by running the model bench at the three corners with and without that fault outside CI, not by the whole `.ci/run`. The four transconductor arrays and the next stage are simulated as drawn and extracted (capacitance only); the other blocks are schematics with estimated wire loads.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -63,16 +63,16 @@ The figures below come, unless the row names another run, from one run: `signoff
 | slicer_offset | σ ≤ 10 mV | σ = 2.47 mV before trim | `slicer`, 30 mismatch samples at tt | met |
 | thd | ≤ −35 dB | −57.6 dB worst (tt) | `thd`, each corner | met |
 | noise | ≤ 400 µVrms | 126.5 µVrms | `noise`, tt, estimated from .noise | met |
-| power | ≤ 150 µW | 49.4 µW worst | `power`, tt | met |
+| power | ≤ 150 µW | 50.7 µW worst | `power`, tt | met |
 | pd_current | ≤ 1 µA | 0.44 µA | `power`, tt | met |
 | cmfb_stability | ≥ 45° | 59.7° worst (fast_hot) | `cmfb`, each corner | met |
 | bias_startup | ≤ 1 µs | 0.46 µs worst (slow_cold) | `bias`, each corner | met |
 | gm_linearity | ≤ 3 % | 8.3e-04 % worst | `array` (`signoff/gm_array.toml`), drawn and extracted, each corner | met |
-| model_f0 | ≤ 2 % | 0.032 % worst (slow_cold) | `model`, each corner, on commit b57f965 outside the CI run above | met |
-| q10 (stretch) | 8 to 12 | 10.55 tt, 11.65 slow_cold, 6.45 fast_hot | `model`, each corner, on commit b57f965 | missed at fast_hot |
-| logic_bench | 0 | 0 failed, 11 listed misses of 178 cases | `logic`, cocotb and the reset test, on commit 8efa879 outside the CI run above | met |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 25.07 ns, 0.116 ns (fast), 0 | `flow`, slow and fast corners in one run, outside the CI run above | met |
-| pd_current_hot (stretch) | ≤ 1 µA at 85 °C | 0.83 µA | `power`, tt at 85 °C | met |
+| model_f0 | ≤ 2 % | 0.032 % worst (slow_cold) | `model`, each corner | met |
+| q10 (stretch) | 8 to 12 | 10.55 tt, 11.65 slow_cold, 6.45 fast_hot | `model`, each corner | missed at fast_hot |
+| logic_bench | 0 | 0 failed, 11 listed misses of 178 cases | `logic`, cocotb and the reset test | met |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 25.08 ns, 0.122 ns, 0 | `flow`, slow and fast corners in one run | met |
+| pd_current_hot (stretch) | ≤ 1 µA at 85 °C | 0.85 µA | `power`, tt at 85 °C | met |
 | trim_residual (own row) | 3σ ≤ 1.5 mV | 1.28 mV | `trim`, 30 mismatch samples at tt | met |
 | trim_range (own row) | ≥ 10 mV | 10.70 mV worst (slow_cold) | `trim_range`, each corner | met |
 | wake_after_pd (own row) | ≤ 2 µs | 1.95 µs worst (fast_hot, after 20 µs) | `wake`, each corner | met |
