@@ -250,3 +250,6 @@ Model bench void under the planted gyrator fault
    printing an f0 error of 62.8 %. A run that gives no value does not count as a catch, and the
    faults check failed. The model now finds its peak on a wide grid before the fine one, and
    places the 5 MHz code from f0(31) and compares only its neighbours, as the tuning bench does.
+   ``signoff sim signoff/duitune.toml model --corner tt,slow_cold,fast_hot`` on d2e7977 then gave
+   f0 errors of 71.0, 73.6 and 62.8 % with the patch applied and 0.029, 0.032 and 0.027 % without
+   it. The whole ``.ci/run`` was not repeated on that commit.
