@@ -9,6 +9,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 IVERILOG := iverilog -g2012
 
 .PHONY: all rtl synth test-rtl test loop layout layout-png crossings loop-mismatch clean
+.PHONY: curves curves-datasheet curves-tuning curves-loop plots
 
 all: rtl synth
 
@@ -80,6 +81,39 @@ crossings: rtl
 
 loop-mismatch: rtl
 	signoff sim benches/mismatch.toml loop --corner tt --samples 3 -j 3 --out $(BUILD)/loop_mismatch
+
+# the datasheet's curves, too long for CI, recorded in doc/curves.rst; at most two jobs at a time,
+# and each run folder gets the commit it ran on
+CURVES := $(BUILD)/curves
+STAMP = git describe --always --dirty --abbrev=7 >
+
+curves: curves-datasheet curves-tuning curves-loop
+.NOTPARALLEL: curves
+
+curves-datasheet: rtl synth layout
+	signoff sim benches/datasheet.toml ds_thd ds_power ds_noise --corner tt -j 2 --out $(CURVES)/datasheet
+	$(STAMP) $(CURVES)/datasheet/commit
+
+# --corner holds the rows meant for tt alone to the other corners as well, where tune_high_tt
+# misses, so the exit status says nothing; the post is run again on each corner's folder instead,
+# which fails on a run that left its grids incomplete
+curves-tuning: layout
+	-signoff sim signoff/duitune.toml tuning --corner tt,slow_cold,fast_hot -j 2 --out $(CURVES)/tuning
+	for corner in tt slow_cold fast_hot; do \
+	  python3 benches/tuning_post.py $(CURVES)/tuning/spec/tuning/$$corner > /dev/null || exit 1; \
+	done
+	$(STAMP) $(CURVES)/tuning/commit
+
+curves-loop: rtl layout
+	signoff sim signoff/duitune.toml loop --corner tt --out $(CURVES)/loop
+	$(STAMP) $(CURVES)/loop/commit
+
+# PNGs in doc/ from the curves' run folders; matplotlib comes from PyPI
+MATPLOTLIB := matplotlib==3.11.2
+
+plots:
+	python3 -m pip install -q --disable-pip-version-check $(MATPLOTLIB)
+	python3 doc/plots.py $(CURVES)
 
 # signoff keeps its run folders in build/ too, so only these are removed
 clean:
