@@ -12,8 +12,9 @@ vdda vdda 0 pwl(0 0 0.5u {vdd})
 vddd vddd 0 pwl(0 0 0.5u {vddd})
 vddb vddb 0 pwl(0 0 0.5u {vddd})
 
-* 5 mhz reference through 200 ohm and 50 ff of wire
-vrefs refsource 0 pulse(0 {vddd} 100n 1n 1n 99n 200n)
+* 5 mhz reference through 200 ohm and 50 ff of wire, with 2 ns edges because the time step
+* collapsed on ref at a 1 ns edge at 3.9 us
+vrefs refsource 0 pulse(0 {vddd} 100n 2n 2n 98n 200n)
 rref refsource ref 200
 cref ref 0 50f
 
