@@ -82,31 +82,34 @@ crossings: rtl
 loop-mismatch: rtl
 	signoff sim benches/mismatch.toml loop --corner tt --samples 3 -j 3 --out $(BUILD)/loop_mismatch
 
-# the datasheet's curves, too long for CI, recorded in doc/curves.rst; at most two jobs at a time,
-# and each run folder gets the commit it ran on
+# the datasheet's curves, too long for CI, recorded in doc/curves.rst; at most two jobs at a time.
+# signoff empties each run folder first, so the commit is taken before the run and written after it.
 CURVES := $(BUILD)/curves
-STAMP = git describe --always --dirty --abbrev=7 >
+COMMIT := git describe --always --dirty --abbrev=7
 
 curves: curves-datasheet curves-tuning curves-loop
 .NOTPARALLEL: curves
 
 curves-datasheet: rtl synth layout
-	signoff sim benches/datasheet.toml ds_thd ds_power ds_noise --corner tt -j 2 --out $(CURVES)/datasheet
-	$(STAMP) $(CURVES)/datasheet/commit
+	commit=$$($(COMMIT)) && \
+	signoff sim benches/datasheet.toml ds_thd ds_power ds_noise --corner tt -j 2 --out $(CURVES)/datasheet && \
+	echo $$commit > $(CURVES)/datasheet/commit
 
 # --corner holds the rows meant for tt alone to the other corners as well, where tune_high_tt
 # misses, so the exit status says nothing; the post is run again on each corner's folder instead,
 # which fails on a run that left its grids incomplete
 curves-tuning: layout
-	-signoff sim signoff/duitune.toml tuning --corner tt,slow_cold,fast_hot -j 2 --out $(CURVES)/tuning
+	commit=$$($(COMMIT)) && \
+	{ signoff sim signoff/duitune.toml tuning --corner tt,slow_cold,fast_hot -j 2 --out $(CURVES)/tuning; true; } && \
 	for corner in tt slow_cold fast_hot; do \
 	  python3 benches/tuning_post.py $(CURVES)/tuning/spec/tuning/$$corner > /dev/null || exit 1; \
-	done
-	$(STAMP) $(CURVES)/tuning/commit
+	done && \
+	echo $$commit > $(CURVES)/tuning/commit
 
 curves-loop: rtl layout
-	signoff sim signoff/duitune.toml loop --corner tt --out $(CURVES)/loop
-	$(STAMP) $(CURVES)/loop/commit
+	commit=$$($(COMMIT)) && \
+	signoff sim signoff/duitune.toml loop --corner tt --out $(CURVES)/loop && \
+	echo $$commit > $(CURVES)/loop/commit
 
 # PNGs in doc/ from the curves' run folders; matplotlib comes from PyPI
 MATPLOTLIB := matplotlib==3.11.2

@@ -6,5 +6,6 @@ Duitune reference manual
 
    design
    verification
+   curves
    design_review
    failures

@@ -84,7 +84,9 @@ make test    # the project's tests: bench measurements (pytest, installed from P
 
 `make loop` takes about 30 minutes. `make layout` draws gm_array into `build/layout/gm_array.gds`,
 which every filter bench simulates as extracted. `make crossings` and `make loop-mismatch` run the
-crossing corners and the loop on three mismatch samples, which are too long for CI. `.ci/run`
+crossing corners and the loop on three mismatch samples, which are too long for CI. `make curves`
+runs the datasheet's curves into `build/curves/` outside CI, and `make plots` draws them into
+`doc/` (matplotlib, installed from PyPI); their figures are in `doc/curves.rst`. `.ci/run`
 builds everything from source, runs `make test`, then runs `signoff run` whole on each
 configuration in `signoff/` and prints `signoff/pending`.
 
