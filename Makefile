@@ -9,7 +9,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 IVERILOG := iverilog -g2012
 
 .PHONY: all rtl synth test-rtl test loop layout layout-png crossings loop-mismatch clean
-.PHONY: curves curves-datasheet curves-tuning curves-loop plots
+.PHONY: curves curves-datasheet curves-power curves-tuning curves-loop plots
 
 all: rtl synth
 
@@ -87,13 +87,18 @@ loop-mismatch: rtl
 CURVES := $(BUILD)/curves
 COMMIT := git describe --always --dirty --abbrev=7
 
-curves: curves-datasheet curves-tuning curves-loop
+curves: curves-datasheet curves-power curves-tuning curves-loop
 .NOTPARALLEL: curves
 
-curves-datasheet: rtl synth layout
+curves-datasheet: layout
 	commit=$$($(COMMIT)) && \
-	signoff sim benches/datasheet.toml ds_thd ds_power ds_noise --corner tt -j 2 --out $(CURVES)/datasheet && \
+	signoff sim benches/datasheet.toml ds_thd ds_noise --corner tt -j 2 --out $(CURVES)/datasheet && \
 	echo $$commit > $(CURVES)/datasheet/commit
+
+curves-power: synth layout
+	commit=$$($(COMMIT)) && \
+	signoff sim benches/datasheet.toml ds_power --corner tt --out $(CURVES)/power && \
+	echo $$commit > $(CURVES)/power/commit
 
 # --corner holds the rows meant for tt alone to the other corners as well, where tune_high_tt
 # misses, so the exit status says nothing; the post is run again on each corner's folder instead,

@@ -12,9 +12,10 @@ vdda vdda 0 pwl(0 0 0.5u {vdd})
 vddd vddd 0 pwl(0 0 0.5u {vddd})
 vddb vddb 0 pwl(0 0 0.5u {vddd})
 
-* 5 mhz reference through 200 ohm and 50 ff of wire, with 2 ns edges because the time step
-* collapsed on ref at a 1 ns edge at 3.9 us
-vrefs refsource 0 pulse(0 {vddd} 100n 2n 2n 98n 200n)
+* 5 mhz reference through 200 ohm and 50 ff of wire, rising at 0.1 us and every 0.2 us after.
+* A pulse source made the time step collapse on ref at an edge (3.9 us with 1 ns edges, 5.8 us
+* with 2 ns), so the edges are smooth, about 1.7 ns from 10 to 90 %, and follow the supply ramp.
+bref refsource 0 v = v(vddd)*0.5*(1+tanh(40*sin(2*pi*5e6*(time-101n))))
 rref refsource ref 200
 cref ref 0 50f
 

@@ -133,8 +133,8 @@ def plot_noise(curves, out):
 
 
 def plot_power(curves, out):
-    rows = power_post.read_wave(curves / "datasheet" / "spec" / "ds_power" / "tt" / "ds_power_wave.txt")
-    fig, (axis,) = figure("Supply power against code, tt, search running", source_line(curves, "datasheet"))
+    rows = power_post.read_wave(curves / "power" / "spec" / "ds_power" / "tt" / "ds_power_wave.txt")
+    fig, (axis,) = figure("Supply power against code, tt, search running", source_line(curves, "power"))
     for q in (1, 10):
         marks = sorted((code, mark) for mark, (code, setting) in ds_power_post.SEGMENTS.items() if setting == q)
         codes = [code for code, _ in marks]
