@@ -50,6 +50,13 @@ def figure(title, source, rows=1):
     return fig, [row[0] for row in axes]
 
 
+def plain_ticks(axis, ticks):
+    from matplotlib.ticker import NullFormatter
+
+    axis.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axis.xaxis.set_minor_formatter(NullFormatter())
+
+
 def save(fig, path):
     """PNG with a palette of at most 64 colours, which keeps each figure to a few tens of kB."""
     import io
@@ -88,6 +95,7 @@ def plot_q(curves, out):
         frequencies, magnitudes = tuning_post.read_grid(folder / f"tuning_q{setting}.txt")
         q = tuning_post.quality_factor(frequencies, magnitudes)
         axis.semilogx([f / 1e6 for f in frequencies], [20 * math.log10(m) for m in magnitudes], label=f"setting {setting}, Q = {q:.2f}")
+    plain_ticks(axis, [1, 2, 5, 10, 20])
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("|BP/IN| (dB)")
     axis.set_ylim(-30, 3)
@@ -107,6 +115,7 @@ def plot_thd(curves, out):
     axis.plot([level_in * 2e3], [ds_thd_post.THD_LEVEL_DB], marker="x", color="k")
     axis.annotate(f"-40 dB at {level_in * 2e3:.0f} mVpp", (level_in * 2e3, ds_thd_post.THD_LEVEL_DB),
                   textcoords="offset points", xytext=(-110, 10), fontsize=8)
+    plain_ticks(axis, [10, 20, 50, 100, 200, 500])
     axis.set_xlabel("differential input (mVpp)")
     axis.set_ylabel("THD of the output (dB)")
     axis.grid(True, which="both", color="0.9")
@@ -125,6 +134,7 @@ def plot_noise(curves, out):
     axis.plot([f0 / 1e6], [output * 1e9], marker="x", color="k")
     axis.annotate(f"{output * 1e9:.1f} nV/√Hz at f0 = {f0 / 1e6:.2f} MHz\n{output / gain * 1e9:.1f} nV/√Hz at the input",
                   (f0 / 1e6, output * 1e9), textcoords="offset points", xytext=(12, -4), fontsize=8)
+    plain_ticks(axis, [1, 2, 5, 10, 20])
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("differential output (nV/√Hz)")
     axis.set_ylim(bottom=0)
