@@ -3,18 +3,17 @@
 .include analog/duitune_core.spice
 .include benches/next_stage.spice
 .include build/synth/duitune_ctrl.spice
-* the floating sources of unused pairs need rshunt; reltol 1e-3 for speed, with gear steps
-* because trapezoidal ones stopped with a time step too small at a ref edge
-.option rshunt=1e12 klu reltol=1e-3 method=gear
+* the floating sources of unused pairs need rshunt. reltol stays at 1e-4, because at 1e-3 the time
+* step collapsed at a ref edge somewhere in the 12 us on every try, with klu or sparse alike.
+.option rshunt=1e12 klu method=gear
 
 * supplies ramp up in 0.5 us; vddb feeds the bench's drivers and forcing cells and is not counted
 vdda vdda 0 pwl(0 0 0.5u {vdd})
 vddd vddd 0 pwl(0 0 0.5u {vddd})
 vddb vddb 0 pwl(0 0 0.5u {vddd})
 
-* 5 mhz reference through 200 ohm and 50 ff of wire, rising at 0.1 us and every 0.2 us after.
-* A pulse source made the time step collapse on ref at an edge (3.9 us with 1 ns edges, 5.8 us
-* with 2 ns), so the edges are smooth, about 1.7 ns from 10 to 90 %, and follow the supply ramp.
+* 5 mhz reference through 200 ohm and 50 ff of wire, rising at 0.1 us and every 0.2 us after,
+* with smooth edges of about 1.7 ns from 10 to 90 % that follow the supply ramp
 bref refsource 0 v = v(vddd)*0.5*(1+tanh(40*sin(2*pi*5e6*(time-101n))))
 rref refsource ref 200
 cref ref 0 50f
