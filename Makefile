@@ -95,7 +95,7 @@ curves-datasheet: layout
 	signoff sim benches/datasheet.toml ds_thd ds_noise --corner tt -j 2 --out $(CURVES)/datasheet && \
 	echo $$commit > $(CURVES)/datasheet/commit
 
-curves-power: synth layout
+curves-power: layout
 	commit=$$($(COMMIT)) && \
 	signoff sim benches/datasheet.toml ds_power --corner tt --out $(CURVES)/power && \
 	echo $$commit > $(CURVES)/power/commit

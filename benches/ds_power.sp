@@ -1,10 +1,11 @@
-* duitune ds_power: both supplies at codes 1 to 31 at q 1, then back down at q 10, search running
+* duitune ds_power: both supplies at codes 1 to 31 at q 1, then back down at q 10, search logic left out
 .include analog/duitune_biquad.spice
 .include analog/duitune_core.spice
 .include benches/next_stage.spice
-.include build/synth/duitune_ctrl.spice
-* the floating sources of unused pairs need rshunt. reltol stays at 1e-4, because at 1e-3 the time
-* step collapsed at a ref edge somewhere in the 12 us on every try, with klu or sparse alike.
+* The search logic is left out, and its VDDD power with it. With the logic as its kit cells on
+* transistors, 12 us of this deck lost the time step at a ref edge on every try (1 ns, 2 ns and
+* smooth edges, klu or sparse, reltol 1e-3 or 1e-4), at times from 0.8 to 5.8 us.
+* the floating sources of unused pairs need rshunt
 .option rshunt=1e12 klu method=gear
 
 * supplies ramp up in 0.5 us; vddb feeds the bench's drivers and forcing cells and is not counted
@@ -21,79 +22,14 @@ cref ref 0 50f
 * enable high throughout
 xben en vddb vddb 0 sg13g2_buf_1
 
-* logic inputs: reset until 0.6 us, search started at 3 us, q_code 3; the search outlasts the run
-vrst rsts 0 pwl(0 0 0.6u 0 0.601u {vddd})
-xbrst rst_n rsts vddb 0 sg13g2_buf_1
-vstart starts 0 pwl(0 0 3u 0 3.001u {vddd} 3.3u {vddd} 3.301u 0)
-xbstart start starts vddb 0 sg13g2_buf_1
-vqh qh 0 {vddd}
-
-* search logic on the kit's cells, driving its output buffers into the estimated t-line load
-xlogic ref rst_n start en 0 qh qh dec
-+ lt31 lt30 lt29 lt28 lt27 lt26 lt25 lt24 lt23 lt22 lt21 lt20 lt19 lt18 lt17 lt16 lt15 lt14 lt13 lt12 lt11 lt10 lt9 lt8 lt7 lt6 lt5 lt4 lt3 lt2 lt1
-+ lq4 lq3 lq2 lq1 lq0 trim4 trim3 trim2 trim1 trim0 tone sfall sen busy done range lc4 lc3 lc2 lc1 lc0 vddd 0 duitune_ctrl
-xblt1 lb1 lt1 vddd 0 sg13g2_buf_1
-clb1 lb1 0 15f
-xblt2 lb2 lt2 vddd 0 sg13g2_buf_1
-clb2 lb2 0 15f
-xblt3 lb3 lt3 vddd 0 sg13g2_buf_1
-clb3 lb3 0 15f
-xblt4 lb4 lt4 vddd 0 sg13g2_buf_1
-clb4 lb4 0 15f
-xblt5 lb5 lt5 vddd 0 sg13g2_buf_1
-clb5 lb5 0 15f
-xblt6 lb6 lt6 vddd 0 sg13g2_buf_1
-clb6 lb6 0 15f
-xblt7 lb7 lt7 vddd 0 sg13g2_buf_1
-clb7 lb7 0 15f
-xblt8 lb8 lt8 vddd 0 sg13g2_buf_1
-clb8 lb8 0 15f
-xblt9 lb9 lt9 vddd 0 sg13g2_buf_1
-clb9 lb9 0 15f
-xblt10 lb10 lt10 vddd 0 sg13g2_buf_1
-clb10 lb10 0 15f
-xblt11 lb11 lt11 vddd 0 sg13g2_buf_1
-clb11 lb11 0 15f
-xblt12 lb12 lt12 vddd 0 sg13g2_buf_1
-clb12 lb12 0 15f
-xblt13 lb13 lt13 vddd 0 sg13g2_buf_1
-clb13 lb13 0 15f
-xblt14 lb14 lt14 vddd 0 sg13g2_buf_1
-clb14 lb14 0 15f
-xblt15 lb15 lt15 vddd 0 sg13g2_buf_1
-clb15 lb15 0 15f
-xblt16 lb16 lt16 vddd 0 sg13g2_buf_1
-clb16 lb16 0 15f
-xblt17 lb17 lt17 vddd 0 sg13g2_buf_1
-clb17 lb17 0 15f
-xblt18 lb18 lt18 vddd 0 sg13g2_buf_1
-clb18 lb18 0 15f
-xblt19 lb19 lt19 vddd 0 sg13g2_buf_1
-clb19 lb19 0 15f
-xblt20 lb20 lt20 vddd 0 sg13g2_buf_1
-clb20 lb20 0 15f
-xblt21 lb21 lt21 vddd 0 sg13g2_buf_1
-clb21 lb21 0 15f
-xblt22 lb22 lt22 vddd 0 sg13g2_buf_1
-clb22 lb22 0 15f
-xblt23 lb23 lt23 vddd 0 sg13g2_buf_1
-clb23 lb23 0 15f
-xblt24 lb24 lt24 vddd 0 sg13g2_buf_1
-clb24 lb24 0 15f
-xblt25 lb25 lt25 vddd 0 sg13g2_buf_1
-clb25 lb25 0 15f
-xblt26 lb26 lt26 vddd 0 sg13g2_buf_1
-clb26 lb26 0 15f
-xblt27 lb27 lt27 vddd 0 sg13g2_buf_1
-clb27 lb27 0 15f
-xblt28 lb28 lt28 vddd 0 sg13g2_buf_1
-clb28 lb28 0 15f
-xblt29 lb29 lt29 vddd 0 sg13g2_buf_1
-clb29 lb29 0 15f
-xblt30 lb30 lt30 vddd 0 sg13g2_buf_1
-clb30 lb30 0 15f
-xblt31 lb31 lt31 vddd 0 sg13g2_buf_1
-clb31 lb31 0 15f
+* slicer idle and trim at zero, as between searches
+xbse sen 0 vddb 0 sg13g2_buf_1
+xbsf sfall 0 vddb 0 sg13g2_buf_1
+xbtr4 trim4 0 vddb 0 sg13g2_buf_1
+xbtr3 trim3 0 vddb 0 sg13g2_buf_1
+xbtr2 trim2 0 vddb 0 sg13g2_buf_1
+xbtr1 trim1 0 vddb 0 sg13g2_buf_1
+xbtr0 trim0 0 vddb 0 sg13g2_buf_1
 
 * code and q forced through kit cells, one segment each 0.5 us from 3.2 us: codes 1, 4, 8, 12, 16,
 * 20, 24, 28 and 31 at q 1, then the same codes down at q 10
@@ -171,12 +107,10 @@ xbq10 qsel10 sq10 vddb 0 sg13g2_buf_1
 vwindow window 0 pwl(0 0 3.450u 0 3.451u 1 3.650u 1 3.651u 0 3.950u 0 3.951u 2 4.150u 2 4.151u 0 4.450u 0 4.451u 3 4.650u 3 4.651u 0 4.950u 0 4.951u 4 5.150u 4 5.151u 0 5.450u 0 5.451u 5 5.650u 5 5.651u 0 5.950u 0 5.951u 6 6.150u 6 6.151u 0 6.450u 0 6.451u 7 6.650u 7 6.651u 0 6.950u 0 6.951u 8 7.150u 8 7.151u 0 7.450u 0 7.451u 9 7.650u 9 7.651u 0
 + 7.950u 0 7.951u 10 8.150u 10 8.151u 0 8.450u 0 8.451u 11 8.650u 11 8.651u 0 8.950u 0 8.951u 12 9.150u 12 9.151u 0 9.450u 0 9.451u 13 9.650u 13 9.651u 0 9.950u 0 9.951u 14 10.150u 14 10.151u 0 10.450u 0 10.451u 15 10.650u 15 10.651u 0 10.950u 0 10.951u 16 11.150u 16 11.151u 0 11.450u 0 11.451u 17 11.650u 17 11.651u 0 11.950u 0 11.951u 18 12.150u 18 12.151u 0)
 
-* search tone on the logic's request, 60 mvpp differential through 5 kohm a side
+* input at its common mode through 5 kohm a side
 ecm cm 0 vdda 0 0.5
-btp inpx cm v = 0.015*v(tone)/{vddd}*sin(2*pi*5e6*(time-100.5n))
-btn innx cm v = -0.015*v(tone)/{vddd}*sin(2*pi*5e6*(time-100.5n))
-rinp inpx inp 5k
-rinn innx inn 5k
+rinp cm inp 5k
+rinn cm inn 5k
 
 xcore vdda vddd 0 inp inn bpp bpn ref en
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
