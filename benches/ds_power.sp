@@ -31,81 +31,82 @@ xbtr2 trim2 0 vddb 0 sg13g2_buf_1
 xbtr1 trim1 0 vddb 0 sg13g2_buf_1
 xbtr0 trim0 0 vddb 0 sg13g2_buf_1
 
-* code and q forced through kit cells, one segment each 0.5 us from 3.2 us: codes 1, 4, 8, 12, 16,
-* 20, 24, 28 and 31 at q 1, then the same codes down at q 10
+* code and q forced through kit cells, one segment each 0.5 us from 6.2 us: codes 1, 4, 8, 12, 16,
+* 20, 24, 28 and 31 at q 1, then the same codes down at q 10. The vdda current still settles by
+* about 10 % from 3 to 5 us after power-up, so the first segment starts at 6.2 us.
 vs1 s1 0 {vddd}
 xbt1 t1 s1 vddb 0 sg13g2_buf_1
-vs2 s2 0 pwl(0 0 3.700u 0 3.701u {vddd} 11.700u {vddd} 11.701u 0)
+vs2 s2 0 pwl(0 0 6.700u 0 6.701u {vddd} 14.700u {vddd} 14.701u 0)
 xbt2 t2 s2 vddb 0 sg13g2_buf_1
-vs3 s3 0 pwl(0 0 3.700u 0 3.701u {vddd} 11.700u {vddd} 11.701u 0)
+vs3 s3 0 pwl(0 0 6.700u 0 6.701u {vddd} 14.700u {vddd} 14.701u 0)
 xbt3 t3 s3 vddb 0 sg13g2_buf_1
-vs4 s4 0 pwl(0 0 3.700u 0 3.701u {vddd} 11.700u {vddd} 11.701u 0)
+vs4 s4 0 pwl(0 0 6.700u 0 6.701u {vddd} 14.700u {vddd} 14.701u 0)
 xbt4 t4 s4 vddb 0 sg13g2_buf_1
-vs5 s5 0 pwl(0 0 4.200u 0 4.201u {vddd} 11.200u {vddd} 11.201u 0)
+vs5 s5 0 pwl(0 0 7.200u 0 7.201u {vddd} 14.200u {vddd} 14.201u 0)
 xbt5 t5 s5 vddb 0 sg13g2_buf_1
-vs6 s6 0 pwl(0 0 4.200u 0 4.201u {vddd} 11.200u {vddd} 11.201u 0)
+vs6 s6 0 pwl(0 0 7.200u 0 7.201u {vddd} 14.200u {vddd} 14.201u 0)
 xbt6 t6 s6 vddb 0 sg13g2_buf_1
-vs7 s7 0 pwl(0 0 4.200u 0 4.201u {vddd} 11.200u {vddd} 11.201u 0)
+vs7 s7 0 pwl(0 0 7.200u 0 7.201u {vddd} 14.200u {vddd} 14.201u 0)
 xbt7 t7 s7 vddb 0 sg13g2_buf_1
-vs8 s8 0 pwl(0 0 4.200u 0 4.201u {vddd} 11.200u {vddd} 11.201u 0)
+vs8 s8 0 pwl(0 0 7.200u 0 7.201u {vddd} 14.200u {vddd} 14.201u 0)
 xbt8 t8 s8 vddb 0 sg13g2_buf_1
-vs9 s9 0 pwl(0 0 4.700u 0 4.701u {vddd} 10.700u {vddd} 10.701u 0)
+vs9 s9 0 pwl(0 0 7.700u 0 7.701u {vddd} 13.700u {vddd} 13.701u 0)
 xbt9 t9 s9 vddb 0 sg13g2_buf_1
-vs10 s10 0 pwl(0 0 4.700u 0 4.701u {vddd} 10.700u {vddd} 10.701u 0)
+vs10 s10 0 pwl(0 0 7.700u 0 7.701u {vddd} 13.700u {vddd} 13.701u 0)
 xbt10 t10 s10 vddb 0 sg13g2_buf_1
-vs11 s11 0 pwl(0 0 4.700u 0 4.701u {vddd} 10.700u {vddd} 10.701u 0)
+vs11 s11 0 pwl(0 0 7.700u 0 7.701u {vddd} 13.700u {vddd} 13.701u 0)
 xbt11 t11 s11 vddb 0 sg13g2_buf_1
-vs12 s12 0 pwl(0 0 4.700u 0 4.701u {vddd} 10.700u {vddd} 10.701u 0)
+vs12 s12 0 pwl(0 0 7.700u 0 7.701u {vddd} 13.700u {vddd} 13.701u 0)
 xbt12 t12 s12 vddb 0 sg13g2_buf_1
-vs13 s13 0 pwl(0 0 5.200u 0 5.201u {vddd} 10.200u {vddd} 10.201u 0)
+vs13 s13 0 pwl(0 0 8.200u 0 8.201u {vddd} 13.200u {vddd} 13.201u 0)
 xbt13 t13 s13 vddb 0 sg13g2_buf_1
-vs14 s14 0 pwl(0 0 5.200u 0 5.201u {vddd} 10.200u {vddd} 10.201u 0)
+vs14 s14 0 pwl(0 0 8.200u 0 8.201u {vddd} 13.200u {vddd} 13.201u 0)
 xbt14 t14 s14 vddb 0 sg13g2_buf_1
-vs15 s15 0 pwl(0 0 5.200u 0 5.201u {vddd} 10.200u {vddd} 10.201u 0)
+vs15 s15 0 pwl(0 0 8.200u 0 8.201u {vddd} 13.200u {vddd} 13.201u 0)
 xbt15 t15 s15 vddb 0 sg13g2_buf_1
-vs16 s16 0 pwl(0 0 5.200u 0 5.201u {vddd} 10.200u {vddd} 10.201u 0)
+vs16 s16 0 pwl(0 0 8.200u 0 8.201u {vddd} 13.200u {vddd} 13.201u 0)
 xbt16 t16 s16 vddb 0 sg13g2_buf_1
-vs17 s17 0 pwl(0 0 5.700u 0 5.701u {vddd} 9.700u {vddd} 9.701u 0)
+vs17 s17 0 pwl(0 0 8.700u 0 8.701u {vddd} 12.700u {vddd} 12.701u 0)
 xbt17 t17 s17 vddb 0 sg13g2_buf_1
-vs18 s18 0 pwl(0 0 5.700u 0 5.701u {vddd} 9.700u {vddd} 9.701u 0)
+vs18 s18 0 pwl(0 0 8.700u 0 8.701u {vddd} 12.700u {vddd} 12.701u 0)
 xbt18 t18 s18 vddb 0 sg13g2_buf_1
-vs19 s19 0 pwl(0 0 5.700u 0 5.701u {vddd} 9.700u {vddd} 9.701u 0)
+vs19 s19 0 pwl(0 0 8.700u 0 8.701u {vddd} 12.700u {vddd} 12.701u 0)
 xbt19 t19 s19 vddb 0 sg13g2_buf_1
-vs20 s20 0 pwl(0 0 5.700u 0 5.701u {vddd} 9.700u {vddd} 9.701u 0)
+vs20 s20 0 pwl(0 0 8.700u 0 8.701u {vddd} 12.700u {vddd} 12.701u 0)
 xbt20 t20 s20 vddb 0 sg13g2_buf_1
-vs21 s21 0 pwl(0 0 6.200u 0 6.201u {vddd} 9.200u {vddd} 9.201u 0)
+vs21 s21 0 pwl(0 0 9.200u 0 9.201u {vddd} 12.200u {vddd} 12.201u 0)
 xbt21 t21 s21 vddb 0 sg13g2_buf_1
-vs22 s22 0 pwl(0 0 6.200u 0 6.201u {vddd} 9.200u {vddd} 9.201u 0)
+vs22 s22 0 pwl(0 0 9.200u 0 9.201u {vddd} 12.200u {vddd} 12.201u 0)
 xbt22 t22 s22 vddb 0 sg13g2_buf_1
-vs23 s23 0 pwl(0 0 6.200u 0 6.201u {vddd} 9.200u {vddd} 9.201u 0)
+vs23 s23 0 pwl(0 0 9.200u 0 9.201u {vddd} 12.200u {vddd} 12.201u 0)
 xbt23 t23 s23 vddb 0 sg13g2_buf_1
-vs24 s24 0 pwl(0 0 6.200u 0 6.201u {vddd} 9.200u {vddd} 9.201u 0)
+vs24 s24 0 pwl(0 0 9.200u 0 9.201u {vddd} 12.200u {vddd} 12.201u 0)
 xbt24 t24 s24 vddb 0 sg13g2_buf_1
-vs25 s25 0 pwl(0 0 6.700u 0 6.701u {vddd} 8.700u {vddd} 8.701u 0)
+vs25 s25 0 pwl(0 0 9.700u 0 9.701u {vddd} 11.700u {vddd} 11.701u 0)
 xbt25 t25 s25 vddb 0 sg13g2_buf_1
-vs26 s26 0 pwl(0 0 6.700u 0 6.701u {vddd} 8.700u {vddd} 8.701u 0)
+vs26 s26 0 pwl(0 0 9.700u 0 9.701u {vddd} 11.700u {vddd} 11.701u 0)
 xbt26 t26 s26 vddb 0 sg13g2_buf_1
-vs27 s27 0 pwl(0 0 6.700u 0 6.701u {vddd} 8.700u {vddd} 8.701u 0)
+vs27 s27 0 pwl(0 0 9.700u 0 9.701u {vddd} 11.700u {vddd} 11.701u 0)
 xbt27 t27 s27 vddb 0 sg13g2_buf_1
-vs28 s28 0 pwl(0 0 6.700u 0 6.701u {vddd} 8.700u {vddd} 8.701u 0)
+vs28 s28 0 pwl(0 0 9.700u 0 9.701u {vddd} 11.700u {vddd} 11.701u 0)
 xbt28 t28 s28 vddb 0 sg13g2_buf_1
-vs29 s29 0 pwl(0 0 7.200u 0 7.201u {vddd} 8.200u {vddd} 8.201u 0)
+vs29 s29 0 pwl(0 0 10.200u 0 10.201u {vddd} 11.200u {vddd} 11.201u 0)
 xbt29 t29 s29 vddb 0 sg13g2_buf_1
-vs30 s30 0 pwl(0 0 7.200u 0 7.201u {vddd} 8.200u {vddd} 8.201u 0)
+vs30 s30 0 pwl(0 0 10.200u 0 10.201u {vddd} 11.200u {vddd} 11.201u 0)
 xbt30 t30 s30 vddb 0 sg13g2_buf_1
-vs31 s31 0 pwl(0 0 7.200u 0 7.201u {vddd} 8.200u {vddd} 8.201u 0)
+vs31 s31 0 pwl(0 0 10.200u 0 10.201u {vddd} 11.200u {vddd} 11.201u 0)
 xbt31 t31 s31 vddb 0 sg13g2_buf_1
-vsq1 sq1 0 pwl(0 {vddd} 7.700u {vddd} 7.701u 0)
+vsq1 sq1 0 pwl(0 {vddd} 10.700u {vddd} 10.701u 0)
 xbq1 qsel1 sq1 vddb 0 sg13g2_buf_1
 xbq2 qsel2 0 vddb 0 sg13g2_buf_1
 xbq3 qsel3 0 vddb 0 sg13g2_buf_1
 xbq5 qsel5 0 vddb 0 sg13g2_buf_1
-vsq10 sq10 0 pwl(0 0 7.700u 0 7.701u {vddd})
+vsq10 sq10 0 pwl(0 0 10.700u 0 10.701u {vddd})
 xbq10 qsel10 sq10 vddb 0 sg13g2_buf_1
 
 * measurement windows, one ref period near the end of each segment
-vwindow window 0 pwl(0 0 3.450u 0 3.451u 1 3.650u 1 3.651u 0 3.950u 0 3.951u 2 4.150u 2 4.151u 0 4.450u 0 4.451u 3 4.650u 3 4.651u 0 4.950u 0 4.951u 4 5.150u 4 5.151u 0 5.450u 0 5.451u 5 5.650u 5 5.651u 0 5.950u 0 5.951u 6 6.150u 6 6.151u 0 6.450u 0 6.451u 7 6.650u 7 6.651u 0 6.950u 0 6.951u 8 7.150u 8 7.151u 0 7.450u 0 7.451u 9 7.650u 9 7.651u 0
-+ 7.950u 0 7.951u 10 8.150u 10 8.151u 0 8.450u 0 8.451u 11 8.650u 11 8.651u 0 8.950u 0 8.951u 12 9.150u 12 9.151u 0 9.450u 0 9.451u 13 9.650u 13 9.651u 0 9.950u 0 9.951u 14 10.150u 14 10.151u 0 10.450u 0 10.451u 15 10.650u 15 10.651u 0 10.950u 0 10.951u 16 11.150u 16 11.151u 0 11.450u 0 11.451u 17 11.650u 17 11.651u 0 11.950u 0 11.951u 18 12.150u 18 12.151u 0)
+vwindow window 0 pwl(0 0 6.450u 0 6.451u 1 6.650u 1 6.651u 0 6.950u 0 6.951u 2 7.150u 2 7.151u 0 7.450u 0 7.451u 3 7.650u 3 7.651u 0 7.950u 0 7.951u 4 8.150u 4 8.151u 0 8.450u 0 8.451u 5 8.650u 5 8.651u 0 8.950u 0 8.951u 6 9.150u 6 9.151u 0 9.450u 0 9.451u 7 9.650u 7 9.651u 0 9.950u 0 9.951u 8 10.150u 8 10.151u 0 10.450u 0 10.451u 9 10.650u 9 10.651u 0
++ 10.950u 0 10.951u 10 11.150u 10 11.151u 0 11.450u 0 11.451u 11 11.650u 11 11.651u 0 11.950u 0 11.951u 12 12.150u 12 12.151u 0 12.450u 0 12.451u 13 12.650u 13 12.651u 0 12.950u 0 12.951u 14 13.150u 14 13.151u 0 13.450u 0 13.451u 15 13.650u 15 13.651u 0 13.950u 0 13.951u 16 14.150u 16 14.151u 0 14.450u 0 14.451u 17 14.650u 17 14.651u 0 14.950u 0 14.951u 18 15.150u 18 15.151u 0)
 
 * input at its common mode through 5 kohm a side
 ecm cm 0 vdda 0 0.5
@@ -127,7 +128,7 @@ set wr_singlescale
 set wr_vecnames
 save vdda vddd window vdda#branch vddd#branch
 * the raw time points go out as they are, since a fixed grid would miss the cells' sub-ns spikes
-tran 1n 12.2u 0 2n uic
+tran 1n 15.2u 0 2n uic
 let ia = -vdda#branch
 let id = -vddd#branch
 let va = v(vdda)

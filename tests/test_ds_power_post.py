@@ -74,3 +74,21 @@ def test_garbled_file_fails(tmp_path):
     (tmp_path / "ds_power_wave.txt").write_text("time ia id\n1e-9 2e-6 1e-6\n2e-9 2e-6 1e-6\n")
     with pytest.raises(ValueError):
         ds_power_post.main(tmp_path)
+
+
+def test_lone_marked_rows_elsewhere_are_dropped(tmp_path, capsys):
+    data = rows(lambda m: 30e-6, lambda m: 0.0)
+    # a ramp of the marker to a higher window passes through 3 far from window 3
+    data.insert(len(data) - 10, (data[-11][0] + 0.5e-9, 90e-6, 0.0, 1.2, 1.1, 3.0))
+    write(tmp_path, sorted(data))
+    ds_power_post.main(tmp_path)
+    assert figures(capsys)["power_code8_q1_uw"] == pytest.approx(36, rel=1e-6)
+
+
+@pytest.mark.parametrize("short_first", [True, False])
+def test_longest_run_is_taken_either_order(short_first):
+    short = [(i * 1e-9, 1.0, 0.0, 1.0, 1.0, 5.0) for i in range(3)]
+    long = [(1e-6 + i * 1e-9, 2.0, 0.0, 1.0, 1.0, 5.0) for i in range(20)]
+    gap = [(0.5e-6, 9.0, 0.0, 1.0, 1.0, 0.0)]
+    data = short + gap + long if short_first else [(t - 2e-6, *r) for t, *r in long] + gap + short
+    assert [r[1] for r in ds_power_post.window_rows(data, 5)] == [2.0] * 20
