@@ -9,6 +9,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 IVERILOG := iverilog -g2012
 
 .PHONY: all rtl synth flow test-rtl test logic loop layout layout-png crossings loop-mismatch model-search clean
+.PHONY: curves curves-datasheet curves-power curves-tuning curves-loop plots
 
 all: rtl synth
 
@@ -108,6 +109,47 @@ model-search: rtl layout
 	signoff sim signoff/duitune.toml slicer --corner tt --samples 30 -j 3 --out $(MODEL_SEARCH)/slicer
 	python3 model/search.py $(MODEL_SEARCH) > $(MODEL_SEARCH)/search.txt || { cat $(MODEL_SEARCH)/search.txt; exit 1; }
 	cat $(MODEL_SEARCH)/search.txt
+
+# the datasheet's curves, too long for CI, recorded in doc/curves.rst; at most two jobs at a time.
+# signoff empties each run folder first, so the commit is taken before the run and written after it.
+CURVES := $(BUILD)/curves
+COMMIT := git describe --always --dirty --abbrev=7
+
+curves: curves-datasheet curves-power curves-tuning curves-loop
+.NOTPARALLEL: curves
+
+curves-datasheet: layout
+	commit=$$($(COMMIT)) && \
+	signoff sim benches/datasheet.toml ds_thd ds_noise --corner tt -j 2 --out $(CURVES)/datasheet && \
+	echo $$commit > $(CURVES)/datasheet/commit
+
+curves-power: layout
+	commit=$$($(COMMIT)) && \
+	signoff sim benches/datasheet.toml ds_power --corner tt --out $(CURVES)/power && \
+	echo $$commit > $(CURVES)/power/commit
+
+# --corner holds the rows meant for tt alone to the other corners as well, where tune_high_tt
+# misses, so the exit status says nothing; the post is run again on each corner's folder instead,
+# which fails on a run that left its grids incomplete
+curves-tuning: layout
+	commit=$$($(COMMIT)) && \
+	{ signoff sim signoff/duitune.toml tuning --corner tt,slow_cold,fast_hot -j 2 --out $(CURVES)/tuning; true; } && \
+	for corner in tt slow_cold fast_hot; do \
+	  python3 benches/tuning_post.py $(CURVES)/tuning/spec/tuning/$$corner > /dev/null || exit 1; \
+	done && \
+	echo $$commit > $(CURVES)/tuning/commit
+
+curves-loop: rtl layout
+	commit=$$($(COMMIT)) && \
+	signoff sim signoff/duitune.toml loop --corner tt --out $(CURVES)/loop && \
+	echo $$commit > $(CURVES)/loop/commit
+
+# PNGs in doc/ from the curves' run folders; matplotlib comes from PyPI
+MATPLOTLIB := matplotlib==3.11.2
+
+plots:
+	python3 -m pip install -q --disable-pip-version-check $(MATPLOTLIB)
+	python3 doc/plots.py $(CURVES)
 
 # signoff keeps its run folders in build/ too, so only these are removed
 clean:

@@ -99,7 +99,9 @@ in `doc/model.rst`.
 routed layout in `build/flow` in about 3 minutes and prints its worst slacks and violation count.
 `make layout` draws gm_array into `build/layout/gm_array.gds`, which every filter bench simulates as
 extracted. `make crossings` and `make loop-mismatch` run the crossing corners and the loop on three
-mismatch samples, which are too long for CI. `.ci/run` builds everything from source, runs
+mismatch samples, which are too long for CI. `make curves` runs the datasheet's curves into
+`build/curves/` outside CI, and `make plots` draws them into `doc/` (matplotlib, installed from
+PyPI). `.ci/run` builds everything from source, runs
 `make test`, then runs `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`.
 
