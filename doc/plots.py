@@ -145,10 +145,10 @@ def plot_noise(curves, out):
 def plot_power(curves, out):
     rows = power_post.read_wave(curves / "power" / "spec" / "ds_power" / "tt" / "ds_power_wave.txt")
     fig, (axis,) = figure("Supply power against code, tt, search logic left out", source_line(curves, "power"))
+    found = ds_power_post.segment_power(rows)
     for q in (1, 10):
-        marks = sorted((code, mark) for mark, (code, setting) in ds_power_post.SEGMENTS.items() if setting == q)
-        total = [power_post.window_average(rows, mark, lambda r: r[1] * r[3] + r[2] * r[4]) * 1e6 for _, mark in marks]
-        axis.plot([code for code, _ in marks], total, marker="o", label=f"VDDA + VDDD, Q {q}")
+        codes = sorted(code for code, setting in found if setting == q)
+        axis.plot(codes, [found[code, q][0] * 1e6 for code in codes], marker="o", label=f"VDDA + VDDD, Q {q}")
     axis.set_xlabel("code (enabled slices)")
     axis.set_ylabel("power (µW)")
     axis.set_xlim(0, 32)
