@@ -5,6 +5,7 @@ Duitune reference manual
    :maxdepth: 2
 
    datasheet
+   curves
    design
    flow
    model
