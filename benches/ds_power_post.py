@@ -10,28 +10,12 @@ CODES = (1, 4, 8, 12, 16, 20, 24, 28, 31)
 SEGMENTS = dict(enumerate([(code, 1) for code in CODES] + [(code, 10) for code in reversed(CODES)], 1))
 
 
-def window_rows(rows, mark):
-    """The longest unbroken run of rows marked mark.
-
-    The marker's 1 ns ramps to and from higher marks pass through mark, and a time point can land on
-    one, so lone marked rows elsewhere are dropped before the time average.
-    """
-    best, current = [], []
-    for row in rows:
-        if round(row[5]) == mark and abs(row[5] - mark) < 0.01:
-            current.append(row)
-        else:
-            best, current = max(best, current, key=len), []
-    return max(best, current, key=len)
-
-
 def segment_power(rows):
     """Total and VDDD power (W) of each (code, Q) setting."""
     found = {}
     for mark, setting in SEGMENTS.items():
-        inside = window_rows(rows, mark)
-        found[setting] = (window_average(inside, mark, lambda r: r[1] * r[3] + r[2] * r[4]),
-                          window_average(inside, mark, lambda r: r[2] * r[4]))
+        found[setting] = (window_average(rows, mark, lambda r: r[1] * r[3] + r[2] * r[4]),
+                          window_average(rows, mark, lambda r: r[2] * r[4]))
     return found
 
 

@@ -14,9 +14,24 @@ def read_wave(path):
     return read_rows(path, COLUMNS)
 
 
+def window_rows(rows, mark):
+    """The longest unbroken run of rows marked mark.
+
+    The marker's 1 ns ramps to and from higher marks pass through mark, and a time point can land on
+    one, so lone marked rows elsewhere are dropped before the time average.
+    """
+    best, current = [], []
+    for row in rows:
+        if round(row[5]) == mark and abs(row[5] - mark) < 0.01:
+            current.append(row)
+        else:
+            best, current = max(best, current, key=len), []
+    return max(best, current, key=len)
+
+
 def window_average(rows, mark, value):
-    """Time average of value(row) over the rows whose marker is mark, by the trapezoidal rule."""
-    inside = [r for r in rows if round(r[5]) == mark and abs(r[5] - mark) < 0.01]
+    """Time average of value(row) over the unbroken run of rows marked mark, by the trapezoidal rule."""
+    inside = window_rows(rows, mark)
     if len(inside) < 10:
         raise ValueError(f"window {mark} has {len(inside)} samples")
     area = sum((b[0] - a[0]) * (value(a) + value(b)) / 2 for a, b in zip(inside, inside[1:]))

@@ -253,3 +253,13 @@ Model bench void under the planted gyrator fault
    ``signoff sim signoff/duitune.toml model --corner tt,slow_cold,fast_hot`` on d2e7977 then gave
    f0 errors of 71.0, 73.6 and 62.8 % with the patch applied and 0.029, 0.032 and 0.027 % without
    it. The whole ``.ci/run`` was not repeated on that commit.
+
+Power window taking a sample on a marker ramp
+   The power reader averaged every sample whose window marker read within 0.01 of the window's
+   number. The marker ramps in 1 ns from 0 to each higher window and passes through the lower
+   numbers on the way, so a time point landing on a ramp joined a window it is far from, and the
+   trapezoidal average then spanned the gap: in a datasheet power run it turned 37.5 µW into
+   29.6 µW. The reader now averages only the longest unbroken run of marked samples, for the power
+   bench and the datasheet's power curve alike, and a test plants a lone ramp sample. The power
+   bench's waveforms from the CI run of dc088fd (tt and tt at 85 °C) were read again: every window
+   there is one unbroken run, so that run's power and power-down figures stand.

@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import ds_power_post  # noqa: E402
+import power_post  # noqa: E402
 
 WINDOWS = 18
 
@@ -91,4 +92,4 @@ def test_longest_run_is_taken_either_order(short_first):
     long = [(1e-6 + i * 1e-9, 2.0, 0.0, 1.0, 1.0, 5.0) for i in range(20)]
     gap = [(0.5e-6, 9.0, 0.0, 1.0, 1.0, 0.0)]
     data = short + gap + long if short_first else [(t - 2e-6, *r) for t, *r in long] + gap + short
-    assert [r[1] for r in ds_power_post.window_rows(data, 5)] == [2.0] * 20
+    assert [r[1] for r in power_post.window_rows(data, 5)] == [2.0] * 20

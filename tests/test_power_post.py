@@ -49,6 +49,14 @@ def test_unmarked_samples_are_ignored():
     assert power_post.window_average(data, 3, lambda r: r[1]) == pytest.approx(1e-6, rel=1e-9)
 
 
+def test_lone_sample_on_a_ramp_is_dropped():
+    data = rows({m: 1e-6 for m in range(1, 8)}, {m: 0.0 for m in range(1, 8)})
+    # a time point on the marker's ramp up to window 6 lands within 0.01 of 1, far from window 1
+    ramp = next(i for i, r in enumerate(data) if r[5] == 6.0) - 1
+    data[ramp] = (data[ramp][0], 90e-6, 0.0, 1.2, 1.2, 1.0)
+    assert power_post.window_average(data, 1, lambda r: r[1]) == pytest.approx(1e-6, rel=1e-9)
+
+
 def test_missing_window_fails(tmp_path):
     data = [r for r in rows({m: 1e-6 for m in range(1, 8)}, {m: 0.0 for m in range(1, 8)}) if r[5] != 7.0]
     write(tmp_path, data)
