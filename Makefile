@@ -9,7 +9,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 IVERILOG := iverilog -g2012
 
 .PHONY: all rtl synth flow test-rtl test logic loop layout layout-png crossings loop-mismatch model-search clean
-.PHONY: curves curves-datasheet curves-power curves-tuning curves-loop plots
+.PHONY: curves curves-datasheet curves-power curves-logic-power curves-tuning curves-loop plots
 
 all: rtl synth
 
@@ -115,7 +115,7 @@ model-search: rtl layout
 CURVES := $(BUILD)/curves
 COMMIT := git describe --always --dirty --abbrev=7
 
-curves: curves-datasheet curves-power curves-tuning curves-loop
+curves: curves-datasheet curves-power curves-logic-power curves-tuning curves-loop
 .NOTPARALLEL: curves
 
 curves-datasheet: layout
@@ -127,6 +127,11 @@ curves-power: layout
 	commit=$$($(COMMIT)) && \
 	signoff sim benches/datasheet.toml ds_power --corner tt --out $(CURVES)/power && \
 	echo $$commit > $(CURVES)/power/commit
+
+curves-logic-power: synth
+	commit=$$($(COMMIT)) && \
+	signoff sim benches/datasheet.toml ds_logic_power --corner tt --out $(CURVES)/logic_power && \
+	echo $$commit > $(CURVES)/logic_power/commit
 
 # --corner holds the rows meant for tt alone to the other corners as well, where tune_high_tt
 # misses, so the exit status says nothing; the post is run again on each corner's folder instead,
