@@ -24,12 +24,15 @@ from those folders with ``doc/plots.py``, and each figure names its folder and c
    * - ``build/curves/power``
      - ``signoff sim benches/datasheet.toml ds_power --corner tt --out build/curves/power`` (``make curves-power``)
      - 1a5bc46
+   * - ``build/curves/logic_power``
+     - ``signoff sim benches/datasheet.toml ds_logic_power --corner tt --out build/curves/logic_power`` (``make curves-logic-power``)
+     - 0bfaf03
    * - ``build/curves/loop``
      - ``signoff sim signoff/duitune.toml loop --corner tt --out build/curves/loop`` (``make curves-loop``)
      - b57f965
 
-``benches/datasheet.toml`` includes ``signoff/duitune.toml`` and adds the ds_thd, ds_noise and
-ds_power benches, which no row of the specification reads.
+``benches/datasheet.toml`` includes ``signoff/duitune.toml`` and adds the ds_thd, ds_noise,
+ds_power and ds_logic_power benches, which no row of the specification reads.
 
 Tuning
 ------
@@ -109,7 +112,7 @@ The ds_thd bench drives a differential 5 MHz tone through the 10 kΩ source at Q
 nearest 5 MHz (code 15), lets it settle for 1.6 µs and takes the harmonics of the differential
 output over the next ten periods (``make curves-datasheet``, commit 938f483). The input amplitude
 is measured at the pins. At 30 mVpp the THD agrees with the thd bench's −57.6 dB in the CI run of
-9deec61.
+bf1452c.
 
 .. list-table::
    :header-rows: 1
@@ -232,8 +235,19 @@ drivers and the next stage have supplies of their own and are not counted.
 The search logic is left out of this bench, and with it its own VDDD power. With the logic as its
 kit cells on transistors, the 12 µs transient lost its time step at a REF edge on every try, at
 times from 0.8 to 5.8 µs. The core's VDDD (the slicer's clock mux, idle) draws about 0.05 µW.
-The power bench runs the logic on transistors during a search at codes 1, 16 and 31 and holds
-the total to the 150 µW row (49.4 µW worst in the CI run of 9deec61).
+
+The ds_logic_power bench runs the logic alone, as its synthesised kit cells on transistors, with
+the 31 buffers that drive its code lines into 15 fF each, as in the power bench (``make
+curves-logic-power``, commit 0bfaf03). EN is high, a search starts at 3 µs, and DEC is held low,
+so the search runs its whole length, ends with range_err and holds its code. VDDD draws 7.7 µW
+averaged over ten REF periods of the search's code steps (12 to 14 µs, busy high) and 6.5 µW
+over ten periods with the code held (26 to 28 µs, done high and busy low). The logic's clock
+gate stays open while EN is high, so that start can be seen, and the held code costs nearly what
+the search does. Added to the curve below, these give the total. The power bench, which runs the
+logic with the filter, gives 30.8 to 50.7 µW in total during a search at codes 1, 16 and 31 and
+holds it to the 150 µW row (CI run of bf1452c); its VDDD there, the logic with the core's clock
+mux, reads 7.4 to 10.4 µW, with the logic's inputs from a working slicer rather than a constant
+DEC. With EN low the clock stops, and VDDD draws 0.39 µA in power-down in that run.
 
 Because a slice that is off steers its tail to its dummy, the power hardly moves with the code at
 Q = 10. At Q = 1 it falls from 37.9 µW at code 1 to 34.4 µW from code 16 up. An earlier run of

@@ -6,14 +6,16 @@ receiver, on IHP SG13G2 at 1.2 V. One second-order section of four switched tran
 sets its centre frequency from 0.34 to 10.45 MHz at tt in 31 equal steps, with a Q of 1, 2, 3, 5
 or 10. An on-chip search trims the phase slicer's offset, then finds the code whose centre
 frequency matches a reference clock (REF) against a search tone, and holds it through power-down,
-so the filter wakes in under 2 µs with no retune. The filter draws under 50 µW at any code and
-under 1 µA in power-down.
+so the filter wakes in under 2 µs with no retune. At tt the filter with its logic draws at most
+51 µW at any code during a search (50.7 µW at code 16, Q = 1) and under 1 µA in power-down.
 
 Every figure below names its source: the model, the schematic, or the extracted layout (the four
 transconductor arrays are simulated as drawn and extracted in every filter bench; the bias, CMFB
-and slicer are schematics with estimated wire loads). "CI run of dc088fd" is ``.ci/run`` on that
-commit in a fresh clone, whose faults check failed on the model bench's error under the planted
-gyrator fault, mended afterwards (failures chapter); other runs are named where they are used.
+and slicer are schematics with estimated wire loads). "CI run of bf1452c" is ``.ci/run`` on that
+commit in a fresh clone with an empty HOME, which exited 0 after 71 minutes: SIGNOFF OPEN for
+the filter (every row met but first_decision_2mhz, which is listed in ``signoff/pending``, and
+every planted fault caught) and SIGNOFF PASS for the drawn array. Other runs are named where they
+are used.
 
 Block diagram
 -------------
@@ -174,133 +176,133 @@ arrays as drawn and extracted and its other blocks as schematics.
      - ±12 %
      - +1.22 % (code 15, 5.061 MHz)
      - extracted
-     - ``loop``, tt, CI run of dc088fd
+     - ``loop``, tt, CI run of bf1452c
    * - search_f0
      - ±12 %
      - −2.95 % (fast_hot, code 11) to +1.22 %
      - extracted
-     - ``loop``, every corner, CI run of dc088fd
+     - ``loop``, every corner, CI run of bf1452c
    * - wakeup
      - ≤ 2 µs
      - 0.76 µs worst
      - extracted
-     - ``loop``, every corner, CI run of dc088fd
+     - ``loop``, every corner, CI run of bf1452c
    * - tune_low_tt
      - ≤ 2 MHz
      - 0.337 MHz
      - extracted
-     - ``tuning``, CI run of dc088fd
+     - ``tuning``, CI run of bf1452c
    * - tune_high_tt
      - ≥ 10 MHz
      - 10.45 MHz
      - extracted
-     - ``tuning``, CI run of dc088fd
+     - ``tuning``, CI run of bf1452c
    * - tuning_linearity
      - ≤ 3 %
      - 0.13 % worst
      - extracted
-     - ``tuning``, every corner, CI run of dc088fd
+     - ``tuning``, every corner, CI run of bf1452c
    * - slicer_offset
      - σ ≤ 10 mV
      - σ = 2.47 mV before trim
      - schematic
-     - ``slicer``, 30 samples at tt, CI run of dc088fd
+     - ``slicer``, 30 samples at tt, CI run of bf1452c
    * - thd
      - ≤ −35 dB
      - −57.6 dB worst
      - extracted
-     - ``thd``, 30 mVpp, Q 2, every corner, CI run of dc088fd
+     - ``thd``, 30 mVpp, Q 2, every corner, CI run of bf1452c
    * - noise
      - ≤ 400 µVrms
      - 126.5 µVrms, estimated from .noise
      - extracted
-     - ``noise``, tt, CI run of dc088fd
+     - ``noise``, tt, CI run of bf1452c
    * - power
      - ≤ 150 µW
      - 50.7 µW worst over code
      - extracted
-     - ``power``, tt, CI run of dc088fd
+     - ``power``, tt, CI run of bf1452c
    * - pd_current
      - ≤ 1 µA
      - 0.44 µA
      - extracted
-     - ``power``, tt, CI run of dc088fd
+     - ``power``, tt, CI run of bf1452c
    * - pd_current_hot (stretch)
      - ≤ 1 µA
      - 0.85 µA at 85 °C
      - extracted
-     - ``power``, CI run of dc088fd
+     - ``power``, CI run of bf1452c
    * - cmfb_stability
      - ≥ 45°
      - 59.7° worst
      - schematic
-     - ``cmfb``, every corner, CI run of dc088fd
+     - ``cmfb``, every corner, CI run of bf1452c
    * - bias_startup
      - ≤ 1 µs
      - 0.46 µs worst
      - schematic
-     - ``bias``, every corner, CI run of dc088fd
+     - ``bias``, every corner, CI run of bf1452c
    * - gm_linearity
      - ≤ 3 %
      - 8.3e-4 % worst
      - extracted
-     - ``array`` in ``signoff/gm_array.toml``, CI run of dc088fd
+     - ``array`` in ``signoff/gm_array.toml``, CI run of bf1452c
    * - model_f0
      - ≤ 2 %
      - 0.032 % worst
      - model against extracted
-     - ``model``, every corner, CI run of dc088fd
+     - ``model``, every corner, CI run of bf1452c
    * - q10 (stretch)
      - 8 to 12
      - 10.55 tt, 11.65 slow_cold, 6.45 fast_hot (missed)
      - model
-     - ``model``, CI run of dc088fd
+     - ``model``, CI run of bf1452c
    * - logic_bench
      - 0 failures
      - 0, with 11 listed misses of 178 cases (logic bench chapter)
      - RTL with the model
-     - ``logic``, CI run of dc088fd
+     - ``logic``, CI run of bf1452c
    * - flow_setup, flow_hold
      - ≥ 0 ns
      - 25.08 ns, 0.122 ns
      - routed layout
-     - ``flow``, CI run of dc088fd
+     - ``flow``, CI run of bf1452c
    * - flow_violations
      - 0
      - 0
      - routed layout
-     - ``flow``, CI run of dc088fd
+     - ``flow``, CI run of bf1452c
    * - trim_residual (own)
      - 3σ ≤ 1.5 mV
      - 1.28 mV
      - schematic
-     - ``trim``, 30 samples at tt, CI run of dc088fd
+     - ``trim``, 30 samples at tt, CI run of bf1452c
    * - trim_range (own)
      - ≥ 10 mV
      - 10.70 mV worst (slow_cold)
      - schematic
-     - ``trim_range``, CI run of dc088fd
+     - ``trim_range``, CI run of bf1452c
    * - wake_after_pd (own)
      - ≤ 2 µs
      - 1.95 µs worst (fast_hot, after 20 µs)
      - extracted
-     - ``wake``, CI run of dc088fd
+     - ``wake``, CI run of bf1452c
    * - first_decision_2mhz (own)
      - ≥ 7.5 mV
      - 6.97 mV at fast_hot, missed after three attempts
      - extracted
-     - ``tone2m``, CI run of dc088fd
+     - ``tone2m``, CI run of bf1452c
    * - search_directed (own)
      - 0 failures
      - 0
      - RTL
-     - ``rtl``, CI run of dc088fd
+     - ``rtl``, CI run of bf1452c
 
 Q at each setting
 -----------------
 
-Q at the code nearest 5 MHz. The tuning bench fits it on the extracted filter (CI run of
-9deec61); the model gives it from its own response (commit b57f965).
+Q at the code nearest 5 MHz. The tuning bench fits it on the extracted filter, and the model bench
+gives it from the model's own response, both in the CI run of bf1452c.
 
 .. list-table::
    :header-rows: 1
@@ -372,12 +374,64 @@ code step and zero; at 2 MHz a step is 16 to 22 % of f0, and at tt 2 MHz lies 0.
 f0(6), where the offset that the steps at Q 5 keep to flag a missing tone decides (design review,
 DR22 and DR23).
 
+Typical performance
+-------------------
+
+At tt, from the datasheet's curve runs outside CI (curves chapter, which gives each run's command
+and commit, and each figure's method):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Run
+   * - THD at 30 mVpp input, Q = 2, code 15
+     - −57.6 dB
+     - ``ds_thd``, commit 938f483
+   * - Input at −40 dB THD, and the output there
+     - 205 mVpp, 122 mVpp (43.1 mVrms)
+     - ``ds_thd``, commit 938f483
+   * - Dynamic range at −40 dB THD, against the output noise from 1 to 20 MHz
+     - 50.6 dB
+     - ``ds_thd``, commit 938f483
+   * - Noise density at f0, output and input-referred
+     - 66.4 nV/√Hz, 75.6 nV/√Hz
+     - ``ds_noise``, commit 938f483
+   * - VDDA and core VDDD power, codes 1 to 31, Q = 1
+     - 37.9 µW (code 1) to 34.4 µW (code 16 up)
+     - ``ds_power``, commit 1a5bc46
+   * - The same at Q = 10
+     - 22.2 µW at every code
+     - ``ds_power``, commit 1a5bc46
+   * - Search logic's VDDD with its 31 code-line buffers, during a search and with the code held
+     - 7.7 µW, 6.5 µW
+     - ``ds_logic_power``, commit 0bfaf03
+   * - Whole filter during a search, codes 1, 16 and 31
+     - 30.8 to 50.7 µW
+     - ``power``, CI run of bf1452c
+
+The ds_power figures leave the search logic out (curves chapter); the ds_logic_power row is the
+logic's own draw and adds to them. While EN is high the logic's clock runs at REF, also with the code
+held, so holding costs nearly what searching does; with EN low the clock stops and VDDD draws
+0.39 µA (``power``, CI run of bf1452c).
+
+.. image:: curve_f0_code.png
+   :width: 100%
+
+.. image:: curve_q.png
+   :width: 100%
+
+.. image:: curve_search.png
+   :width: 100%
+
 Wake-up and power-down
 ----------------------
 
 Wake-up from EN to gain within 1 dB and output common mode within 10 mV is 0.76 µs worst after
 the loop's 0.6 µs power-down, and 1.95 µs worst at fast_hot after 20 µs (``loop`` and ``wake``,
-CI run of dc088fd). At ff and 85 °C the N-tail leakage lets VCM sink during a long power-down,
+CI run of bf1452c). At ff and 85 °C the N-tail leakage lets VCM sink during a long power-down,
 which sets that margin. Power-down current is 0.44 µA at tt and 0.85 µA at 85 °C with REF
 running.
 

@@ -252,7 +252,8 @@ Model bench void under the planted gyrator fault
    places the 5 MHz code from f0(31) and compares only its neighbours, as the tuning bench does.
    ``signoff sim signoff/duitune.toml model --corner tt,slow_cold,fast_hot`` on d2e7977 then gave
    f0 errors of 71.0, 73.6 and 62.8 % with the patch applied and 0.029, 0.032 and 0.027 % without
-   it. The whole ``.ci/run`` was not repeated on that commit.
+   it. The whole ``.ci/run`` was not repeated on that commit; in the CI run of bf1452c the faults
+   check caught the fault through model_f0, at 62.8 to 73.6 % over the three corners.
 
 Power window taking a sample on a marker ramp
    The power reader averaged every sample whose window marker read within 0.01 of the window's

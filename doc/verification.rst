@@ -14,7 +14,7 @@ holds the drawn array alone to DRC, LVS and its own row.
 Benches
 -------
 
-Bench wall times are from the CI run named in the results below, where the benches of both
+Bench wall times are from the CI run named after the table, where the benches of both
 configurations shared the machine's eight cores, so an idle machine is faster.
 
 .. list-table::
@@ -31,67 +31,67 @@ configurations shared the machine's eight cores, so an idle machine is faster.
        mode. After the search, a ring-down at Q = 5 timed once below 5 mV, with its DC level
        removed, and corrected to ω0. Power-down with Q = 2 selected, then wake-up with the tone on.
      - lock_tt, search_f0, wakeup
-     - 29 min
+     - 27 min
    * - tuning
      - AC at codes 1 and 8 to 31, Q = 5, f0 at the peak of \|BP/IN\| by a parabola through the
        largest point of a fine grid; then Q and centre gain at each of the five settings at the
        5 MHz code, Q fitted to the points between 30 % and 80 % of the peak
      - tune_low_tt, tune_high_tt, tuning_linearity
-     - 18 min
+     - 16 min
    * - power
      - Both supplies, with the logic as its synthesised kit cells on transistors running a search,
        at codes 1, 16 and 31 and Q = 1 and 10, then EN low with REF running
      - power, pd_current, pd_current_hot
-     - 17 min
+     - 18 min
    * - trim
      - The slicer alone at zero input runs the logic's trim search (sign, then magnitude bits 3 to
        0, majority of three) from the control section, then a fine ramp finds the threshold left
      - trim_residual (own, 30 samples)
-     - 2.6 min a sample
+     - 2.7 min a sample
    * - slicer
      - The slicer alone at zero trim with its clock gate and load, narrowing input ramps in both
        directions, then 5 mV steps for the decision delay
      - slicer_offset (30 samples)
-     - 3.3 min a sample
+     - 3.2 min a sample
    * - wake
      - Fixed 5 MHz code found by AC, Q = 2, the 60 mVpp tone, wake-up after 0.6 µs and after
        20 µs of power-down
      - wake_after_pd (own)
-     - 3 min
+     - 2.5 min
    * - flow
      - ``flow/flow.sh``: the logic through the stock OpenROAD flow to a routed layout, timed at
        the slow and fast corners, then ``benches/flow_post.py`` reads its slacks and violations
        (physical flow chapter)
      - flow_setup, flow_hold, flow_violations
-     - 3 min, outside CI
+     - 3.6 min
    * - thd
      - Finds the 5 MHz code by AC, then a 30 mVpp differential 5 MHz tone at Q = 2 and ten periods
        of spectrum
      - thd
-     - 5 min
+     - 5.2 min
    * - cmfb
      - Loop gain of both common-mode loops by voltage and current injection at the CMFB output,
        and each node's closed-loop common-mode resistance, at codes 1 and 31
      - cmfb_stability
-     - 3 min
+     - 3.3 min
    * - tone2m
      - Bit 4's trial (code 16, Q = 1) against a 2 MHz reference and its sine tone, slicer input at
        REF's rising edges
      - first_decision_2mhz (own)
-     - 4 min
+     - 4.7 min
    * - trim_range
      - The slicer's threshold at trim 0, +15 and −15, and the decision delay at full-scale trim of
        each sign
      - trim_range (own)
-     - 7 min
+     - 6.8 min
    * - noise
      - .noise from 1 to 20 MHz at the 5 MHz code and Q = 2, without KLU
      - noise
-     - 1 min
+     - 1.5 min
    * - bias
      - EN step and a 10 µs VDDA ramp, each line loaded by its tails, to the last line within 1 %
      - bias_startup
-     - 13 s
+     - 19 s
    * - rtl
      - The directed Icarus test of the search logic
      - search_directed (own)
@@ -100,14 +100,20 @@ configurations shared the machine's eight cores, so an idle machine is faster.
      - The cocotb bench of the search logic against the Python model, and the reset test (see the
        logic bench chapter)
      - logic_bench
-     - 10 s outside CI
+     - 11 s
+   * - model
+     - ``model/bench.py``: the core's operating point at the five Q settings and its AC peak at
+       codes 8, 16 and 31, .noise, the extracted array's two-port at codes 0 and 31 and the node
+       loads, then the Python model's f0 at the same codes and its Q (model chapter)
+     - model_f0, q10 (stretch)
+     - 8 min
    * - array (``signoff/gm_array.toml``)
      - The drawn array alone, extracted, inputs and outputs at VCM, tails from diodes at 150 nA a
        unit: transconductance at codes 1 and 8 to 31 and port capacitance at codes 1 and 31
      - gm_linearity
-     - 37 s
+     - 35 s
 
-``.ci/run`` in a fresh clone of commit 9deec61 with an empty HOME took 63 minutes on the eight cores, most of them for the loop decks (about 2,900 MOS and 22.7 µs of transient each) and for the 30 samples each of the slicer and trim benches.
+``.ci/run`` in a fresh clone of commit bf1452c with an empty HOME took 71 minutes on the eight cores and exited 0, most of them for the loop decks (about 2,900 MOS and 22.7 µs of transient each) and for the 30 samples each of the slicer and trim benches.
 
 Design targets missed
 ---------------------
@@ -144,7 +150,7 @@ row of the specification rests on them.
      - 95 kΩ, from a run at tt outside CI that drew ±0.5 µA from VDUM, not kept as a bench
      - VDUM moves about ±47 mV for ±0.5 µA of dummy current imbalance
    * - ``.ci/run`` within 30 minutes
-     - 63 minutes (CI run of commit 9deec61)
+     - 71 minutes (CI run of commit bf1452c)
      - the 30-sample slicer and trim rows and the three loop runs set the CPU time
 
 Q at each setting
@@ -238,7 +244,7 @@ over several seeds, a search from held code 1 that then locks at 17.5, the same 
 held codes 1 and 31, the trim found to within one step of a known offset of either sign, trim
 held through power-down and restored on abort, the enables' edges and overlap, and the falling
 vote at least 1.5 cycles after its step's change. It reports 0 failures, a longest search of 75
-REF cycles and a trim phase of 22 (run of 9deec61).
+REF cycles and a trim phase of 22 (CI run of bf1452c).
 
 Trim
 ----
@@ -446,7 +452,9 @@ Model, logic and flow
 
 The model bench, the logic bench and the flow are described in their own chapters (model, logic
 bench, flow). Their figures in those chapters come from runs outside the CI run above, each named
-there. The planted faults are ``trim_drop_on_wrong_output`` (caught by trim_range),
-``gyrator_tails_on_q_line`` (caught by model_f0, 71 % at tt on a patched copy),
-``trim_sign_inverted`` (caught by logic_bench, 6 failed tests on a patched copy) and
-``dummy_drain_on_outp`` (caught by LVS in ``signoff/gm_array.toml``).
+there. The planted faults, each caught by the faults check in the CI run of bf1452c, are
+``trim_drop_on_wrong_output`` (trim_range, −3.53 mV worst against at least 10 mV),
+``gyrator_tails_on_q_line`` (model_f0, 62.8 to 73.6 % over the three corners against at most 2 %),
+``trim_sign_inverted`` (logic_bench, 6 failed tests) and ``dummy_drain_on_outp`` (LVS in
+``signoff/gm_array.toml``: port OUTP gains the dummies' 31 NMOS and 31 PMOS drains that belong to
+VDUM).

@@ -50,7 +50,7 @@ admittances, the node loads and the core's operating point, all simulated at the
 
 ## Results
 
-The figures below come from one run: `signoff run` on both configurations inside `.ci/run`, in a fresh clone of commit dc088fd with an empty HOME, which took 95 minutes on this machine's eight cores while other runs shared them. `signoff/gm_array.toml` ended SIGNOFF PASS. `signoff/duitune.toml` ended SIGNOFF FAIL: every row was met or on `signoff/pending`, but the faults check failed because the model bench stopped with an error on the planted gyrator fault at fast_hot (failures chapter of the manual). The fix (commit d2e7977) was checked by running the model bench at the three corners with and without that fault outside CI, not by the whole `.ci/run`. The four transconductor arrays and the next stage are simulated as drawn and extracted (capacitance only); the other blocks are schematics with estimated wire loads.
+The figures below come from one run: `.ci/run` in a fresh clone of commit bf1452c with an empty HOME, which took 71 minutes on this machine's eight cores and exited 0. `signoff/gm_array.toml` ended SIGNOFF PASS. `signoff/duitune.toml` ended SIGNOFF OPEN: 22 of 23 rows met, the one missed row (first_decision_2mhz) on `signoff/pending`, all three of its planted faults caught (and the array configuration's one). Every figure agrees, to the digits given here, with the earlier CI run of dc088fd. The four transconductor arrays and the next stage are simulated as drawn and extracted (capacitance only); the other blocks are schematics with estimated wire loads.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
