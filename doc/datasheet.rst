@@ -378,7 +378,7 @@ Typical performance
 -------------------
 
 At tt, from the datasheet's curve runs outside CI (curves chapter, which gives each run's command
-and commit, and each figure's method):
+and commit, and each figure's method), and in the last row from the CI power bench:
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +400,7 @@ and commit, and each figure's method):
      - 66.4 nV/√Hz, 75.6 nV/√Hz
      - ``ds_noise``, commit 938f483
    * - VDDA and core VDDD power, codes 1 to 31, Q = 1
-     - 37.9 µW (code 1) to 34.4 µW (code 16 up)
+     - 37.9 µW (code 1) to 34.4 µW (code 16 up); below code 16 not fully settled, within about 3.5 %
      - ``ds_power``, commit 1a5bc46
    * - The same at Q = 10
      - 22.2 µW at every code
