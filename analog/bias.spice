@@ -28,24 +28,24 @@ xkick_sw kick_src EN ngate VSS sg13_lv_nmos w=0.5u l=0.13u $ opens the kick path
 * vbn line
 xvbn_src vbn_feed pgate VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=20 $ 20 units, 1 ua
 xvbn_sw vbn_feed EN VBN VSS sg13_lv_nmos w=0.5u l=0.13u $ series switch
-xvbn_diode VBN VBN VSS VSS sg13_lv_nmos w=3.59u l=2u ng=7 $ 7 tail units widened 2.6 %, since a tail at vds 0.375 v carries more than the diode at vds = vgs
+xvbn_diode VBN VBN VSS VSS sg13_lv_nmos w=1.5u l=2u ng=3 $ 3 tail units, 333 na each
 xvbn_pdn VBN en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ tails off in power-down
 
 * vbn_cmfb line
 xcmfb_src cmfb_feed pgate VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=20 $ 20 units, 1 ua
 xcmfb_sw cmfb_feed EN VBN_CMFB VSS sg13_lv_nmos w=0.5u l=0.13u $ series switch
-xcmfb_diode VBN_CMFB VBN_CMFB VSS VSS sg13_lv_nmos w=3.59u l=2u ng=7 $ same density as vbn
+xcmfb_diode VBN_CMFB VBN_CMFB VSS VSS sg13_lv_nmos w=1.5u l=2u ng=3 $ same density as vbn, so each cmfb tail pair feeds its p tails at 333 na
 xcmfb_pdn VBN_CMFB en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ tails off in power-down
 
 * q reference into the n diodes
-xqn_src qn_feed pgate VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=20 $ 20 units, 1 ua
+xqn_src qn_feed pgate VDDA VDDA sg13_lv_pmos w=20u l=0.5u ng=40 $ 40 units, 2 ua, so the q diodes step finely at q 1
 xqn_sw qn_feed EN VBN_Q VSS sg13_lv_nmos w=0.5u l=0.13u $ series switch
 xqn_pdn VBN_Q en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ tails off in power-down
 
 * q reference out of the p diodes
 * the cascode holds the sink drain near the core diode's vds, because a
 * weak-inversion tail unit gains about 6 % of current for every 0.1 v of vds
-xqp_sink qp_feed ngate VSS VSS sg13_lv_nmos w=5u l=2u ng=10 $ 10 units against 2 in the core diode, 1 ua
+xqp_sink qp_feed ngate VSS VSS sg13_lv_nmos w=10u l=2u ng=20 $ 20 units against 2 in the core diode, 2 ua
 xqp_sw qp_casc EN qp_feed VSS sg13_lv_nmos w=0.5u l=0.13u $ series switch
 xqp_casc VBP_Q VCM qp_casc VSS sg13_lv_nmos w=1u l=0.5u $ source near 0.26 v at tt
 xqp_pup VBP_Q en_d VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u $ tails off in power-down
@@ -60,54 +60,54 @@ xq10_inv q10_b QSEL10 VDDA VSS sg13g2_inv_1
 * q diodes, n side
 * each diode takes its current through one switch and senses its gate through
 * another, so no switch drop reaches the tails and an idle diode loads no line
-xqn1_diode qn1_d qn1_g VSS VSS sg13_lv_nmos w=3u l=2u ng=6 $ k = 6 tail units, q 1 with the array's losses
-xqn1_feed VBN_Q QSEL1 qn1_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 1 ua
+xqn1_diode qn1_d qn1_g VSS VSS sg13_lv_nmos w=2.5u l=2u ng=5 $ k = 5 tail units, q 1 with the array's losses
+xqn1_feed VBN_Q QSEL1 qn1_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 2 ua
 xqn1_sense VBN_Q QSEL1 qn1_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn1_off qn1_g q1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
-xqn2_diode qn2_d qn2_g VSS VSS sg13_lv_nmos w=6.5u l=2u ng=13 $ k = 13 tail units, q 2 with the array's losses
-xqn2_feed VBN_Q QSEL2 qn2_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 1 ua
+xqn2_diode qn2_d qn2_g VSS VSS sg13_lv_nmos w=5u l=2u ng=10 $ k = 10 tail units, q 2 with the array's losses
+xqn2_feed VBN_Q QSEL2 qn2_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 2 ua
 xqn2_sense VBN_Q QSEL2 qn2_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn2_off qn2_g q2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
-xqn3_diode qn3_d qn3_g VSS VSS sg13_lv_nmos w=11u l=2u ng=22 $ k = 22 tail units, q 3 with the array's losses
-xqn3_feed VBN_Q QSEL3 qn3_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 1 ua
+xqn3_diode qn3_d qn3_g VSS VSS sg13_lv_nmos w=8u l=2u ng=16 $ k = 16 tail units, q 3 with the array's losses
+xqn3_feed VBN_Q QSEL3 qn3_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 2 ua
 xqn3_sense VBN_Q QSEL3 qn3_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn3_off qn3_g q3_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
-xqn5_diode qn5_d qn5_g VSS VSS sg13_lv_nmos w=21u l=2u ng=42 $ k = 42 tail units, q 5 with the array's losses
-xqn5_feed VBN_Q QSEL5 qn5_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 1 ua
+xqn5_diode qn5_d qn5_g VSS VSS sg13_lv_nmos w=14u l=2u ng=28 $ k = 28 tail units, q 5 with the array's losses
+xqn5_feed VBN_Q QSEL5 qn5_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 2 ua
 xqn5_sense VBN_Q QSEL5 qn5_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn5_off qn5_g q5_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
-xqn10_diode qn10_d qn10_g VSS VSS sg13_lv_nmos w=62u l=2u ng=124 $ k = 124 tail units, q 10 with the array's losses
-xqn10_feed VBN_Q QSEL10 qn10_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 1 ua
+xqn10_diode qn10_d qn10_g VSS VSS sg13_lv_nmos w=33.5u l=2u ng=67 $ k = 67 tail units, q 10 with the array's losses
+xqn10_feed VBN_Q QSEL10 qn10_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 2 ua
 xqn10_sense VBN_Q QSEL10 qn10_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn10_off qn10_g q10_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
 * q diodes, p side
-xqp1_diode qp1_d qp1_g VDDA VDDA sg13_lv_pmos w=3u l=2u ng=6 $ k = 6 tail units, q 1 with the array's losses
-xqp1_feed VBP_Q q1_b qp1_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 1 ua
+xqp1_diode qp1_d qp1_g VDDA VDDA sg13_lv_pmos w=2.5u l=2u ng=5 $ k = 5 tail units, q 1 with the array's losses
+xqp1_feed VBP_Q q1_b qp1_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp1_sense VBP_Q q1_b qp1_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp1_off qp1_g QSEL1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp2_diode qp2_d qp2_g VDDA VDDA sg13_lv_pmos w=6.5u l=2u ng=13 $ k = 13 tail units, q 2 with the array's losses
-xqp2_feed VBP_Q q2_b qp2_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 1 ua
+xqp2_diode qp2_d qp2_g VDDA VDDA sg13_lv_pmos w=5u l=2u ng=10 $ k = 10 tail units, q 2 with the array's losses
+xqp2_feed VBP_Q q2_b qp2_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp2_sense VBP_Q q2_b qp2_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp2_off qp2_g QSEL2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp3_diode qp3_d qp3_g VDDA VDDA sg13_lv_pmos w=11u l=2u ng=22 $ k = 22 tail units, q 3 with the array's losses
-xqp3_feed VBP_Q q3_b qp3_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 1 ua
+xqp3_diode qp3_d qp3_g VDDA VDDA sg13_lv_pmos w=8u l=2u ng=16 $ k = 16 tail units, q 3 with the array's losses
+xqp3_feed VBP_Q q3_b qp3_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp3_sense VBP_Q q3_b qp3_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp3_off qp3_g QSEL3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp5_diode qp5_d qp5_g VDDA VDDA sg13_lv_pmos w=21u l=2u ng=42 $ k = 42 tail units, q 5 with the array's losses
-xqp5_feed VBP_Q q5_b qp5_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 1 ua
+xqp5_diode qp5_d qp5_g VDDA VDDA sg13_lv_pmos w=14u l=2u ng=28 $ k = 28 tail units, q 5 with the array's losses
+xqp5_feed VBP_Q q5_b qp5_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp5_sense VBP_Q q5_b qp5_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp5_off qp5_g QSEL5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp10_diode qp10_d qp10_g VDDA VDDA sg13_lv_pmos w=62u l=2u ng=124 $ k = 124 tail units, q 10 with the array's losses
-xqp10_feed VBP_Q q10_b qp10_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 1 ua
+xqp10_diode qp10_d qp10_g VDDA VDDA sg13_lv_pmos w=33.5u l=2u ng=67 $ k = 67 tail units, q 10 with the array's losses
+xqp10_feed VBP_Q q10_b qp10_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp10_sense VBP_Q q10_b qp10_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp10_off qp10_g QSEL10 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 

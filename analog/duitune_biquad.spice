@@ -1,24 +1,24 @@
 .subckt duitune_biquad INP INN BPP BPN N2P N2N
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TH TQ
 + VBN VBN_Q VBP_Q VBP_CM1 VBP_CM2 VDUM VCM EN VDDA VSS
 
 * gm1 input, gm2 loss, gm3 and gm4 gyrator
 xgm1 INP INN BPP BPN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TH TQ
 + VBN_Q VBP_Q VDUM VDDA VSS gm_array
 xgm2 BPP BPN BPN BPP
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TH TQ
 + VBN_Q VBP_Q VDUM VDDA VSS gm_array
 xgm3 BPP BPN N2P N2N
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TH TQ
 + VBN VBP_CM2 VDUM VDDA VSS gm_array
 xgm4 N2P N2N BPN BPP
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TH TQ
 + VBN VBP_CM1 VDUM VDDA VSS gm_array
 
 * integrating capacitors, 1 pF a side

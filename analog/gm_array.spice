@@ -1,6 +1,6 @@
 .subckt gm_array INP INN OUTP OUTN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TH TQ
 + VBN VBP VDUM VDDA VSS
 
 * common-centroid row: every code turns on a set centred on slice 1
@@ -21,6 +21,8 @@ xs7 INP INN OUTP OUTN T7 VBN VBP VDUM VDDA VSS gm_unit
 xs5 INP INN OUTP OUTN T5 VBN VBP VDUM VDDA VSS gm_unit
 xs3 INP INN OUTP OUTN T3 VBN VBP VDUM VDDA VSS gm_unit
 xs1 INP INN OUTP OUTN T1 VBN VBP VDUM VDDA VSS gm_unit
+xsh INP INN OUTP OUTN TH VBN VBP VDUM VDDA VSS gm_half   $ half slice at the centre, beside slices 1 and 2
+xsq INP INN OUTP OUTN TQ VBN VBP VDUM VDDA VSS gm_quarter
 xs2 INP INN OUTP OUTN T2 VBN VBP VDUM VDDA VSS gm_unit
 xs4 INP INN OUTP OUTN T4 VBN VBP VDUM VDDA VSS gm_unit
 xs6 INP INN OUTP OUTN T6 VBN VBP VDUM VDDA VSS gm_unit

@@ -13,21 +13,21 @@ vop outp 0 dc {vdd/2} ac {aout}
 von outn 0 dc {vdd/2} ac {-aout}
 vdum vdum 0 {vdd/2}
 
-* tail lines from diodes at 150 nA a unit; the p diode stands in for the common-mode loop
-ibn vdda vbn 4.65u
+* tail lines from diodes at 333 nA a unit; the p diode stands in for the common-mode loop
+ibn vdda vbn 10.33u
 xbn vbn vbn 0 0 sg13_lv_nmos w=15.5u l=2u ng=31
-ibp vbp 0 4.65u
+ibp vbp 0 10.33u
 xbp vbp vbp vdda vdda sg13_lv_pmos w=15.5u l=2u ng=31
 
 * slice enables through kit buffers
 xcode
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
 + vddd 0 code_drivers slices={code} level={vddd}
 
 xarray inp inn outp outn
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
 + vbn vbp vdum vdda 0 gm_array
 
 .control

@@ -1,7 +1,7 @@
 .subckt code_drivers
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ vdd vss params: slices=31 level=1.2
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
++ vdd vss params: slices=31 half=0 quarter=0 level=1.2
 
 * slice enables for a code, each through a kit buffer as the logic's would be
 vs1 s1 vss {level*(slices>=1)}
@@ -66,5 +66,12 @@ vs30 s30 vss {level*(slices>=30)}
 xb30 t30 s30 vdd vss sg13g2_buf_1
 vs31 s31 vss {level*(slices>=31)}
 xb31 t31 s31 vdd vss sg13g2_buf_1
+
+
+* half and quarter slices
+vsh sh vss {level*(half>0)}
+xbh th sh vdd vss sg13g2_buf_1
+vsq sq vss {level*(quarter>0)}
+xbq tq sq vdd vss sg13g2_buf_1
 
 .ends code_drivers

@@ -8,7 +8,7 @@
 .nodeset v(bpp)=0.6 v(bpn)=0.6 v(xcore.n2p)=0.6 v(xcore.n2n)=0.6 v(vcm)=0.6 v(xcore.vdum)=0.6
 + v(xcore.vbn)=0.26 v(xcore.vbn_q)=0.18 v(xcore.vbp_q)=0.86 v(xcore.vbn_cmfb)=0.26
 + v(xcore.vbp_cm1)=0.75 v(xcore.vbp_cm2)=0.75
-.param code=31 q=5
+.param code=31 q=5 half=0 quarter=0
 
 * supplies
 vdda vdda 0 {vdd}
@@ -46,12 +46,12 @@ vlo lo 0 0
 vhi hi 0 {vddd}
 xcode
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ vddd 0 code_drivers slices={code} level={vddd}
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
++ vddd 0 code_drivers slices={code} half={half} quarter={quarter} level={vddd}
 
 xcore vdda vddd 0 inp inn bpp bpn ref en
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
 + qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
 
 * next stage
@@ -90,6 +90,22 @@ foreach c 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 
   let h = mag((v(bpp)-v(bpn))/(v(inp)-v(inn)))
   wrdata tuning_code{$c}.txt h
 end
+
+* top code, 31 slices with the half and quarter slices on
+alterparam code=31
+alterparam half=1
+alterparam quarter=1
+reset
+op
+let fa = $funit*(31.75/31)*0.9
+let fb = $funit*(31.75/31)*1.1
+set fas = "$&fa"
+set fbs = "$&fb"
+ac lin 11 $fas $fbs
+let h = mag((v(bpp)-v(bpn))/(v(inp)-v(inn)))
+wrdata tuning_top.txt h
+alterparam half=0
+alterparam quarter=0
 
 * q at each setting, at the code whose f0 lies nearest 5 mhz
 let code5 = floor(31*5e6/$funit + 0.5)

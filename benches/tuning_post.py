@@ -66,6 +66,8 @@ def main(folder):
         print(f"f0_code{code}_mhz = {f0[code] / 1e6:.5f}")
     print(f"f_low_mhz = {f0[1] / 1e6:.5f}")
     print(f"f_high_mhz = {f0[31] / 1e6:.5f}")
+    top = peak_frequency(*read_grid(Path(folder) / "tuning_top.txt"))
+    print(f"f_top_mhz = {top / 1e6:.5f}")
     print(f"lin_err_pct = {linearity_error_pct({c: f0[c] for c in LINEAR_CODES}):.4f}")
     for setting in Q_SETTINGS:
         frequencies, magnitudes = read_grid(Path(folder) / f"tuning_q{setting}.txt")

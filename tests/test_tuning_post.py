@@ -66,6 +66,10 @@ def write_q(folder, setting, q):
 def write_all(folder):
     for code in tuning_post.ALL_CODES:
         write(folder, code, *grid(0.42e6 * code, centre=0.42e6 * code * 1.03))
+    top = 0.42e6 * 31.75
+    freqs, mags = grid(top, centre=top * 0.98)
+    lines = ["frequency h"] + [f"{f:.9e} {m:.9e}" for f, m in zip(freqs, mags)]
+    (folder / "tuning_top.txt").write_text("\n".join(lines) + "\n")
     for setting in tuning_post.Q_SETTINGS:
         write_q(folder, setting, 0.9 * setting)
 
@@ -76,6 +80,7 @@ def test_main_prints_figures(tmp_path, capsys):
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(out["f_low_mhz"]) == pytest.approx(0.42, rel=1e-3)
     assert float(out["f_high_mhz"]) == pytest.approx(13.02, rel=1e-3)
+    assert float(out["f_top_mhz"]) == pytest.approx(13.335, rel=1e-3)
     assert float(out["lin_err_pct"]) < 0.05
     for setting in tuning_post.Q_SETTINGS:
         assert float(out[f"q_set{setting}"]) == pytest.approx(0.9 * setting, rel=5e-3)
@@ -85,6 +90,13 @@ def test_main_prints_figures(tmp_path, capsys):
 def test_missing_q_file_fails(tmp_path):
     write_all(tmp_path)
     (tmp_path / "tuning_q10.txt").unlink()
+    with pytest.raises(OSError):
+        tuning_post.main(tmp_path)
+
+
+def test_missing_top_file_fails(tmp_path):
+    write_all(tmp_path)
+    (tmp_path / "tuning_top.txt").unlink()
     with pytest.raises(OSError):
         tuning_post.main(tmp_path)
 
