@@ -13,6 +13,22 @@ IVERILOG := iverilog -g2012
 
 all: rtl synth
 
+# packages from PyPI
+# They go into a virtual environment under build/, because a distribution's own python3
+# refuses pip installs into the system.
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+PIP := $(PYTHON) -m pip install -q --disable-pip-version-check
+PYTEST := pytest==9.2.0
+COCOTB := cocotb==2.1.0
+MATPLOTLIB := matplotlib==3.11.2
+
+# a half-made environment is removed first, so that a failed try is not taken as done
+$(VENV)/ready:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	touch $@
+
 # logic for d_cosim
 rtl: $(BUILD)/rtl/duitune_cosim.vvp
 
@@ -35,16 +51,15 @@ test-rtl: $(BUILD)/rtl/test_ctrl.vvp
 
 # cocotb bench around the model, and the reset test
 LOGIC_PARAMS := tests/cases/model_tt.json
-COCOTB := cocotb==2.1.0
 
 $(BUILD)/logic/%.vvp: tb/%.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s $* -o $@ $^ $(CELL_MODELS) 2> $@.log || { cat $@.log; exit 1; }
 	@grep -v 'sorry: ifnone' $@.log || true
 
-logic: $(BUILD)/logic/logic_top.vvp $(BUILD)/logic/reset_test.vvp
-	python3 -m pip install -q --disable-pip-version-check $(COCOTB)
-	python3 tb/run_logic.py $(LOGIC_PARAMS)
+logic: $(BUILD)/logic/logic_top.vvp $(BUILD)/logic/reset_test.vvp $(VENV)/ready
+	$(PIP) $(COCOTB)
+	$(PYTHON) tb/run_logic.py $(LOGIC_PARAMS)
 
 # synthesis on the kit's cells
 synth: $(BUILD)/synth/duitune_ctrl.spice
@@ -72,12 +87,10 @@ flow:
 	flow/flow.sh
 	python3 benches/flow_post.py $(BUILD)/flow/reports/ihp-sg13g2/duitune/base
 
-# unit tests of the benches' measurements, then the directed logic test; pytest comes from PyPI
-PYTEST := pytest==9.2.0
-
-test: test-rtl
-	python3 -m pip install -q --disable-pip-version-check $(PYTEST)
-	python3 -m pytest -q -p no:cacheprovider tests
+# the directed logic test, then unit tests of the benches' measurements
+test: test-rtl $(VENV)/ready
+	$(PIP) $(PYTEST)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # the main job: the whole circuit searches against a 5 MHz reference at tt
 loop: rtl
@@ -149,12 +162,10 @@ curves-loop: rtl layout
 	signoff sim signoff/duitune.toml loop --corner tt --out $(CURVES)/loop && \
 	echo $$commit > $(CURVES)/loop/commit
 
-# PNGs in doc/ from the curves' run folders; matplotlib comes from PyPI
-MATPLOTLIB := matplotlib==3.11.2
-
-plots:
-	python3 -m pip install -q --disable-pip-version-check $(MATPLOTLIB)
-	python3 doc/plots.py $(CURVES)
+# PNGs in doc/ from the curves' run folders
+plots: $(VENV)/ready
+	$(PIP) $(MATPLOTLIB)
+	$(PYTHON) doc/plots.py $(CURVES)
 
 # signoff keeps its run folders in build/ too, so only these are removed
 clean:
