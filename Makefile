@@ -93,7 +93,7 @@ test: test-rtl $(VENV)/ready
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # the main job: the whole circuit searches against a 5 MHz reference at tt
-loop: rtl
+loop: rtl layout
 	signoff sim signoff/duitune.toml loop --corner tt
 
 # the transconductor array, drawn with the kit's PCells
@@ -107,10 +107,10 @@ layout-png: layout
 # runs too long for CI, recorded in doc/verification.rst
 CROSSINGS := ss_cold,ff_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,sf,fs
 
-crossings: rtl
+crossings: rtl layout
 	signoff sim benches/crossings.toml bias cmfb trim_range wake tone2m --corner $(CROSSINGS) -j 3 --out $(BUILD)/crossings
 
-loop-mismatch: rtl
+loop-mismatch: rtl layout
 	signoff sim benches/mismatch.toml loop --corner tt --samples 3 -j 3 --out $(BUILD)/loop_mismatch
 
 # the search on the model over a draw of slicer offsets, at 2, 5 and 10 MHz and each corner
