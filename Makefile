@@ -8,7 +8,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl synth flow test-rtl test logic loop layout layout-png crossings loop-mismatch model-search vdum clean
+.PHONY: all rtl synth flow test-rtl test logic loop layout layout-png crossings crossing-trim loop-mismatch model-search vdum clean
 .PHONY: curves curves-datasheet curves-power curves-logic-power curves-tuning curves-loop plots
 
 all: rtl synth
@@ -109,6 +109,12 @@ CROSSINGS := ss_cold,ff_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,sf,fs
 
 crossings: rtl layout
 	signoff sim benches/crossings.toml bias cmfb trim_range wake tone2m --corner $(CROSSINGS) -j 3 --out $(BUILD)/crossings
+
+# the slicer's trim range where the sf process meets wcs passives, low supply and 0 C
+crossing-trim:
+	commit=$$($(COMMIT)) && \
+	signoff sim benches/crossings.toml trim_range --corner sf_wcs_cold_low --out $(BUILD)/crossing_trim && \
+	echo $$commit > $(BUILD)/crossing_trim/commit
 
 # source impedance of VDUM from the bias cell alone
 vdum:
