@@ -87,23 +87,28 @@ Two commands do all the work. The kit must be under `$PDK_ROOT` (default `/opt/p
 
 ```
 make loop    # the whole circuit searches against a 5 MHz reference at tt: prints code_found and f0_err_pct
-make test    # the project's tests: bench measurements (pytest, installed from PyPI) and the directed logic test (Icarus)
+make test    # the project's tests: bench measurements (pytest) and the directed logic test (Icarus)
 ```
 
-`make logic` runs the cocotb bench around the model and the reset test (cocotb from PyPI, about
-10 s). `make model-search` runs the model bench and trim_range at the three corners and the slicer
-on 30 mismatch samples (about 40 minutes), then the search over the offset draw; its results are
-in `doc/model.rst`.
+`make test`, `make logic` and `make plots` install their Python packages from PyPI into a virtual
+environment in `build/venv`, made with `python3 -m venv`, so the system's Python is left as it is.
+`make loop` draws the layout first, as does every target that runs a filter bench.
+
+`make logic` runs the cocotb bench around the model and the reset test (about 10 s).
+`make model-search` runs the model bench and trim_range at the three corners and the slicer on 30
+mismatch samples (about 40 minutes), then the search over the offset draw; its results are in
+`doc/model.rst`.
 
 `make loop` takes about 30 minutes. `make flow` takes the logic through OpenROAD's stock flow to a
 routed layout in `build/flow` in about 3 minutes and prints its worst slacks and violation count.
 `make layout` draws gm_array into `build/layout/gm_array.gds`, which every filter bench simulates as
 extracted. `make crossings` and `make loop-mismatch` run the crossing corners and the loop on three
-mismatch samples, which are too long for CI. `make curves` runs the datasheet's curves into
-`build/curves/` outside CI, and `make plots` draws them into `doc/` (matplotlib, installed from
-PyPI). `.ci/run` builds everything from source, runs
-`make test`, then runs `signoff run` whole on each configuration in `signoff/` and prints
-`signoff/pending`.
+mismatch samples, which are too long for CI. `make crossing-trim` runs trim_range at the
+sf_wcs_cold_low crossing (sf, wcs passives, 1.14 V, 0 °C), and `make vdum` prints VDUM's source
+impedance at tt from the bias cell alone, each into its own folder in `build/` with the commit it
+ran on. `make curves` runs the datasheet's curves into `build/curves/` outside CI, and `make plots`
+draws them into `doc/` (matplotlib). `.ci/run` builds everything from source, runs `make test`,
+then runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## Sign-off
 
