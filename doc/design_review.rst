@@ -252,3 +252,130 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
        tone. The cost is the 2 MHz yield at tt in DR22.
      - ``logic`` bench, missing_tone test (row logic_bench); ``rtl`` bench (directed test with
        its reference updated).
+
+Third round
+-----------
+
+The first release as built was read again as netlists, RTL, benches and documents, with cases
+worked by hand and runs outside CI at 2 and 10 MHz and after a long power-down. The RTL was run in
+Icarus with REF stopped across power-down and with a search that has no tone. The second release's
+plan was then read, with its budgets and the seven-bit search worked by hand and in a small script
+of the ideal decision rule. A row whose fix reads "not built yet" stands for work that the second
+release plans and that is not in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - Range over the corners. f_unit spans 0.250 MHz at slow_cold to 0.442 MHz at fast_hot, so
+       the top code gives 7.76 MHz at slow_cold and a 10 MHz reference is out of range. At 2 MHz a
+       slice is 16 to 22 % of f0, and 48.5 % of trimmed parts end within ±12 % at tt (DR22).
+     - the IP locks only near 5 MHz
+     - The unit is resized so that f0 at the top code (31 slices with the half and quarter slices)
+       is at least 11 MHz small-signal at slow_cold. gm_array carries a half and a quarter slice,
+       switched by TH and TQ. The seven-bit search is not built yet.
+     - ``tuning`` bench at every corner (project row range_top); rows half_slice and
+       quarter_slice of ``signoff/gm_array.toml``. The model's row lock_range and
+       ``make loop-range`` are not built yet.
+   * - DR25
+     - REF stopped in power-down. The ``en`` synchroniser is clocked by REF alone, so a search
+       stopped mid-way stays busy through the power-down with its trial code on the T lines and
+       resumes after wake-up.
+     - silent wrong code after a duty cycle
+     - Not built yet.
+     - Not built yet.
+   * - DR26
+     - A search without its tone overwrites the held code. With every decision low, a part held at
+       code 15 ends at code 31 with range_err high.
+     - the filter wakes detuned until a search succeeds
+     - Not built yet.
+     - Not built yet.
+   * - DR27
+     - ``start`` reaches about a dozen flip-flops without a synchroniser, so a start from another
+       clock domain inside a flip-flop's window can leave ``done`` low for good or run a short
+       pseudo-search.
+     - rare hang or wrong code
+     - Not built yet.
+     - Not built yet.
+   * - DR28
+     - Long power-down at fast_hot. The N tails' subthreshold leakage exceeds the 40 nA keeper, node
+       1's common mode falls to a floor of 0.17 V, and wake-up reads 1.95 µs against 2 µs for any
+       length. The wake bench reads the waveform on a 20 ns grid, which does not establish that
+       margin.
+     - wakeup held by 2.5 % at best, on a coarse reading
+     - Not built yet.
+     - Not built yet.
+   * - DR29
+     - Power-down current is measured at 5 MHz REF, 0.6 µs into power-down, while the capacitors
+       still feed the leakage. At 10 MHz the synchroniser's switching doubles. The power bench's
+       search window ends inside the trim phase, so it holds no code steps and no tone.
+     - pd_current_hot missed at the datasheet's REF range
+     - Not built yet.
+     - Not built yet.
+   * - DR30
+     - A fresh clone used as a new user would. ``make loop`` does not build the layout that every
+       filter bench extracts, and ``make test`` fails where ``python3`` is the distribution's own,
+       which refuses pip installs.
+     - both commands of the README fail
+     - ``make test`` makes a virtual environment in ``build/venv`` with ``python3 -m venv`` and
+       installs pytest there. ``make logic`` and ``make plots`` install cocotb and matplotlib into
+       the same environment. ``make loop``, ``make crossings`` and ``make loop-mismatch`` build the
+       layout first.
+     - The README's two commands in a fresh clone with an empty HOME (``make test`` run,
+       ``make loop`` checked with ``make -n``).
+   * - DR31
+     - Figures from decks that were not kept: VDUM's source impedance, the slicer's trim range at
+       the crossing of the sf process with wcs passives, 1.14 V and 0 °C, and a Q table against
+       NMOS W/L.
+     - figures cannot be rerun
+     - ``benches/vdum.sp`` loads the bias cell's lines as in the core and draws 0.5 µA from VDUM
+       each way. The crossing is sf_wcs_cold_low in ``benches/crossings.toml``. The Q table against
+       NMOS W/L is dropped.
+     - ``make vdum`` (``vdum_kohm`` at tt) and ``make crossing-trim`` (trim_range at
+       sf_wcs_cold_low), both outside CI, each writing the commit it ran on.
+   * - DR32
+     - 10 MHz at slow_cold during a search. The planned top code gives 10.48 MHz small-signal,
+       compression lowers it to 9.95 MHz and feedthrough puts zero phase at 9.76 to 9.85 MHz, so
+       only a slow sampling instant lets the search reach 10 MHz.
+     - a valid reference flagged out of range
+     - The unit is resized so that f0 at the top code, with the half and quarter slices, is at
+       least 11 MHz small-signal at slow_cold.
+     - ``tuning`` bench at every corner (project row range_top). The model's row lock_range and
+       ``make loop-range`` at 10 MHz are not built yet.
+   * - DR33
+     - A Q line that subtracts a replica's output-conductance current. The replica's offset current
+       is about as large as its go signal, so a 1σ part at tt gives Q = 3.7 or 7.8 at the Q = 5
+       setting, and one fraction of the Q reference cannot correct Q = 1 and Q = 5 together at
+       fast_hot.
+     - Q target missed on real parts
+     - No replica. gu/go is raised by a lower NMOS W/L at a longer L and more tail current.
+     - ``tuning`` bench: Q at every setting at the 5 MHz code and every corner (Q table in the
+       verification chapter); ``model`` bench, q10 (stretch).
+   * - DR34
+     - A net phase φ at the slicer moves the lock by tan φ/(2Q), so the upper bits at Q = 1 and 2
+       aim at a code several quarter slices from the lock at Q = 5. At fast_hot and 10 MHz with a
+       5 ns sampling instant the search ends at −6.4 %, and with the tone 15° late at tt and
+       5.9 MHz at +18.8 %.
+     - breaks ±12 % between the checked references
+     - Not built yet.
+     - Not built yet.
+   * - DR35
+     - The ready count survives a power-down in which REF stops at once. On wake-up a start is taken
+       at the third REF edge, and the trim sign is voted while the bias and common-mode loops
+       settle.
+     - untrimmed regime (DR11) after a duty cycle
+     - Not built yet.
+     - Not built yet.
+   * - DR36
+     - CI time. The seven-bit search and a 20-cycle ready count would lengthen the loop deck from
+       22.7 to about 29 µs, about 36 minutes a corner at tt, on a CI run already at 71 to 81
+       minutes.
+     - longer CI, nearer the time limit of a run
+     - The whole ``.ci/run`` time is recorded. The shorter loop deck and benches are not built yet.
+     - The whole ``.ci/run`` time, recorded in the verification chapter.
