@@ -86,27 +86,27 @@ xqn10_sense VBN_Q QSEL10 qn10_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn10_off qn10_g q10_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
 * q diodes, p side
-xqp1_diode qp1_d qp1_g VDDA VDDA sg13_lv_pmos w=2.5u l=2u ng=5 $ k = 5 tail units, q 1 with the array's losses
+xqp1_diode qp1_d qp1_g VDDA VDDA sg13_lv_pmos w=5u l=1u ng=5 $ k = 5 tail units, q 1 with the array's losses
 xqp1_feed VBP_Q q1_b qp1_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp1_sense VBP_Q q1_b qp1_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp1_off qp1_g QSEL1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp2_diode qp2_d qp2_g VDDA VDDA sg13_lv_pmos w=5u l=2u ng=10 $ k = 10 tail units, q 2 with the array's losses
+xqp2_diode qp2_d qp2_g VDDA VDDA sg13_lv_pmos w=10u l=1u ng=10 $ k = 10 tail units, q 2 with the array's losses
 xqp2_feed VBP_Q q2_b qp2_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp2_sense VBP_Q q2_b qp2_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp2_off qp2_g QSEL2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp3_diode qp3_d qp3_g VDDA VDDA sg13_lv_pmos w=8u l=2u ng=16 $ k = 16 tail units, q 3 with the array's losses
+xqp3_diode qp3_d qp3_g VDDA VDDA sg13_lv_pmos w=16u l=1u ng=16 $ k = 16 tail units, q 3 with the array's losses
 xqp3_feed VBP_Q q3_b qp3_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp3_sense VBP_Q q3_b qp3_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp3_off qp3_g QSEL3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp5_diode qp5_d qp5_g VDDA VDDA sg13_lv_pmos w=14u l=2u ng=28 $ k = 28 tail units, q 5 with the array's losses
+xqp5_diode qp5_d qp5_g VDDA VDDA sg13_lv_pmos w=28u l=1u ng=28 $ k = 28 tail units, q 5 with the array's losses
 xqp5_feed VBP_Q q5_b qp5_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp5_sense VBP_Q q5_b qp5_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp5_off qp5_g QSEL5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp10_diode qp10_d qp10_g VDDA VDDA sg13_lv_pmos w=33.5u l=2u ng=67 $ k = 67 tail units, q 10 with the array's losses
+xqp10_diode qp10_d qp10_g VDDA VDDA sg13_lv_pmos w=67u l=1u ng=67 $ k = 67 tail units, q 10 with the array's losses
 xqp10_feed VBP_Q q10_b qp10_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp10_sense VBP_Q q10_b qp10_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp10_off qp10_g QSEL10 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda

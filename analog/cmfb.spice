@@ -13,8 +13,8 @@ xb1 sense OUTN sb VSS sg13_lv_nmos w=2u l=1u
 xb2 VBP_CM VCM sb VSS sg13_lv_nmos w=2u l=1u
 
 * diode loads
-xld VBP_CM VBP_CM VDDA VDDA sg13_lv_pmos w=2.5u l=2u ng=5   $ five unit p tails, so each tail gets a fifth of 0.75 uA
-xls sense sense VDDA VDDA sg13_lv_pmos w=2.5u l=2u ng=5     $ matches the pair's drain voltage on the sense side
+xld VBP_CM VBP_CM VDDA VDDA sg13_lv_pmos w=5u l=1u ng=5   $ five unit p tails, so each tail gets a fifth of 0.75 uA
+xls sense sense VDDA VDDA sg13_lv_pmos w=5u l=1u ng=5     $ matches the pair's drain voltage on the sense side
 
 * tails off in power-down
 xoff VBP_CM EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u   $ minimum size, no current once the tails are open

@@ -29,7 +29,7 @@ xpd2 VDUM INN pdum pdum sg13_lv_pmos w=0.6u l=1u
 .subckt gm_unit INP INN OUTP OUTN EN VBN VBP VDUM VDDA VSS
 xslice INP INN OUTP OUTN EN ntail ptail VDUM VDDA VSS gm_slice
 xnt ntail VBN VSS VSS sg13_lv_nmos w=0.5u l=2u     $ 333 nA, three units a microamp on the vbn line, 5 fF on the line
-xpt ptail VBP VDDA VDDA sg13_lv_pmos w=0.5u l=2u    $ mirrors the cmfb or q line, 7 fF on the line
+xpt ptail VBP VDDA VDDA sg13_lv_pmos w=1u l=1u    $ mirrors the cmfb or q line; w/l 1 keeps it saturated at 0.11 v at slow_cold, 1 um2 as before
 .ends gm_unit
 
 * the fractional slices keep the unit's pairs and stack its tail device, so their
@@ -38,8 +38,8 @@ xpt ptail VBP VDDA VDDA sg13_lv_pmos w=0.5u l=2u    $ mirrors the cmfb or q line
 xslice INP INN OUTP OUTN EN ntail ptail VDUM VDDA VSS gm_slice
 xnt1 ntail VBN nmid VSS sg13_lv_nmos w=0.5u l=2u   $ two unit tails in series, 167 nA
 xnt2 nmid VBN VSS VSS sg13_lv_nmos w=0.5u l=2u
-xpt1 ptail VBP pmid VDDA sg13_lv_pmos w=0.5u l=2u
-xpt2 pmid VBP VDDA VDDA sg13_lv_pmos w=0.5u l=2u
+xpt1 ptail VBP pmid VDDA sg13_lv_pmos w=1u l=1u
+xpt2 pmid VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
 .ends gm_half
 
 .subckt gm_quarter INP INN OUTP OUTN EN VBN VBP VDUM VDDA VSS
@@ -48,8 +48,8 @@ xnt1 ntail VBN nmid1 VSS sg13_lv_nmos w=0.5u l=2u   $ four unit tails in series,
 xnt2 nmid1 VBN nmid2 VSS sg13_lv_nmos w=0.5u l=2u
 xnt3 nmid2 VBN nmid3 VSS sg13_lv_nmos w=0.5u l=2u
 xnt4 nmid3 VBN VSS VSS sg13_lv_nmos w=0.5u l=2u
-xpt1 ptail VBP pmid1 VDDA sg13_lv_pmos w=0.5u l=2u
-xpt2 pmid1 VBP pmid2 VDDA sg13_lv_pmos w=0.5u l=2u
-xpt3 pmid2 VBP pmid3 VDDA sg13_lv_pmos w=0.5u l=2u
-xpt4 pmid3 VBP VDDA VDDA sg13_lv_pmos w=0.5u l=2u
+xpt1 ptail VBP pmid1 VDDA sg13_lv_pmos w=1u l=1u
+xpt2 pmid1 VBP pmid2 VDDA sg13_lv_pmos w=1u l=1u
+xpt3 pmid2 VBP pmid3 VDDA sg13_lv_pmos w=1u l=1u
+xpt4 pmid3 VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
 .ends gm_quarter

@@ -17,7 +17,7 @@ vdum vdum 0 {vdd/2}
 ibn vdda vbn 10.33u
 xbn vbn vbn 0 0 sg13_lv_nmos w=15.5u l=2u ng=31
 ibp vbp 0 10.33u
-xbp vbp vbp vdda vdda sg13_lv_pmos w=15.5u l=2u ng=31
+xbp vbp vbp vdda vdda sg13_lv_pmos w=31u l=1u ng=31
 
 * slice enables through kit buffers
 xcode

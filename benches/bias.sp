@@ -41,9 +41,9 @@ xtails_qn drain_n vbn_q 0 0 sg13_lv_nmos w=0.5u l=2u m=61
 xwire_vbn_q vbn_q 0 cap_cmim w=5.8u l=5.8u
 
 * vbp_q: 62 p tails of the q-scaled arrays
-xtail_qp tail_qp vbp_q vdda vdda sg13_lv_pmos w=0.5u l=2u
+xtail_qp tail_qp vbp_q vdda vdda sg13_lv_pmos w=1u l=1u
 vtail_qp tail_qp drain_p 0
-xtails_qp drain_p vbp_q vdda vdda sg13_lv_pmos w=0.5u l=2u m=61
+xtails_qp drain_p vbp_q vdda vdda sg13_lv_pmos w=1u l=1u m=61
 xwire_vbp_q vbp_q 0 cap_cmim w=5.8u l=5.8u
 
 * vbn_cmfb: tails of both common-mode amplifiers

@@ -30,7 +30,7 @@ xquarter_qn1 drain_n vbn_q 0 quarter_tail_n
 xquarter_qn2 drain_n vbn_q 0 quarter_tail_n
 
 * vbp_q: p tails of the gm1 and gm2 arrays
-xtails_qp drain_p vbp_q vdda vdda sg13_lv_pmos w=0.5u l=2u m=62
+xtails_qp drain_p vbp_q vdda vdda sg13_lv_pmos w=1u l=1u m=62
 xhalf_qp1 drain_p vbp_q vdda half_tail_p
 xhalf_qp2 drain_p vbp_q vdda half_tail_p
 xquarter_qp1 drain_p vbp_q vdda quarter_tail_p
@@ -49,8 +49,8 @@ x2 m1 g s s sg13_lv_nmos w=0.5u l=2u
 .ends half_tail_n
 
 .subckt half_tail_p d g s
-x1 d g m1 s sg13_lv_pmos w=0.5u l=2u
-x2 m1 g s s sg13_lv_pmos w=0.5u l=2u
+x1 d g m1 s sg13_lv_pmos w=1u l=1u
+x2 m1 g s s sg13_lv_pmos w=1u l=1u
 .ends half_tail_p
 
 .subckt quarter_tail_n d g s
@@ -61,10 +61,10 @@ x4 m3 g s s sg13_lv_nmos w=0.5u l=2u
 .ends quarter_tail_n
 
 .subckt quarter_tail_p d g s
-x1 d g m1 s sg13_lv_pmos w=0.5u l=2u
-x2 m1 g m2 s sg13_lv_pmos w=0.5u l=2u
-x3 m2 g m3 s sg13_lv_pmos w=0.5u l=2u
-x4 m3 g s s sg13_lv_pmos w=0.5u l=2u
+x1 d g m1 s sg13_lv_pmos w=1u l=1u
+x2 m1 g m2 s sg13_lv_pmos w=1u l=1u
+x3 m2 g m3 s sg13_lv_pmos w=1u l=1u
+x4 m3 g s s sg13_lv_pmos w=1u l=1u
 .ends quarter_tail_p
 
 .control
