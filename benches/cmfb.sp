@@ -29,14 +29,14 @@ vlo lo 0 0
 vhi hi 0 {vddd}
 xcode
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
 + vddd 0 code_drivers slices={code} level={vddd}
 
 * the core's blocks, with each cmfb output broken by a probe
 xbias en qsel1 qsel2 qsel3 qsel5 qsel10 vbn vbn_q vbp_q vbn_cmfb vcm vdum vdda 0 bias
 xfilter inp inn bpp bpn n2p n2n
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
 + vbn vbn_q vbp_q line1 line2 vdum vcm en vdda 0 duitune_biquad
 xcm1 bpp bpn vcm amp1 vbn_cmfb en vdda 0 cmfb
 xcm2 n2p n2n vcm amp2 vbn_cmfb en vdda 0 cmfb

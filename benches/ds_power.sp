@@ -96,6 +96,8 @@ vs30 s30 0 pwl(0 0 10.200u 0 10.201u {vddd} 11.200u {vddd} 11.201u 0)
 xbt30 t30 s30 vddb 0 sg13g2_buf_1
 vs31 s31 0 pwl(0 0 10.200u 0 10.201u {vddd} 11.200u {vddd} 11.201u 0)
 xbt31 t31 s31 vddb 0 sg13g2_buf_1
+xbth th 0 vddb 0 sg13g2_buf_1
+xbtq tq 0 vddb 0 sg13g2_buf_1
 vsq1 sq1 0 pwl(0 {vddd} 10.700u {vddd} 10.701u 0)
 xbq1 qsel1 sq1 vddb 0 sg13g2_buf_1
 xbq2 qsel2 0 vddb 0 sg13g2_buf_1
@@ -115,7 +117,7 @@ rinn cm inn 5k
 
 xcore vdda vddd 0 inp inn bpp bpn ref en
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
 + qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
 
 * next stage, on a supply of its own because its current is not the ip's

@@ -86,6 +86,9 @@ xbt28 t28 at28 vddd 0 sg13g2_buf_1
 xbt29 t29 at29 vddd 0 sg13g2_buf_1
 xbt30 t30 at30 vddd 0 sg13g2_buf_1
 xbt31 t31 at31 vddd 0 sg13g2_buf_1
+* half and quarter slices held low until the logic gives a seven-bit code
+xbth th 0 vddd 0 sg13g2_buf_1
+xbtq tq 0 vddd 0 sg13g2_buf_1
 xbq1 qsel1 aqs1 vddd 0 sg13g2_buf_1
 xbq2 qsel2 aqs2 vddd 0 sg13g2_buf_1
 xbq3 qsel3 aqs3 vddd 0 sg13g2_buf_1
@@ -101,7 +104,7 @@ xbtr0 trim0 atr0 vddd 0 sg13g2_buf_1
 
 xcore vdda vddd 0 inp inn bpp bpn ref en
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
 + qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
 
 * next stage

@@ -159,6 +159,8 @@ vs30 s30 0 pwl(0 0 3.700u 0 3.701u 0 4.200u 0 4.201u {vddd} 4.700u {vddd} 4.701u
 xbt30 t30 s30 vddb 0 sg13g2_buf_1
 vs31 s31 0 pwl(0 0 3.700u 0 3.701u 0 4.200u 0 4.201u {vddd} 4.700u {vddd} 4.701u {vddd} 5.200u {vddd} 5.201u 0 5.700u 0 5.701u 0)
 xbt31 t31 s31 vddb 0 sg13g2_buf_1
+xbth th 0 vddb 0 sg13g2_buf_1
+xbtq tq 0 vddb 0 sg13g2_buf_1
 vsq1 sq1 0 pwl(0 {vddd} 3.700u {vddd} 3.701u {vddd} 4.200u {vddd} 4.201u {vddd} 4.700u {vddd} 4.701u 0 5.200u 0 5.201u 0 5.700u 0 5.701u 0)
 xbq1 qsel1 sq1 vddb 0 sg13g2_buf_1
 xbq2 qsel2 0 vddb 0 sg13g2_buf_1
@@ -179,7 +181,7 @@ rinn innx inn 5k
 
 xcore vdda vddd 0 inp inn bpp bpn ref en
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
 + qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
 
 * next stage, on a supply of its own because its current is not the ip's

@@ -27,7 +27,7 @@ OP_NODES = {
     "vdum": "xcore.vdum", "vcm": "vcm", "bpp": "bpp", "bpn": "bpn",
     "n2p": "xcore.n2p", "n2n": "xcore.n2n", "inp": "inp", "inn": "inn",
 }
-SLICE_PINS = " ".join(f"t{n}" for n in range(1, SLICES + 1))
+SLICE_PINS = " ".join(f"t{n}" for n in range(1, SLICES + 1)) + " th tq"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
