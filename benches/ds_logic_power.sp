@@ -1,5 +1,6 @@
 * duitune ds_logic_power: the search logic alone on VDDD, during a search and with the code held
 .include build/synth/duitune_ctrl.spice
+.include benches/code_lines.spice
 * gear steps and reltol 1e-3 as in the power bench, which runs the same cells
 .option klu reltol=1e-3 method=gear
 
@@ -28,68 +29,12 @@ vqh qh 0 {vddd}
 xlogic ref rst_n start en 0 qh qh dec
 + lt31 lt30 lt29 lt28 lt27 lt26 lt25 lt24 lt23 lt22 lt21 lt20 lt19 lt18 lt17 lt16 lt15 lt14 lt13 lt12 lt11 lt10 lt9 lt8 lt7 lt6 lt5 lt4 lt3 lt2 lt1
 + lq4 lq3 lq2 lq1 lq0 trim4 trim3 trim2 trim1 trim0 tone sfall sen busy done range lc4 lc3 lc2 lc1 lc0 vddd 0 duitune_ctrl
-xblt1 lb1 lt1 vddd 0 sg13g2_buf_1
-clb1 lb1 0 15f
-xblt2 lb2 lt2 vddd 0 sg13g2_buf_1
-clb2 lb2 0 15f
-xblt3 lb3 lt3 vddd 0 sg13g2_buf_1
-clb3 lb3 0 15f
-xblt4 lb4 lt4 vddd 0 sg13g2_buf_1
-clb4 lb4 0 15f
-xblt5 lb5 lt5 vddd 0 sg13g2_buf_1
-clb5 lb5 0 15f
-xblt6 lb6 lt6 vddd 0 sg13g2_buf_1
-clb6 lb6 0 15f
-xblt7 lb7 lt7 vddd 0 sg13g2_buf_1
-clb7 lb7 0 15f
-xblt8 lb8 lt8 vddd 0 sg13g2_buf_1
-clb8 lb8 0 15f
-xblt9 lb9 lt9 vddd 0 sg13g2_buf_1
-clb9 lb9 0 15f
-xblt10 lb10 lt10 vddd 0 sg13g2_buf_1
-clb10 lb10 0 15f
-xblt11 lb11 lt11 vddd 0 sg13g2_buf_1
-clb11 lb11 0 15f
-xblt12 lb12 lt12 vddd 0 sg13g2_buf_1
-clb12 lb12 0 15f
-xblt13 lb13 lt13 vddd 0 sg13g2_buf_1
-clb13 lb13 0 15f
-xblt14 lb14 lt14 vddd 0 sg13g2_buf_1
-clb14 lb14 0 15f
-xblt15 lb15 lt15 vddd 0 sg13g2_buf_1
-clb15 lb15 0 15f
-xblt16 lb16 lt16 vddd 0 sg13g2_buf_1
-clb16 lb16 0 15f
-xblt17 lb17 lt17 vddd 0 sg13g2_buf_1
-clb17 lb17 0 15f
-xblt18 lb18 lt18 vddd 0 sg13g2_buf_1
-clb18 lb18 0 15f
-xblt19 lb19 lt19 vddd 0 sg13g2_buf_1
-clb19 lb19 0 15f
-xblt20 lb20 lt20 vddd 0 sg13g2_buf_1
-clb20 lb20 0 15f
-xblt21 lb21 lt21 vddd 0 sg13g2_buf_1
-clb21 lb21 0 15f
-xblt22 lb22 lt22 vddd 0 sg13g2_buf_1
-clb22 lb22 0 15f
-xblt23 lb23 lt23 vddd 0 sg13g2_buf_1
-clb23 lb23 0 15f
-xblt24 lb24 lt24 vddd 0 sg13g2_buf_1
-clb24 lb24 0 15f
-xblt25 lb25 lt25 vddd 0 sg13g2_buf_1
-clb25 lb25 0 15f
-xblt26 lb26 lt26 vddd 0 sg13g2_buf_1
-clb26 lb26 0 15f
-xblt27 lb27 lt27 vddd 0 sg13g2_buf_1
-clb27 lb27 0 15f
-xblt28 lb28 lt28 vddd 0 sg13g2_buf_1
-clb28 lb28 0 15f
-xblt29 lb29 lt29 vddd 0 sg13g2_buf_1
-clb29 lb29 0 15f
-xblt30 lb30 lt30 vddd 0 sg13g2_buf_1
-clb30 lb30 0 15f
-xblt31 lb31 lt31 vddd 0 sg13g2_buf_1
-clb31 lb31 0 15f
+xlines
++ lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16
++ lb17 lb18 lb19 lb20 lb21 lb22 lb23 lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 lbh lbq
++ lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16
++ lt17 lt18 lt19 lt20 lt21 lt22 lt23 lt24 lt25 lt26 lt27 lt28 lt29 lt30 lt31
++ vddd 0 code_lines_loaded
 
 * windows of ten ref periods: 1 in the search's code steps, 2 with the code held
 vwindow window 0 pwl(0 0 12.0u 0 12.001u 1 14.0u 1 14.001u 0 26.0u 0 26.001u 2 28.0u 2 28.001u 0)

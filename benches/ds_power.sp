@@ -2,6 +2,7 @@
 .include analog/duitune_biquad.spice
 .include analog/duitune_core.spice
 .include benches/next_stage.spice
+.include benches/code_lines.spice
 * The search logic is left out, and its VDDD power with it. With the logic as its kit cells on
 * transistors, 12 us of this deck lost the time step at a ref edge on every try (1 ns, 2 ns and
 * smooth edges, klu or sparse, reltol 1e-3 or 1e-4), at times from 0.8 to 5.8 us.
@@ -35,69 +36,42 @@ xbtr0 trim0 0 vddb 0 sg13g2_buf_1
 * 20, 24, 28 and 31 at q 1, then the same codes down at q 10. The vdda current still settles by
 * about 10 % from 3 to 5 us after power-up, so the first segment starts at 6.2 us.
 vs1 s1 0 {vddd}
-xbt1 t1 s1 vddb 0 sg13g2_buf_1
 vs2 s2 0 pwl(0 0 6.700u 0 6.701u {vddd} 14.700u {vddd} 14.701u 0)
-xbt2 t2 s2 vddb 0 sg13g2_buf_1
 vs3 s3 0 pwl(0 0 6.700u 0 6.701u {vddd} 14.700u {vddd} 14.701u 0)
-xbt3 t3 s3 vddb 0 sg13g2_buf_1
 vs4 s4 0 pwl(0 0 6.700u 0 6.701u {vddd} 14.700u {vddd} 14.701u 0)
-xbt4 t4 s4 vddb 0 sg13g2_buf_1
 vs5 s5 0 pwl(0 0 7.200u 0 7.201u {vddd} 14.200u {vddd} 14.201u 0)
-xbt5 t5 s5 vddb 0 sg13g2_buf_1
 vs6 s6 0 pwl(0 0 7.200u 0 7.201u {vddd} 14.200u {vddd} 14.201u 0)
-xbt6 t6 s6 vddb 0 sg13g2_buf_1
 vs7 s7 0 pwl(0 0 7.200u 0 7.201u {vddd} 14.200u {vddd} 14.201u 0)
-xbt7 t7 s7 vddb 0 sg13g2_buf_1
 vs8 s8 0 pwl(0 0 7.200u 0 7.201u {vddd} 14.200u {vddd} 14.201u 0)
-xbt8 t8 s8 vddb 0 sg13g2_buf_1
 vs9 s9 0 pwl(0 0 7.700u 0 7.701u {vddd} 13.700u {vddd} 13.701u 0)
-xbt9 t9 s9 vddb 0 sg13g2_buf_1
 vs10 s10 0 pwl(0 0 7.700u 0 7.701u {vddd} 13.700u {vddd} 13.701u 0)
-xbt10 t10 s10 vddb 0 sg13g2_buf_1
 vs11 s11 0 pwl(0 0 7.700u 0 7.701u {vddd} 13.700u {vddd} 13.701u 0)
-xbt11 t11 s11 vddb 0 sg13g2_buf_1
 vs12 s12 0 pwl(0 0 7.700u 0 7.701u {vddd} 13.700u {vddd} 13.701u 0)
-xbt12 t12 s12 vddb 0 sg13g2_buf_1
 vs13 s13 0 pwl(0 0 8.200u 0 8.201u {vddd} 13.200u {vddd} 13.201u 0)
-xbt13 t13 s13 vddb 0 sg13g2_buf_1
 vs14 s14 0 pwl(0 0 8.200u 0 8.201u {vddd} 13.200u {vddd} 13.201u 0)
-xbt14 t14 s14 vddb 0 sg13g2_buf_1
 vs15 s15 0 pwl(0 0 8.200u 0 8.201u {vddd} 13.200u {vddd} 13.201u 0)
-xbt15 t15 s15 vddb 0 sg13g2_buf_1
 vs16 s16 0 pwl(0 0 8.200u 0 8.201u {vddd} 13.200u {vddd} 13.201u 0)
-xbt16 t16 s16 vddb 0 sg13g2_buf_1
 vs17 s17 0 pwl(0 0 8.700u 0 8.701u {vddd} 12.700u {vddd} 12.701u 0)
-xbt17 t17 s17 vddb 0 sg13g2_buf_1
 vs18 s18 0 pwl(0 0 8.700u 0 8.701u {vddd} 12.700u {vddd} 12.701u 0)
-xbt18 t18 s18 vddb 0 sg13g2_buf_1
 vs19 s19 0 pwl(0 0 8.700u 0 8.701u {vddd} 12.700u {vddd} 12.701u 0)
-xbt19 t19 s19 vddb 0 sg13g2_buf_1
 vs20 s20 0 pwl(0 0 8.700u 0 8.701u {vddd} 12.700u {vddd} 12.701u 0)
-xbt20 t20 s20 vddb 0 sg13g2_buf_1
 vs21 s21 0 pwl(0 0 9.200u 0 9.201u {vddd} 12.200u {vddd} 12.201u 0)
-xbt21 t21 s21 vddb 0 sg13g2_buf_1
 vs22 s22 0 pwl(0 0 9.200u 0 9.201u {vddd} 12.200u {vddd} 12.201u 0)
-xbt22 t22 s22 vddb 0 sg13g2_buf_1
 vs23 s23 0 pwl(0 0 9.200u 0 9.201u {vddd} 12.200u {vddd} 12.201u 0)
-xbt23 t23 s23 vddb 0 sg13g2_buf_1
 vs24 s24 0 pwl(0 0 9.200u 0 9.201u {vddd} 12.200u {vddd} 12.201u 0)
-xbt24 t24 s24 vddb 0 sg13g2_buf_1
 vs25 s25 0 pwl(0 0 9.700u 0 9.701u {vddd} 11.700u {vddd} 11.701u 0)
-xbt25 t25 s25 vddb 0 sg13g2_buf_1
 vs26 s26 0 pwl(0 0 9.700u 0 9.701u {vddd} 11.700u {vddd} 11.701u 0)
-xbt26 t26 s26 vddb 0 sg13g2_buf_1
 vs27 s27 0 pwl(0 0 9.700u 0 9.701u {vddd} 11.700u {vddd} 11.701u 0)
-xbt27 t27 s27 vddb 0 sg13g2_buf_1
 vs28 s28 0 pwl(0 0 9.700u 0 9.701u {vddd} 11.700u {vddd} 11.701u 0)
-xbt28 t28 s28 vddb 0 sg13g2_buf_1
 vs29 s29 0 pwl(0 0 10.200u 0 10.201u {vddd} 11.200u {vddd} 11.201u 0)
-xbt29 t29 s29 vddb 0 sg13g2_buf_1
 vs30 s30 0 pwl(0 0 10.200u 0 10.201u {vddd} 11.200u {vddd} 11.201u 0)
-xbt30 t30 s30 vddb 0 sg13g2_buf_1
 vs31 s31 0 pwl(0 0 10.200u 0 10.201u {vddd} 11.200u {vddd} 11.201u 0)
-xbt31 t31 s31 vddb 0 sg13g2_buf_1
-xbth th 0 vddb 0 sg13g2_buf_1
-xbtq tq 0 vddb 0 sg13g2_buf_1
+xcode
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
++ s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
++ s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
++ vddb 0 code_lines
 vsq1 sq1 0 pwl(0 {vddd} 10.700u {vddd} 10.701u 0)
 xbq1 qsel1 sq1 vddb 0 sg13g2_buf_1
 xbq2 qsel2 0 vddb 0 sg13g2_buf_1

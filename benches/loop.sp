@@ -2,6 +2,7 @@
 .include analog/duitune_biquad.spice
 .include analog/duitune_core.spice
 .include benches/next_stage.spice
+.include benches/code_lines.spice
 * the floating sources of unused pairs need rshunt. Trapezoidal steps at reltol 1e-3 took 3 us of
 * this deck from 4 down to 2.5 minutes, and the 2 ns largest step keeps 100 steps a tone period.
 .option rshunt=1e12 klu reltol=1e-3 method=trap
@@ -55,40 +56,12 @@ adac [dt31 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17
 + [at31 at30 at29 at28 at27 at26 at25 at24 at23 at22 at21 at20 at19 at18 at17 at16 at15 at14 at13 at12 at11 at10 at9 at8 at7 at6 at5 at4 at3 at2 at1
 + aqs10 aqs5 aqs3 aqs2 aqs1 atr4 atr3 atr2 atr1 atr0 tone asfall asen done range c4 c3 c2 c1 c0] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
-xbt1 t1 at1 vddd 0 sg13g2_buf_1
-xbt2 t2 at2 vddd 0 sg13g2_buf_1
-xbt3 t3 at3 vddd 0 sg13g2_buf_1
-xbt4 t4 at4 vddd 0 sg13g2_buf_1
-xbt5 t5 at5 vddd 0 sg13g2_buf_1
-xbt6 t6 at6 vddd 0 sg13g2_buf_1
-xbt7 t7 at7 vddd 0 sg13g2_buf_1
-xbt8 t8 at8 vddd 0 sg13g2_buf_1
-xbt9 t9 at9 vddd 0 sg13g2_buf_1
-xbt10 t10 at10 vddd 0 sg13g2_buf_1
-xbt11 t11 at11 vddd 0 sg13g2_buf_1
-xbt12 t12 at12 vddd 0 sg13g2_buf_1
-xbt13 t13 at13 vddd 0 sg13g2_buf_1
-xbt14 t14 at14 vddd 0 sg13g2_buf_1
-xbt15 t15 at15 vddd 0 sg13g2_buf_1
-xbt16 t16 at16 vddd 0 sg13g2_buf_1
-xbt17 t17 at17 vddd 0 sg13g2_buf_1
-xbt18 t18 at18 vddd 0 sg13g2_buf_1
-xbt19 t19 at19 vddd 0 sg13g2_buf_1
-xbt20 t20 at20 vddd 0 sg13g2_buf_1
-xbt21 t21 at21 vddd 0 sg13g2_buf_1
-xbt22 t22 at22 vddd 0 sg13g2_buf_1
-xbt23 t23 at23 vddd 0 sg13g2_buf_1
-xbt24 t24 at24 vddd 0 sg13g2_buf_1
-xbt25 t25 at25 vddd 0 sg13g2_buf_1
-xbt26 t26 at26 vddd 0 sg13g2_buf_1
-xbt27 t27 at27 vddd 0 sg13g2_buf_1
-xbt28 t28 at28 vddd 0 sg13g2_buf_1
-xbt29 t29 at29 vddd 0 sg13g2_buf_1
-xbt30 t30 at30 vddd 0 sg13g2_buf_1
-xbt31 t31 at31 vddd 0 sg13g2_buf_1
-* half and quarter slices held low until the logic gives a seven-bit code
-xbth th 0 vddd 0 sg13g2_buf_1
-xbtq tq 0 vddd 0 sg13g2_buf_1
+xlines
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
++ at1 at2 at3 at4 at5 at6 at7 at8 at9 at10 at11 at12 at13 at14 at15 at16
++ at17 at18 at19 at20 at21 at22 at23 at24 at25 at26 at27 at28 at29 at30 at31
++ vddd 0 code_lines
 xbq1 qsel1 aqs1 vddd 0 sg13g2_buf_1
 xbq2 qsel2 aqs2 vddd 0 sg13g2_buf_1
 xbq3 qsel3 aqs3 vddd 0 sg13g2_buf_1
