@@ -2,6 +2,7 @@
 .include analog/duitune_biquad.spice
 .include benches/next_stage.spice
 .include benches/code_drivers.spice
+.include benches/control_drivers.spice
 * gmin stepping converges from these guesses; the floating sources of unused pairs need rshunt
 .option rshunt=1e12 klu noopiter
 .nodeset v(bpp)=0.6 v(bpn)=0.6 v(n2p)=0.6 v(n2n)=0.6 v(vcm)=0.6 v(vdum)=0.6
@@ -19,14 +20,8 @@ rinp cm inp 5k
 rinn cm inn 5k
 
 * control pins through kit cells
-xben en hi vddd 0 sg13g2_buf_1
-xbq1 qsel1 lo vddd 0 sg13g2_buf_1
-xbq2 qsel2 hi vddd 0 sg13g2_buf_1
-xbq3 qsel3 lo vddd 0 sg13g2_buf_1
-xbq5 qsel5 lo vddd 0 sg13g2_buf_1
-xbq10 qsel10 lo vddd 0 sg13g2_buf_1
+xbias vddd en qsel1 qsel2 qsel3 qsel5 qsel10 vddd 0 bias_drivers q=2 level={vddd}
 vlo lo 0 0
-vhi hi 0 {vddd}
 xcode
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq

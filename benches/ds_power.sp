@@ -3,6 +3,7 @@
 .include analog/duitune_core.spice
 .include benches/next_stage.spice
 .include benches/code_lines.spice
+.include benches/control_drivers.spice
 * The search logic is left out, and its VDDD power with it. With the logic as its kit cells on
 * transistors, 12 us of this deck lost the time step at a ref edge on every try (1 ns, 2 ns and
 * smooth edges, klu or sparse, reltol 1e-3 or 1e-4), at times from 0.8 to 5.8 us.
@@ -24,13 +25,7 @@ cref ref 0 50f
 xben en vddb vddb 0 sg13g2_buf_1
 
 * slicer idle and trim at zero, as between searches
-xbse sen 0 vddb 0 sg13g2_buf_1
-xbsf sfall 0 vddb 0 sg13g2_buf_1
-xbtr4 trim4 0 vddb 0 sg13g2_buf_1
-xbtr3 trim3 0 vddb 0 sg13g2_buf_1
-xbtr2 trim2 0 vddb 0 sg13g2_buf_1
-xbtr1 trim1 0 vddb 0 sg13g2_buf_1
-xbtr0 trim0 0 vddb 0 sg13g2_buf_1
+xslicer sen sfall trim4 trim3 trim2 trim1 trim0 vddb 0 slicer_drivers sense=0 level={vddd}
 
 * code and q forced through kit cells, one segment each 0.5 us from 6.2 us: codes 1, 4, 8, 12, 16,
 * 20, 24, 28 and 31 at q 1, then the same codes down at q 10. The vdda current still settles by

@@ -3,6 +3,7 @@
 .include analog/duitune_core.spice
 .include benches/next_stage.spice
 .include benches/code_drivers.spice
+.include benches/control_drivers.spice
 * gmin stepping converges from these guesses; the floating sources of unused pairs need rshunt.
 * KLU is left off because the same run ends with .noise, which ngspice does not support with it.
 .option rshunt=1e12 noopiter
@@ -23,23 +24,8 @@ rinp inpx inp 5k
 rinn innx inn 5k
 
 * control pins through kit cells
-xben en sen_on vddd 0 sg13g2_buf_1
-ven sen_on 0 {vddd}
-xbq1 qsel1 lo vddd 0 sg13g2_buf_1
-xbq2 qsel2 hi vddd 0 sg13g2_buf_1
-xbq3 qsel3 lo vddd 0 sg13g2_buf_1
-xbq5 qsel5 lo vddd 0 sg13g2_buf_1
-xbq10 qsel10 lo vddd 0 sg13g2_buf_1
-xbrf ref lo vddd 0 sg13g2_buf_1
-xbse sen lo vddd 0 sg13g2_buf_1
-xbsf sfall lo vddd 0 sg13g2_buf_1
-xbtr4 trim4 lo vddd 0 sg13g2_buf_1
-xbtr3 trim3 lo vddd 0 sg13g2_buf_1
-xbtr2 trim2 lo vddd 0 sg13g2_buf_1
-xbtr1 trim1 lo vddd 0 sg13g2_buf_1
-xbtr0 trim0 lo vddd 0 sg13g2_buf_1
-vlo lo 0 0
-vhi hi 0 {vddd}
+xcontrol vddd en qsel1 qsel2 qsel3 qsel5 qsel10 ref sen sfall trim4 trim3 trim2 trim1 trim0
++ vddd 0 control_drivers q=2 level={vddd}
 xcode
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq

@@ -3,6 +3,7 @@
 .include analog/duitune_core.spice
 .include benches/next_stage.spice
 .include benches/code_drivers.spice
+.include benches/control_drivers.spice
 * gmin stepping converges from these guesses; the floating sources of unused pairs need rshunt
 .option rshunt=1e12 klu noopiter
 .nodeset v(bpp)=0.6 v(bpn)=0.6 v(xcore.n2p)=0.6 v(xcore.n2n)=0.6 v(vcm)=0.6 v(xcore.vdum)=0.6
@@ -18,31 +19,21 @@ vddd vddd 0 {vddd}
 * logic's tone request; it runs from t = 0 with its phase set, because a start at 250 ns stopped
 * the fast_hot run on a time step too small
 ecm cm 0 vdda 0 0.5
-xbtone tone hi vddd 0 sg13g2_buf_1
+xbtone tone vddd vddd 0 sg13g2_buf_1
 btp inpx cm v = {vpp/4}*v(tone)/{vddd}*sin(2*pi*{fref}*(time-{tref}))
 btn innx cm v = {-vpp/4}*v(tone)/{vddd}*sin(2*pi*{fref}*(time-{tref}))
 rinp inpx inp 5k
 rinn innx inn 5k
 
-* control pins through kit cells
-xben en hi vddd 0 sg13g2_buf_1
-xbq1 qsel1 hi vddd 0 sg13g2_buf_1
-xbq2 qsel2 lo vddd 0 sg13g2_buf_1
-xbq3 qsel3 lo vddd 0 sg13g2_buf_1
-xbq5 qsel5 lo vddd 0 sg13g2_buf_1
-xbq10 qsel10 lo vddd 0 sg13g2_buf_1
+* control pins through kit cells, the slicer clocked on ref's rising edges
+xbias vddd en qsel1 qsel2 qsel3 qsel5 qsel10 vddd 0 bias_drivers q=1 level={vddd}
+xslicer sen sfall trim4 trim3 trim2 trim1 trim0 vddd 0 slicer_drivers sense=1 level={vddd}
+
+* 2 mhz reference through 200 ohm and 50 ff of wire
 vrefs refsource 0 pulse(0 {vddd} 250n 1n 1n 249n 500n)
 rref refsource ref 200
 cref ref 0 50f
-xbse sen hi vddd 0 sg13g2_buf_1
-xbsf sfall lo vddd 0 sg13g2_buf_1
-xbtr4 trim4 lo vddd 0 sg13g2_buf_1
-xbtr3 trim3 lo vddd 0 sg13g2_buf_1
-xbtr2 trim2 lo vddd 0 sg13g2_buf_1
-xbtr1 trim1 lo vddd 0 sg13g2_buf_1
-xbtr0 trim0 lo vddd 0 sg13g2_buf_1
-vlo lo 0 0
-vhi hi 0 {vddd}
+
 xcode
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq

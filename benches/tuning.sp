@@ -3,6 +3,7 @@
 .include analog/duitune_core.spice
 .include benches/next_stage.spice
 .include benches/code_drivers.spice
+.include benches/control_drivers.spice
 * gmin stepping converges from these guesses; the floating sources of unused pairs need rshunt
 .option rshunt=1e12 klu noopiter
 .nodeset v(bpp)=0.6 v(bpn)=0.6 v(xcore.n2p)=0.6 v(xcore.n2n)=0.6 v(vcm)=0.6 v(xcore.vdum)=0.6
@@ -22,28 +23,8 @@ rinp inpx inp 5k
 rinn innx inn 5k
 
 * control pins through kit cells
-xben en sen_on vddd 0 sg13g2_buf_1
-ven sen_on 0 {vddd}
-xbq1 qsel1 qs1 vddd 0 sg13g2_buf_1
-vqs1 qs1 0 {vddd*(q==1)}
-xbq2 qsel2 qs2 vddd 0 sg13g2_buf_1
-vqs2 qs2 0 {vddd*(q==2)}
-xbq3 qsel3 qs3 vddd 0 sg13g2_buf_1
-vqs3 qs3 0 {vddd*(q==3)}
-xbq5 qsel5 qs5 vddd 0 sg13g2_buf_1
-vqs5 qs5 0 {vddd*(q==5)}
-xbq10 qsel10 qs10 vddd 0 sg13g2_buf_1
-vqs10 qs10 0 {vddd*(q==10)}
-xbrf ref lo vddd 0 sg13g2_buf_1
-xbse sen lo vddd 0 sg13g2_buf_1
-xbsf sfall lo vddd 0 sg13g2_buf_1
-xbtr4 trim4 lo vddd 0 sg13g2_buf_1
-xbtr3 trim3 lo vddd 0 sg13g2_buf_1
-xbtr2 trim2 lo vddd 0 sg13g2_buf_1
-xbtr1 trim1 lo vddd 0 sg13g2_buf_1
-xbtr0 trim0 lo vddd 0 sg13g2_buf_1
-vlo lo 0 0
-vhi hi 0 {vddd}
+xcontrol vddd en qsel1 qsel2 qsel3 qsel5 qsel10 ref sen sfall trim4 trim3 trim2 trim1 trim0
++ vddd 0 control_drivers q={q} level={vddd}
 xcode
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq

@@ -39,10 +39,6 @@ def header():
 def core_deck():
     nodeset = " ".join(f"v({node})=0.6" for node in ("bpp", "bpn", "xcore.n2p", "xcore.n2n", "vcm", "xcore.vdum"))
     op_echo = " ".join(f"{name}=$&v({node})" for name, node in OP_NODES.items())
-    q_pins = "\n".join(
-        f"xbq{q} qsel{q} qs{q} vddd 0 sg13g2_buf_1\nvqs{q} qs{q} 0 {{vddd*(q=={q})}}" for q in Q_SETTINGS)
-    held_low = "\n".join(f"xb{pin} {pin} lo vddd 0 sg13g2_buf_1" for pin in
-                         ("ref", "sen", "sfall", "trim4", "trim3", "trim2", "trim1", "trim0"))
     ops = "\n".join(f"""alterparam code={BIAS_CODE}
 alterparam q={q}
 reset
@@ -76,6 +72,7 @@ wrdata model_core_code{code}.txt h
 .include {ROOT}/analog/duitune_core.spice
 .include {ROOT}/benches/next_stage.spice
 .include {ROOT}/benches/code_drivers.spice
+.include {ROOT}/benches/control_drivers.spice
 .option rshunt=1e12 klu noopiter
 .nodeset {nodeset}
 + v(xcore.vbn)=0.26 v(xcore.vbn_q)=0.18 v(xcore.vbp_q)=0.86 v(xcore.vbn_cmfb)=0.26
@@ -89,11 +86,8 @@ vinp inpx cm dc 0 ac 0.5
 vinn innx cm dc 0 ac -0.5
 rinp inpx inp 5k
 rinn innx inn 5k
-xben en on vddd 0 sg13g2_buf_1
-von on 0 {{vddd}}
-{q_pins}
-{held_low}
-vlo lo 0 0
+xcontrol vddd en qsel1 qsel2 qsel3 qsel5 qsel10 ref sen sfall trim4 trim3 trim2 trim1 trim0
++ vddd 0 control_drivers q={{q}} level={{vddd}}
 xcode {SLICE_PINS} vddd 0 code_drivers slices={{code}} level={{vddd}}
 xcore vdda vddd 0 inp inn bpp bpn ref en {SLICE_PINS}
 + qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
