@@ -42,6 +42,18 @@ def linearity_error_pct(gm_by_code):
     return max(abs(value / mean - 1) for value in per_slice.values()) * 100
 
 
+def unit_transconductance(gm_by_code):
+    """Least-squares slope of gm against code, in S a slice."""
+    codes = list(gm_by_code)
+    mean_code = sum(codes) / len(codes)
+    mean_gm = sum(gm_by_code.values()) / len(codes)
+    slope = sum((code - mean_code) * (gm - mean_gm) for code, gm in gm_by_code.items())
+    slope /= sum((code - mean_code) ** 2 for code in codes)
+    if slope <= 0:
+        raise ValueError(f"transconductance a slice is {slope:.3g} S")
+    return slope
+
+
 def main(folder):
     folder = Path(folder)
     gm, cin, cout = {}, {}, {}
@@ -49,11 +61,22 @@ def main(folder):
         frequency, (out_p, out_n, in_p, in_n) = read_point(folder / f"array_in_code{code}.txt", 9)
         gm[code] = transconductance(out_p, out_n)
         cin[code] = capacitance(frequency, in_p, in_n)
+    fractions = {}
+    for name in ("half", "quarter"):
+        _, (out_p, out_n, _, _) = read_point(folder / f"array_in_{name}.txt", 9)
+        fractions[name] = transconductance(out_p, out_n)
     for code in (1, 31):
         frequency, (out_p, out_n) = read_point(folder / f"array_out_code{code}.txt", 5)
         cout[code] = capacitance(frequency, out_p, out_n)
 
-    print(f"gm_lin_err_pct = {linearity_error_pct({c: gm[c] for c in LINEAR_CODES}):.6g}")
+    linear = {code: gm[code] for code in LINEAR_CODES}
+    print(f"gm_lin_err_pct = {linearity_error_pct(linear):.6g}")
+
+    # fractional slices in quarters of the slope over codes 8 to 31
+    quarter = unit_transconductance(linear) / 4
+    print(f"gm_unit_us = {quarter * 4e6:.4f}")
+    print(f"half_quarters = {fractions['half'] / quarter:.4f}")
+    print(f"quarter_quarters = {fractions['quarter'] / quarter:.4f}")
     for code in (1, 31):
         print(f"gm_code{code}_us = {gm[code] * 1e6:.4f}")
         print(f"cin_code{code}_ff = {cin[code] * 1e15:.3f}")

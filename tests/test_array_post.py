@@ -25,10 +25,13 @@ def drive_currents(cap, drive=0.5):
     return complex(0, -omega * cap * drive), complex(0, omega * cap * drive)
 
 
-def write_bench(folder, gu=2.3e-6, cin=460e-15, cout=140e-15, bend=None):
+def write_bench(folder, gu=2.3e-6, cin=460e-15, cout=140e-15, bend=None, half=0.5, quarter=0.25):
     for code in array_post.ALL_CODES:
         gm = gu * code * (bend(code) if bend else 1)
         write_point(folder / f"array_in_code{code}.txt", [complex(gm), complex(-gm), *drive_currents(cin)])
+    for name, share in (("half", half), ("quarter", quarter)):
+        gm = gu * share
+        write_point(folder / f"array_in_{name}.txt", [complex(gm), complex(-gm), *drive_currents(cin)])
     for code in (1, 31):
         write_point(folder / f"array_out_code{code}.txt", drive_currents(cout))
 
@@ -77,3 +80,27 @@ def test_garbled_row_fails(tmp_path):
 def test_negative_gm_fails():
     with pytest.raises(ValueError):
         array_post.linearity_error_pct({8: -1e-6, 9: -1.1e-6})
+
+
+def test_fractional_slices(tmp_path):
+    # a 0.1 uS offset on every code must not move the slope
+    write_bench(tmp_path, bend=lambda code: 1 + 0.1e-6 / (2.3e-6 * code), half=0.55, quarter=0.2)
+    found = figures(tmp_path)
+    assert found["gm_unit_us"] == pytest.approx(2.3, rel=1e-6)
+    assert found["half_quarters"] == pytest.approx(2.2, rel=1e-4)
+    assert found["quarter_quarters"] == pytest.approx(0.8, rel=1e-4)
+
+
+def test_missing_fraction_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "array_in_quarter.txt").unlink()
+    result = subprocess.run([sys.executable, str(BENCHES / "array_post.py"), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0 and "array_in_quarter" in result.stdout
+    assert "quarter_quarters" not in result.stdout
+
+
+def test_garbled_fraction_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "array_in_half.txt").write_text("frequency i i i i i i i i\n1e6 1e-6 0 -1e-6 0 0 0 0\n")
+    with pytest.raises(ValueError):
+        array_post.main(tmp_path)
