@@ -4,8 +4,8 @@ import os
 import klayout.db as db
 
 # device sizes in um, as in analog/gm_unit.spice
-N_PAIR = (0.75, 1.0)
-P_PAIR = (2.0, 0.5)
+N_PAIR = (0.25, 2.0)
+P_PAIR = (0.6, 1.0)
 N_TAIL = (0.5, 2.0)
 P_TAIL = (0.5, 2.0)
 SWITCH = (0.3, 0.13)
@@ -14,7 +14,11 @@ INVERTER = (0.3, 0.13)
 OUTPUT = "build/layout/gm_array.gds"
 
 # row order of analog/gm_array.spice, end dummies as None
-SLICES = [None, *range(31, 0, -2), *range(2, 31, 2), None]
+SLICES = [None, *range(31, 0, -2), "H", "Q", *range(2, 31, 2), None]
+
+# cell and tail devices in series for each slice
+KINDS = {"H": ("gm_half", 2), "Q": ("gm_quarter", 4)}
+UNIT = ("gm_unit", 1)
 
 # Metal3 tracks over the pairs, bottom up. Each differential partner lies on the far side of VDUM,
 # and adjacent columns rise in opposite directions, so neither the tracks nor the risers couple a
@@ -24,10 +28,29 @@ TRACK_PITCH = 1.0
 PAIR_GAP = 0.8
 
 # Each pair is drawn on its own columns around one shared source, so the drains of a longer pair
-# stand further out and jog across the gap. Two wells a unit, 1.8 um apart for different nets,
-# set the pitch.
+# stand further out and jog across the gap. The pitch is the largest of: two wells a slice, 1.8 um
+# apart for different nets; two n pairs a slice; and the quarter slice's four tails in a row
+# between its inverter and the next slice's.
 WELL = 2 * P_PAIR[1] + 1.68
-PITCH = math.ceil((2 * WELL + 3.6) * 100 - 1e-6) / 100
+
+
+def extension(size):
+    """Gate start from the device's edge; a PCell under 0.3 um wide is a dogbone with 0.3 um pads."""
+    return 0.37 if size[0] < 0.3 else 0.34
+
+
+def span(size):
+    return size[1] + 2 * extension(size)
+
+
+def height(size):
+    return max(size[0], 0.3)
+
+
+TAIL_START = 0.7
+PITCH = math.ceil(max(2 * WELL + 3.6,
+                      2 * (2 * span(N_PAIR) - 0.3 + 0.21),
+                      TAIL_START + 4 * span(N_TAIL) - 3 * 0.3 + 0.405 + 0.21) * 100 - 1e-6) / 100
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -100,17 +123,20 @@ class Placed:
     """A transistor placed with its gate vertical: Activ, gate and the centres of its source and drain columns."""
 
     def __init__(self, cell, kind, size, x, y, flipped=False):
-        width, length = size
+        length, total = size[1], span(size)
         if flipped:
-            cell.insert(db.DCellInstArray(device(kind, size).cell_index(), db.DTrans(db.DTrans.M90, x + length + 0.68, y)))
-            self.source, self.drain = x + length + 0.53, x + 0.15
-            self.gate = (x + 0.34, x + 0.34 + length)
+            cell.insert(db.DCellInstArray(device(kind, size).cell_index(), db.DTrans(db.DTrans.M90, x + total, y)))
+            self.source, self.drain = x + total - 0.15, x + 0.15
         else:
             cell.insert(db.DCellInstArray(device(kind, size).cell_index(), db.DTrans(x, y)))
-            self.source, self.drain = x + 0.15, x + length + 0.53
-            self.gate = (x + 0.34, x + 0.34 + length)
-        self.bottom, self.top = y, y + width
+            self.source, self.drain = x + 0.15, x + total - 0.15
+        self.gate = (x + extension(size), x + extension(size) + length)
+        self.bottom, self.top = y, y + height(size)
         self.centre = sum(self.gate) / 2
+        if size[0] < 0.3:
+            # the dogbone's Metal1 stops short of its pads, which leaves a notch where a wire meets it
+            for column in (self.source, self.drain):
+                rect(cell, METAL1, column - 0.08, self.bottom, column + 0.08, self.top)
 
 
 def gate_contact(cell, placed, above):
@@ -133,9 +159,17 @@ def gate_contact(cell, placed, above):
 
 def pair(cell, kind, size, source, y):
     """Two devices sharing one source column at x = source."""
-    length = size[1]
-    return (Placed(cell, kind, size, source - length - 0.53, y, flipped=True),
+    return (Placed(cell, kind, size, source - span(size) + 0.15, y, flipped=True),
             Placed(cell, kind, size, source - 0.15, y))
+
+
+def series(cell, kind, size, count, x, y):
+    """Devices in a row, each drain column shared as the next one's source."""
+    devices = [Placed(cell, kind, size, x + index * (span(size) - 0.3), y) for index in range(count)]
+    # inner columns carry no wire, so they are widened to the Metal1 area rule
+    for device in devices[1:]:
+        rect(cell, METAL1, device.source - 0.1, device.bottom, device.source + 0.1, device.top)
+    return devices
 
 
 def tap(cell, x1, x2, y, n_type):
@@ -160,11 +194,11 @@ Y_N_SWITCH = Y_N_GATES + 0.34
 Y_NTAIL = Y_N_SWITCH + 0.6
 # the pairs sit high enough for the enable risers' Metal2 under the tracks to clear the n tail line
 BAND = (-(len(TRACKS) // 2) * TRACK_PITCH - 0.55, (len(TRACKS) - 1 - len(TRACKS) // 2) * TRACK_PITCH + 0.45)
-Y_N_PAIR = max(Y_NTAIL + 1.2, Y_NTAIL + 0.1 + 0.21 + 0.145 - BAND[0] - PAIR_GAP / 2 - N_PAIR[0])
-Y_GAP = Y_N_PAIR + N_PAIR[0] + PAIR_GAP / 2
-Y_P_PAIR = Y_N_PAIR + N_PAIR[0] + PAIR_GAP
+Y_N_PAIR = max(Y_NTAIL + 1.2, Y_NTAIL + 0.1 + 0.21 + 0.145 - BAND[0] - PAIR_GAP / 2 - height(N_PAIR))
+Y_GAP = Y_N_PAIR + height(N_PAIR) + PAIR_GAP / 2
+Y_P_PAIR = Y_N_PAIR + height(N_PAIR) + PAIR_GAP
 Y_P_WELL_TOP = Y_P_PAIR + P_PAIR[0] + 0.35 + 0.36 + 0.24
-Y_PTAIL = Y_P_WELL_TOP + 0.85
+Y_PTAIL = max(Y_P_WELL_TOP + 0.85, Y_GAP + BAND[1] + 0.46)
 Y_VDDA_WELL = Y_P_WELL_TOP + 1.8
 Y_P_SWITCH = Y_VDDA_WELL + 0.35
 Y_P_GATES = Y_P_SWITCH + SWITCH[0] + 0.34
@@ -177,118 +211,130 @@ TOP = Y_VDDA + 0.15 + 0.24 + 0.01
 
 X_EN = 0.2 + WELL + 0.66
 X_ENB = X_EN + 0.5
+X_TAILS = X_EN + TAIL_START
 SOURCES = {"main": 0.2 + WELL / 2, "dummy": 0.2 + WELL / 2 + PITCH / 2}
 
 track_y = {name: Y_GAP + (index - len(TRACKS) // 2) * TRACK_PITCH for index, name in enumerate(TRACKS)}
 band = (Y_GAP + BAND[0], Y_GAP + BAND[1])
-unit = layout.create_cell("gm_unit")
 columns = {}
 
-# rails and their taps
-rect(unit, METAL1, 0, Y_VSS - 0.25, PITCH, Y_VSS + 0.25)
-tap(unit, 0.2, PITCH - 0.2, Y_VSS, n_type=False)
-rect(unit, METAL1, 0, Y_VDDA - 0.25, PITCH, Y_VDDA + 0.25)
-tap(unit, 0.3, PITCH - 0.3, Y_VDDA, n_type=True)
-rect(unit, NWELL, 0, Y_VDDA_WELL, PITCH, TOP)
 
-# tails, each under the main half
-n_tail = Placed(unit, "nmos", N_TAIL, 0.2, Y_N_TAIL)
-wire(unit, n_tail.source, Y_VSS, n_tail.top)
-x_vbn, _ = gate_contact(unit, n_tail, above=False)
-rect(unit, METAL1, x_vbn - 0.3, Y_VBN - 0.13, x_vbn + 0.3, Y_VBN + 0.13)
-wire(unit, n_tail.drain, n_tail.bottom, Y_NTAIL)
-via1(unit, n_tail.drain, Y_NTAIL)
+def draw_slice(name, count):
+    """One slice, its tail drawn as count unit tail devices in series; returns the cell and the tail gates."""
+    cell = layout.create_cell(name)
 
-p_tail = Placed(unit, "pmos", P_TAIL, 0.2, Y_P_TAIL)
-wire(unit, p_tail.source, p_tail.bottom, Y_VDDA)
-x_vbp, _ = gate_contact(unit, p_tail, above=True)
-rect(unit, METAL1, x_vbp - 0.3, Y_VBP - 0.13, x_vbp + 0.3, Y_VBP + 0.13)
-wire(unit, p_tail.drain, Y_PTAIL, p_tail.top)
-via1(unit, p_tail.drain, Y_PTAIL)
+    # rails and their taps
+    rect(cell, METAL1, 0, Y_VSS - 0.25, PITCH, Y_VSS + 0.25)
+    tap(cell, 0.2, PITCH - 0.2, Y_VSS, n_type=False)
+    rect(cell, METAL1, 0, Y_VDDA - 0.25, PITCH, Y_VDDA + 0.25)
+    tap(cell, 0.3, PITCH - 0.3, Y_VDDA, n_type=True)
+    rect(cell, NWELL, 0, Y_VDDA_WELL, PITCH, TOP)
 
-# inverters, gates on the enable riser
-n_inverter = Placed(unit, "nmos", INVERTER, X_EN - 0.34 - INVERTER[1] / 2, Y_N_INVERTER)
-wire(unit, n_inverter.source, Y_VSS, n_inverter.top)
-x, y = gate_contact(unit, n_inverter, above=True)
-stack(unit, x, y)
-y_n_enb = (n_inverter.bottom + n_inverter.top) / 2
-via1(unit, n_inverter.drain, y_n_enb, pad=0.4)
-strap(unit, n_inverter.drain, X_ENB, y_n_enb)
-via2(unit, X_ENB, y_n_enb)
+    # tails in series, right of the inverters; the end towards the tail line comes first
+    n_tails = series(cell, "nmos", N_TAIL, count, X_TAILS, Y_N_TAIL)
+    wire(cell, n_tails[0].source, n_tails[0].bottom, Y_NTAIL)
+    via1(cell, n_tails[0].source, Y_NTAIL)
+    wire(cell, n_tails[-1].drain, Y_VSS, n_tails[-1].top)
+    for n_tail in n_tails:
+        x, _ = gate_contact(cell, n_tail, above=False)
+        rect(cell, METAL1, x - 0.3, Y_VBN - 0.13, x + 0.3, Y_VBN + 0.13)
 
-p_inverter = Placed(unit, "pmos", INVERTER, X_EN - 0.34 - INVERTER[1] / 2, Y_P_INVERTER)
-wire(unit, p_inverter.source, p_inverter.bottom, Y_VDDA)
-x, y = gate_contact(unit, p_inverter, above=False)
-wire(unit, x, Y_P_GATES, y, width=0.21)
-via1(unit, x, Y_P_GATES)
-y_p_enb = (p_inverter.bottom + p_inverter.top) / 2
-via1(unit, p_inverter.drain, y_p_enb, pad=0.4)
-strap(unit, p_inverter.drain, X_ENB, y_p_enb)
-via2(unit, X_ENB, y_p_enb)
+    p_tails = series(cell, "pmos", P_TAIL, count, X_TAILS, Y_P_TAIL)
+    wire(cell, p_tails[0].source, Y_PTAIL, p_tails[0].top)
+    via1(cell, p_tails[0].source, Y_PTAIL)
+    wire(cell, p_tails[-1].drain, p_tails[-1].bottom, Y_VDDA)
+    for p_tail in p_tails:
+        x, _ = gate_contact(cell, p_tail, above=True)
+        rect(cell, METAL1, x - 0.3, Y_VBP - 0.13, x + 0.3, Y_VBP + 0.13)
 
-# enable risers on Metal3, dropping to Metal2 under the tracks; EN runs on to the row's bottom
-# edge as the slice's T line
-for x, bottom, top_end in ((X_EN, -0.1, Y_P_GATES + 0.145), (X_ENB, y_n_enb - 0.145, y_p_enb + 0.145)):
-    rect(unit, METAL3, x - 0.1, bottom, x + 0.1, band[0])
-    via2(unit, x, band[0], riser=True)
-    rect(unit, METAL2, x - 0.1, band[0], x + 0.1, band[1])
-    via2(unit, x, band[1], riser=True)
-    rect(unit, METAL3, x - 0.1, band[1], x + 0.1, top_end)
+    # inverters, gates on the enable riser
+    n_inverter = Placed(cell, "nmos", INVERTER, X_EN - 0.34 - INVERTER[1] / 2, Y_N_INVERTER)
+    wire(cell, n_inverter.source, Y_VSS, n_inverter.top)
+    x, y = gate_contact(cell, n_inverter, above=True)
+    stack(cell, x, y)
+    y_n_enb = (n_inverter.bottom + n_inverter.top) / 2
+    via1(cell, n_inverter.drain, y_n_enb, pad=0.4)
+    strap(cell, n_inverter.drain, X_ENB, y_n_enb)
+    via2(cell, X_ENB, y_n_enb)
 
-# tail lines
-tail_ends = [source - SWITCH[1] - 0.38 for source in SOURCES.values()]
-strap(unit, *tail_ends, Y_NTAIL)
-strap(unit, *tail_ends, Y_PTAIL)
+    p_inverter = Placed(cell, "pmos", INVERTER, X_EN - 0.34 - INVERTER[1] / 2, Y_P_INVERTER)
+    wire(cell, p_inverter.source, p_inverter.bottom, Y_VDDA)
+    x, y = gate_contact(cell, p_inverter, above=False)
+    wire(cell, x, Y_P_GATES, y, width=0.21)
+    via1(cell, x, Y_P_GATES)
+    y_p_enb = (p_inverter.bottom + p_inverter.top) / 2
+    via1(cell, p_inverter.drain, y_p_enb, pad=0.4)
+    strap(cell, p_inverter.drain, X_ENB, y_p_enb)
+    via2(cell, X_ENB, y_p_enb)
 
-for half, source in SOURCES.items():
-    # pairs, main and dummy drawn alike
-    n_left, n_right = pair(unit, "nmos", N_PAIR, source, Y_N_PAIR)
-    p_left, p_right = pair(unit, "pmos", P_PAIR, source, Y_P_PAIR)
-    rect(unit, NWELL, p_left.drain - 0.46, p_left.bottom - 0.31, p_right.drain + 0.46, Y_P_WELL_TOP)
+    # enable risers on Metal3, dropping to Metal2 under the tracks; EN runs on to the row's bottom
+    # edge as the slice's T line
+    for x, bottom, top_end in ((X_EN, -0.1, Y_P_GATES + 0.145), (X_ENB, y_n_enb - 0.145, y_p_enb + 0.145)):
+        rect(cell, METAL3, x - 0.1, bottom, x + 0.1, band[0])
+        via2(cell, x, band[0], riser=True)
+        rect(cell, METAL2, x - 0.1, band[0], x + 0.1, band[1])
+        via2(cell, x, band[1], riser=True)
+        rect(cell, METAL3, x - 0.1, band[1], x + 0.1, top_end)
 
-    # well tie on the pair's source
-    y_tie = p_left.top + 0.35 + 0.18
-    rect(unit, ACTIV, source - 0.18, y_tie - 0.18, source + 0.18, y_tie + 0.18)
-    rect(unit, CONT, source - 0.08, y_tie - 0.08, source + 0.08, y_tie + 0.08)
+    # tail lines
+    tail_ends = [source - SWITCH[1] - 0.38 for source in SOURCES.values()]
+    strap(cell, *tail_ends, Y_NTAIL)
+    strap(cell, *tail_ends, Y_PTAIL)
 
-    # drains joined across the gap, gates joined in poly with one contact in the gap
-    for name, n_device, p_device in (("D1", n_left, p_left), ("D2", n_right, p_right)):
-        wire(unit, n_device.drain, n_device.top, Y_GAP + 0.08)
-        wire(unit, p_device.drain, Y_GAP - 0.08, p_device.bottom)
-        low, high = sorted((n_device.drain, p_device.drain))
-        rect(unit, METAL1, low - 0.08, Y_GAP - 0.08, high + 0.08, Y_GAP + 0.08)
-        columns[half, name] = p_device.drain
-    for name, n_device, p_device in (("G1", n_left, p_left), ("G2", n_right, p_right)):
-        # poly in the gap only as wide as the overlap of the two gates, to keep the input nodes small
-        low, high = max(n_device.gate[0], p_device.gate[0]), min(n_device.gate[1], p_device.gate[1])
-        x = (low + high) / 2
-        rect(unit, POLY, low, n_device.top, high, p_device.bottom)
-        rect(unit, POLY, min(x - 0.15, low), Y_GAP - 0.15, max(x + 0.15, high), Y_GAP + 0.15)
-        rect(unit, CONT, x - 0.08, Y_GAP - 0.08, x + 0.08, Y_GAP + 0.08)
-        rect(unit, METAL1, x - 0.105, Y_GAP - 0.225, x + 0.105, Y_GAP + 0.225)
-        columns[half, name] = x
+    for half, source in SOURCES.items():
+        # pairs, main and dummy drawn alike
+        n_left, n_right = pair(cell, "nmos", N_PAIR, source, Y_N_PAIR)
+        p_left, p_right = pair(cell, "pmos", P_PAIR, source, Y_P_PAIR)
+        rect(cell, NWELL, p_left.drain - 0.46, p_left.bottom - 0.31, p_right.drain + 0.46, Y_P_WELL_TOP)
 
-    # switches under each pair's source, gates out towards the enable risers
-    n_switch = Placed(unit, "nmos", SWITCH, source - SWITCH[1] - 0.53, Y_N_SWITCH)
-    wire(unit, source, n_switch.bottom, n_left.bottom)
-    wire(unit, n_switch.source, n_switch.bottom, Y_NTAIL)
-    via1(unit, n_switch.source, Y_NTAIL)
-    x, y = gate_contact(unit, n_switch, above=False)
-    via1(unit, x, y)
-    riser = X_EN if half == "main" else X_ENB
-    strap(unit, x, riser, y)
-    via2(unit, riser, y)
+        # well tie on the pair's source
+        y_tie = p_left.top + 0.35 + 0.18
+        rect(cell, ACTIV, source - 0.18, y_tie - 0.18, source + 0.18, y_tie + 0.18)
+        rect(cell, CONT, source - 0.08, y_tie - 0.08, source + 0.08, y_tie + 0.08)
 
-    p_switch = Placed(unit, "pmos", SWITCH, source - SWITCH[1] - 0.53, Y_P_SWITCH)
-    wire(unit, source, p_left.top, p_switch.top)
-    wire(unit, p_switch.source, Y_PTAIL, p_switch.top)
-    via1(unit, p_switch.source, Y_PTAIL)
-    x, y = gate_contact(unit, p_switch, above=True)
-    riser, lane = (X_ENB, Y_P_GATES_MAIN) if half == "main" else (X_EN, Y_P_GATES)
-    wire(unit, x, y, lane, width=0.21)
-    via1(unit, x, lane)
-    strap(unit, x, riser, lane)
-    via2(unit, riser, lane)
+        # drains joined across the gap, gates joined in poly with one contact in the gap
+        for name, n_device, p_device in (("D1", n_left, p_left), ("D2", n_right, p_right)):
+            wire(cell, n_device.drain, n_device.top, Y_GAP + 0.08)
+            wire(cell, p_device.drain, Y_GAP - 0.08, p_device.bottom)
+            low, high = sorted((n_device.drain, p_device.drain))
+            rect(cell, METAL1, low - 0.08, Y_GAP - 0.08, high + 0.08, Y_GAP + 0.08)
+            columns[half, name] = p_device.drain
+        for name, n_device, p_device in (("G1", n_left, p_left), ("G2", n_right, p_right)):
+            # poly in the gap only as wide as the overlap of the two gates, to keep the input nodes small
+            low, high = max(n_device.gate[0], p_device.gate[0]), min(n_device.gate[1], p_device.gate[1])
+            x = (low + high) / 2
+            rect(cell, POLY, low, n_device.top, high, p_device.bottom)
+            rect(cell, POLY, min(x - 0.15, low), Y_GAP - 0.15, max(x + 0.15, high), Y_GAP + 0.15)
+            rect(cell, CONT, x - 0.08, Y_GAP - 0.08, x + 0.08, Y_GAP + 0.08)
+            rect(cell, METAL1, x - 0.105, Y_GAP - 0.225, x + 0.105, Y_GAP + 0.225)
+            columns[half, name] = x
+
+        # switches under each pair's source, gates out towards the enable risers
+        n_switch = Placed(cell, "nmos", SWITCH, source - SWITCH[1] - 0.53, Y_N_SWITCH)
+        wire(cell, source, n_switch.bottom, n_left.bottom)
+        wire(cell, n_switch.source, n_switch.bottom, Y_NTAIL)
+        via1(cell, n_switch.source, Y_NTAIL)
+        x, y = gate_contact(cell, n_switch, above=False)
+        via1(cell, x, y)
+        riser = X_EN if half == "main" else X_ENB
+        strap(cell, x, riser, y)
+        via2(cell, riser, y)
+
+        p_switch = Placed(cell, "pmos", SWITCH, source - SWITCH[1] - 0.53, Y_P_SWITCH)
+        wire(cell, source, p_left.top, p_switch.top)
+        wire(cell, p_switch.source, Y_PTAIL, p_switch.top)
+        via1(cell, p_switch.source, Y_PTAIL)
+        x, y = gate_contact(cell, p_switch, above=True)
+        riser, lane = (X_ENB, Y_P_GATES_MAIN) if half == "main" else (X_EN, Y_P_GATES)
+        wire(cell, x, y, lane, width=0.21)
+        via1(cell, x, lane)
+        strap(cell, x, riser, lane)
+        via2(cell, riser, lane)
+
+    return cell, [device.centre for device in n_tails], [device.centre for device in p_tails]
+
+
+slices = {kind: draw_slice(*cells) for kind, cells in [(None, UNIT), *KINDS.items()]}
 
 # the array
 top = layout.create_cell("gm_array")
@@ -330,21 +376,26 @@ slice_taps = {("main", "D1"): "OUTN", ("main", "G1"): "INP", ("main", "G2"): "IN
 
 for position, number in enumerate(SLICES):
     x0 = position * PITCH
-    top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x0, 0)))
+    cell, n_gates, p_gates = slices[number if number in KINDS else None]
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, 0)))
     if number is None:
         # end dummy: inputs and outputs on VDUM, enable and tails off
         for column in columns.values():
             riser(x0 + column, "VDUM")
-        rect(top, METAL1, x0 + x_vbn - 0.145, Y_VSS, x0 + x_vbn + 0.145, Y_VBN)
-        rect(top, METAL1, x0 + x_vbp - 0.145, Y_VBP, x0 + x_vbp + 0.145, Y_VDDA)
+        for x in n_gates:
+            rect(top, METAL1, x0 + x - 0.145, Y_VSS, x0 + x + 0.145, Y_VBN)
+        for x in p_gates:
+            rect(top, METAL1, x0 + x - 0.145, Y_VBP, x0 + x + 0.145, Y_VDDA)
         stack(top, x0 + X_EN, Y_VSS)
         continue
     for key, net in slice_taps.items():
         riser(x0 + columns[key], net)
-    via1(top, x0 + x_vbn, Y_VBN)
-    via1(top, x0 + x_vbp, Y_VBP)
+    for x in n_gates:
+        via1(top, x0 + x, Y_VBN)
+    for x in p_gates:
+        via1(top, x0 + x, Y_VBP)
     label(METAL3, f"T{number}", x0 + X_EN, -0.05)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
-print(f"wrote {OUTPUT}: unit {PITCH:g} x {TOP:.2f} um, row {row_end:g} x {TOP:.2f} um")
+print(f"wrote {OUTPUT}: slice {PITCH:g} x {TOP:.2f} um, row {row_end:g} x {TOP:.2f} um")
