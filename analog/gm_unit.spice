@@ -32,24 +32,31 @@ xnt ntail VBN VSS VSS sg13_lv_nmos w=0.5u l=2u     $ 333 nA, three units a micro
 xpt ptail VBP VDDA VDDA sg13_lv_pmos w=1u l=1u    $ mirrors the cmfb or q line; w/l 1 keeps it saturated at 0.11 v at slow_cold, 1 um2 as before
 .ends gm_unit
 
-* the fractional slices keep the unit's pairs and stack its tail device, so their
-* tails carry a half and a quarter of a unit's current and match it in layout
+* the fractional slices keep the unit's pairs and stack its tail device, so they match it in
+* layout; the pairs run near moderate inversion, where gm grows more slowly than the current, so
+* a third and a sixth of the tail current give a half and a quarter of the unit's transconductance
 .subckt gm_half INP INN OUTP OUTN EN VBN VBP VDUM VDDA VSS
 xslice INP INN OUTP OUTN EN ntail ptail VDUM VDDA VSS gm_slice
-xnt1 ntail VBN nmid VSS sg13_lv_nmos w=0.5u l=2u   $ two unit tails in series, 167 nA
-xnt2 nmid VBN VSS VSS sg13_lv_nmos w=0.5u l=2u
-xpt1 ptail VBP pmid VDDA sg13_lv_pmos w=1u l=1u
-xpt2 pmid VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
+xnt1 ntail VBN nmid1 VSS sg13_lv_nmos w=0.5u l=2u   $ three unit tails in series, 111 nA
+xnt2 nmid1 VBN nmid2 VSS sg13_lv_nmos w=0.5u l=2u
+xnt3 nmid2 VBN VSS VSS sg13_lv_nmos w=0.5u l=2u
+xpt1 ptail VBP pmid1 VDDA sg13_lv_pmos w=1u l=1u
+xpt2 pmid1 VBP pmid2 VDDA sg13_lv_pmos w=1u l=1u
+xpt3 pmid2 VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
 .ends gm_half
 
 .subckt gm_quarter INP INN OUTP OUTN EN VBN VBP VDUM VDDA VSS
 xslice INP INN OUTP OUTN EN ntail ptail VDUM VDDA VSS gm_slice
-xnt1 ntail VBN nmid1 VSS sg13_lv_nmos w=0.5u l=2u   $ four unit tails in series, 83 nA
+xnt1 ntail VBN nmid1 VSS sg13_lv_nmos w=0.5u l=2u   $ six unit tails in series, 56 nA
 xnt2 nmid1 VBN nmid2 VSS sg13_lv_nmos w=0.5u l=2u
 xnt3 nmid2 VBN nmid3 VSS sg13_lv_nmos w=0.5u l=2u
-xnt4 nmid3 VBN VSS VSS sg13_lv_nmos w=0.5u l=2u
+xnt4 nmid3 VBN nmid4 VSS sg13_lv_nmos w=0.5u l=2u
+xnt5 nmid4 VBN nmid5 VSS sg13_lv_nmos w=0.5u l=2u
+xnt6 nmid5 VBN VSS VSS sg13_lv_nmos w=0.5u l=2u
 xpt1 ptail VBP pmid1 VDDA sg13_lv_pmos w=1u l=1u
 xpt2 pmid1 VBP pmid2 VDDA sg13_lv_pmos w=1u l=1u
 xpt3 pmid2 VBP pmid3 VDDA sg13_lv_pmos w=1u l=1u
-xpt4 pmid3 VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
+xpt4 pmid3 VBP pmid4 VDDA sg13_lv_pmos w=1u l=1u
+xpt5 pmid4 VBP pmid5 VDDA sg13_lv_pmos w=1u l=1u
+xpt6 pmid5 VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
 .ends gm_quarter
