@@ -7,7 +7,7 @@ import klayout.db as db
 N_PAIR = (0.25, 2.0)
 P_PAIR = (0.6, 1.0)
 N_TAIL = (0.5, 2.0)
-P_TAIL = (0.5, 2.0)
+P_TAIL = (1.0, 1.0)
 SWITCH = (0.3, 0.13)
 INVERTER = (0.3, 0.13)
 
@@ -17,7 +17,7 @@ OUTPUT = "build/layout/gm_array.gds"
 SLICES = [None, *range(31, 0, -2), "H", "Q", *range(2, 31, 2), None]
 
 # cell and tail devices in series for each slice
-KINDS = {"H": ("gm_half", 2), "Q": ("gm_quarter", 4)}
+KINDS = {"H": ("gm_half", 3), "Q": ("gm_quarter", 6)}
 UNIT = ("gm_unit", 1)
 
 # Metal3 tracks over the pairs, bottom up. Each differential partner lies on the far side of VDUM,
@@ -29,9 +29,12 @@ PAIR_GAP = 0.8
 
 # Each pair is drawn on its own columns around one shared source, so the drains of a longer pair
 # stand further out and jog across the gap. The pitch is the largest of: two wells a slice, 1.8 um
-# apart for different nets; two n pairs a slice; and the quarter slice's four tails in a row
-# between its inverter and the next slice's.
+# apart for different nets; two n pairs a slice; and a row of tails between the slice's inverter and
+# the next slice's, which holds three n tails or six p tails.
 WELL = 2 * P_PAIR[1] + 1.68
+
+# the n tails fold into rows of three, because six 2 um gates in a row would widen every slice by 5 um
+N_ROW = 3
 
 
 def extension(size):
@@ -50,7 +53,8 @@ def height(size):
 TAIL_START = 0.7
 PITCH = math.ceil(max(2 * WELL + 3.6,
                       2 * (2 * span(N_PAIR) - 0.3 + 0.21),
-                      TAIL_START + 4 * span(N_TAIL) - 3 * 0.3 + 0.405 + 0.21) * 100 - 1e-6) / 100
+                      TAIL_START + N_ROW * span(N_TAIL) - (N_ROW - 1) * 0.3 + 0.405 + 0.21,
+                      TAIL_START + 6 * span(P_TAIL) - 5 * 0.3 + 0.405 + 0.21) * 100 - 1e-6) / 100
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -186,10 +190,11 @@ def tap(cell, x1, x2, y, n_type):
 
 # unit, bottom to top
 Y_VSS = 0.25
-Y_VBN = 0.83
-Y_N_TAIL = 1.05
-Y_N_INVERTER = 1.15
-Y_N_GATES = 2.25
+Y_N_TAIL_FOLD = 1.05
+Y_VBN = Y_N_TAIL_FOLD + height(N_TAIL) + 0.22
+Y_N_TAIL = Y_VBN + 0.22
+Y_N_INVERTER = Y_N_TAIL + 0.1
+Y_N_GATES = Y_N_TAIL + 1.2
 Y_N_SWITCH = Y_N_GATES + 0.34
 Y_NTAIL = Y_N_SWITCH + 0.6
 # the pairs sit high enough for the enable risers' Metal2 under the tracks to clear the n tail line
@@ -231,13 +236,23 @@ def draw_slice(name, count):
     rect(cell, NWELL, 0, Y_VDDA_WELL, PITCH, TOP)
 
     # tails in series, right of the inverters; the end towards the tail line comes first
-    n_tails = series(cell, "nmos", N_TAIL, count, X_TAILS, Y_N_TAIL)
+    n_tails = series(cell, "nmos", N_TAIL, min(count, N_ROW), X_TAILS, Y_N_TAIL)
     wire(cell, n_tails[0].source, n_tails[0].bottom, Y_NTAIL)
     via1(cell, n_tails[0].source, Y_NTAIL)
-    wire(cell, n_tails[-1].drain, Y_VSS, n_tails[-1].top)
     for n_tail in n_tails:
         x, _ = gate_contact(cell, n_tail, above=False)
         rect(cell, METAL1, x - 0.3, Y_VBN - 0.13, x + 0.3, Y_VBN + 0.13)
+
+    # the rest of the stack returns along a row under the vbn pads, its gates on the same pads
+    if count > N_ROW:
+        folded = series(cell, "nmos", N_TAIL, count - N_ROW,
+                        X_TAILS + (2 * N_ROW - count) * (span(N_TAIL) - 0.3), Y_N_TAIL_FOLD)
+        for n_tail in folded:
+            gate_contact(cell, n_tail, above=True)
+        wire(cell, n_tails[-1].drain, folded[-1].bottom, n_tails[-1].top)
+        wire(cell, folded[0].source, Y_VSS, folded[0].top)
+    else:
+        wire(cell, n_tails[-1].drain, Y_VSS, n_tails[-1].top)
 
     p_tails = series(cell, "pmos", P_TAIL, count, X_TAILS, Y_P_TAIL)
     wire(cell, p_tails[0].source, Y_PTAIL, p_tails[0].top)
