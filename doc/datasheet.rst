@@ -438,8 +438,8 @@ running.
 Layout
 ------
 
-The transconductor array is drawn with the kit's PCells: a slice of 11.14 by 13.61 µm, 35 slices
-(31 units, the half and quarter slices and two end dummies) in a common-centroid row of 390 µm. The search logic is placed and
+The transconductor array is drawn with the kit's PCells: a slice of 10.96 by 15.04 µm, 35 slices
+(31 units, the half and quarter slices and two end dummies) in a common-centroid row of 384 µm. The search logic is placed and
 routed by the stock OpenROAD flow (519 cells with buffers, 6552 µm² of cells, in a 140 µm die).
 
 .. image:: gm_array_layout.png

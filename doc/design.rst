@@ -56,10 +56,11 @@ figures are recorded in the verification chapter.
 The array places its 31 slices in a common-centroid row, slice 1 in the middle, odd slices to one
 side and even slices to the other, with the half and quarter slices between slices 1 and 2 and a
 dummy unit at each end whose tails are off. ``layout/gm_array.py`` draws it with the kit's PCells:
-35 slices of 11.14 by 13.61 µm in a row of 390 µm, with the main and dummy halves drawn alike side
+35 slices of 10.96 by 15.04 µm in a row of 384 µm, with the main and dummy halves drawn alike side
 by side and the node tracks on Metal3 over the pairs. The half and quarter slices are drawn as the
-unit, except that their tails are two and four unit tail devices in series. Every filter bench simulates the four arrays and the next stage as
-extracted (capacitance only).
+unit, except that their tails are three and six unit tail devices in series. The quarter slice's
+NMOS stack is folded into two rows of three, so it fits the pitch set by the pairs. Every filter
+bench simulates the four arrays and the next stage as extracted (capacitance only).
 
 .. image:: gm_array_layout.png
    :width: 100%
