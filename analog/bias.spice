@@ -60,53 +60,53 @@ xq10_inv q10_b QSEL10 VDDA VSS sg13g2_inv_1
 * q diodes, n side
 * each diode takes its current through one switch and senses its gate through
 * another, so no switch drop reaches the tails and an idle diode loads no line
-xqn1_diode qn1_d qn1_g VSS VSS sg13_lv_nmos w=2.5u l=2u ng=5 $ k = 5 tail units, q 1 with the array's losses
+xqn1_diode qn1_d qn1_g VSS VSS sg13_lv_nmos w=2.5u l=2u ng=5 $ k = 5 tail units, q 1 centred over the corners with the arrays' losses
 xqn1_feed VBN_Q QSEL1 qn1_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 2 ua
 xqn1_sense VBN_Q QSEL1 qn1_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn1_off qn1_g q1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
-xqn2_diode qn2_d qn2_g VSS VSS sg13_lv_nmos w=5u l=2u ng=10 $ k = 10 tail units, q 2 with the array's losses
+xqn2_diode qn2_d qn2_g VSS VSS sg13_lv_nmos w=6.5u l=2u ng=13 $ k = 13 tail units, q 2 centred over the corners with the arrays' losses
 xqn2_feed VBN_Q QSEL2 qn2_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 2 ua
 xqn2_sense VBN_Q QSEL2 qn2_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn2_off qn2_g q2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
-xqn3_diode qn3_d qn3_g VSS VSS sg13_lv_nmos w=8u l=2u ng=16 $ k = 16 tail units, q 3 with the array's losses
+xqn3_diode qn3_d qn3_g VSS VSS sg13_lv_nmos w=11.5u l=2u ng=23 $ k = 23 tail units, q 3 centred over the corners with the arrays' losses
 xqn3_feed VBN_Q QSEL3 qn3_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 2 ua
 xqn3_sense VBN_Q QSEL3 qn3_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn3_off qn3_g q3_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
-xqn5_diode qn5_d qn5_g VSS VSS sg13_lv_nmos w=14u l=2u ng=28 $ k = 28 tail units, q 5 with the array's losses
+xqn5_diode qn5_d qn5_g VSS VSS sg13_lv_nmos w=24u l=2u ng=48 $ k = 48 tail units, q 5 centred over the corners with the arrays' losses
 xqn5_feed VBN_Q QSEL5 qn5_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 2 ua
 xqn5_sense VBN_Q QSEL5 qn5_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn5_off qn5_g q5_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
-xqn10_diode qn10_d qn10_g VSS VSS sg13_lv_nmos w=33.5u l=2u ng=67 $ k = 67 tail units, q 10 with the array's losses
+xqn10_diode qn10_d qn10_g VSS VSS sg13_lv_nmos w=62u l=2u ng=124 $ k = 124 tail units, q 10 centred over the corners with the arrays' losses
 xqn10_feed VBN_Q QSEL10 qn10_d VSS sg13_lv_nmos w=1u l=0.13u $ carries the 2 ua
 xqn10_sense VBN_Q QSEL10 qn10_g VSS sg13_lv_nmos w=0.3u l=0.13u $ gate only
 xqn10_off qn10_g q10_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ idle gate to vss
 
 * q diodes, p side
-xqp1_diode qp1_d qp1_g VDDA VDDA sg13_lv_pmos w=5u l=1u ng=5 $ k = 5 tail units, q 1 with the array's losses
+xqp1_diode qp1_d qp1_g VDDA VDDA sg13_lv_pmos w=5u l=1u ng=5 $ k = 5 tail units, q 1 centred over the corners with the arrays' losses
 xqp1_feed VBP_Q q1_b qp1_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp1_sense VBP_Q q1_b qp1_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp1_off qp1_g QSEL1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp2_diode qp2_d qp2_g VDDA VDDA sg13_lv_pmos w=10u l=1u ng=10 $ k = 10 tail units, q 2 with the array's losses
+xqp2_diode qp2_d qp2_g VDDA VDDA sg13_lv_pmos w=13u l=1u ng=13 $ k = 13 tail units, q 2 centred over the corners with the arrays' losses
 xqp2_feed VBP_Q q2_b qp2_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp2_sense VBP_Q q2_b qp2_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp2_off qp2_g QSEL2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp3_diode qp3_d qp3_g VDDA VDDA sg13_lv_pmos w=16u l=1u ng=16 $ k = 16 tail units, q 3 with the array's losses
+xqp3_diode qp3_d qp3_g VDDA VDDA sg13_lv_pmos w=23u l=1u ng=23 $ k = 23 tail units, q 3 centred over the corners with the arrays' losses
 xqp3_feed VBP_Q q3_b qp3_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp3_sense VBP_Q q3_b qp3_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp3_off qp3_g QSEL3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp5_diode qp5_d qp5_g VDDA VDDA sg13_lv_pmos w=28u l=1u ng=28 $ k = 28 tail units, q 5 with the array's losses
+xqp5_diode qp5_d qp5_g VDDA VDDA sg13_lv_pmos w=48u l=1u ng=48 $ k = 48 tail units, q 5 centred over the corners with the arrays' losses
 xqp5_feed VBP_Q q5_b qp5_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp5_sense VBP_Q q5_b qp5_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp5_off qp5_g QSEL5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda
 
-xqp10_diode qp10_d qp10_g VDDA VDDA sg13_lv_pmos w=67u l=1u ng=67 $ k = 67 tail units, q 10 with the array's losses
+xqp10_diode qp10_d qp10_g VDDA VDDA sg13_lv_pmos w=124u l=1u ng=124 $ k = 124 tail units, q 10 centred over the corners with the arrays' losses
 xqp10_feed VBP_Q q10_b qp10_d VDDA sg13_lv_pmos w=1u l=0.13u $ carries the 2 ua
 xqp10_sense VBP_Q q10_b qp10_g VDDA sg13_lv_pmos w=0.3u l=0.13u $ gate only
 xqp10_off qp10_g QSEL10 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ idle gate to vdda

@@ -44,10 +44,9 @@ set wr_singlescale
 set wr_vecnames
 save bpp bpn inp inn
 
-* coarse sweep at code 31 places the fine grids
+* coarse sweep at code 31 places the fine grids; each ac solves its own operating point
 alterparam code=31
 reset
-op
 ac dec 20 1e6 40e6
 let h = mag((v(bpp)-v(bpn))/(v(inp)-v(inn)))
 let peak = h eq vecmax(h)
@@ -59,7 +58,6 @@ set funit = "$&fcoarse"
 foreach c 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 1
   alterparam code=$c
   reset
-  op
   let span = 0.1 + 0.3*($c eq 1)
   let fa = $funit*$c/31*(1-span)
   let fb = $funit*$c/31*(1+span)
@@ -77,7 +75,6 @@ alterparam code=31
 alterparam half=1
 alterparam quarter=1
 reset
-op
 let fa = $funit*(31.75/31)*0.9
 let fb = $funit*(31.75/31)*1.1
 set fas = "$&fa"
@@ -96,7 +93,6 @@ foreach qs 1 2 3 5 10
   alterparam code=$code5
   alterparam q=$qs
   reset
-  op
   ac dec 400 1e6 25e6
   let h = mag((v(bpp)-v(bpn))/(v(inp)-v(inn)))
   wrdata tuning_q{$qs}.txt h
