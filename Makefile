@@ -8,7 +8,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl synth flow test-rtl test logic loop layout layout-png crossings crossing-trim loop-mismatch model-search vdum clean
+.PHONY: all rtl synth flow test-rtl test logic loop layout layout-png crossings crossing-trim loop-mismatch model-search vdum unit clean
 .PHONY: curves curves-datasheet curves-power curves-logic-power curves-tuning curves-loop plots
 
 all: rtl synth
@@ -121,6 +121,12 @@ vdum:
 	commit=$$($(COMMIT)) && \
 	signoff sim benches/crossings.toml vdum --corner tt --out $(BUILD)/vdum && \
 	echo $$commit > $(BUILD)/vdum/commit
+
+# one transconductor unit alone at the three corners, with its tails at 333 nA
+unit:
+	commit=$$($(COMMIT)) && \
+	signoff sim benches/crossings.toml unit --corner tt,slow_cold,fast_hot -j 3 --schematic --out $(BUILD)/unit && \
+	echo $$commit > $(BUILD)/unit/commit
 
 loop-mismatch: rtl layout
 	signoff sim benches/mismatch.toml loop --corner tt --samples 3 -j 3 --out $(BUILD)/loop_mismatch
