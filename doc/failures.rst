@@ -15,7 +15,11 @@ Q far from its setting
    conductance of the arrays on node 1, which adds to Gm2 and is not scaled by the Q line. The
    NMOS input devices reach a gm/gds of only about 25 at the 0.2 V that the input common mode
    leaves across them, so the unit's differential gm/gds is near 30, well short of the plan's 50.
-   The counts were refitted to 1/Q = a/K + b from those runs: 6, 13, 22, 47 and 180.
+   The counts were refitted to 1/Q = a/K + b from those runs (6, 13, 22, 47 and 180), and again
+   to 6, 13, 22, 42 and 124 when the first release's NMOS pair went to W/L 0.75. The second
+   release's resized unit and its 2 µA Q feed changed both terms, and its counts (5, 13, 23, 48
+   and 124, as in ``analog/bias.spice``) are centred over the three corners rather than fitted at
+   tt (verification chapter, unit sizing).
 
 Node 1 common mode 10 mV low
    The common-mode loop of node 1 has only about 30 dB of gain at DC (``cmfb`` bench), because Gm2 feeds its own
@@ -264,3 +268,36 @@ Power window taking a sample on a marker ramp
    bench and the datasheet's power curve alike, and a test plants a lone ramp sample. The power
    bench's waveforms from the CI run of dc088fd (tt and tt at 85 °C) were read again: every window
    there is one unbroken run, so that run's power and power-down figures stand.
+
+Second release
+--------------
+
+Node 1 and VDUM collapsed at slow_cold
+   The first cut of the resized unit (P tails of 0.5/2 at 333 nA) gave no response at slow_cold
+   at the Q 5 and Q 10 settings below code 17: node 1 sat at 19 mV and VDUM at 0.18 V. The P
+   tail is left about 0.11 V by the stack at 1.14 V, and at that current a W/L of 0.25 needs more.
+   Once the tails of the off slices fall out of saturation, their dummies sink more from VDUM
+   than they source, and VDUM and the node it feeds through the CMFB run to VSS. Every P tail,
+   including the Q and CMFB diodes that mirror it, is now 1/1 at the same area, and every code
+   works at every corner.
+
+Half and quarter slices too strong
+   Tails of a half and a quarter of the unit's current gave 2.39 to 2.50 and 1.36 to 1.47 quarter
+   slices, against the rows' 1.5 to 2.5 and 0.5 to 1.5, because the pairs run near moderate
+   inversion, where gm grows more slowly than the current. The half and quarter slices now stack
+   three and six unit tails, a third and a sixth of the current, which give 1.72 to 1.81 and 0.96
+   to 1.03 quarter slices (``array`` bench, schematic).
+
+Off slices load the nodes at fast_hot
+   An off slice's main pair has no tail current, so its shared source floats to the gate voltage.
+   Its channels then sit at zero VGS and zero VDS and conduct about Ioff/UT between OUTP and OUTN,
+   12 nS a slice at fast_hot against 0.16 nS at tt (``make unit``). At the 5 MHz code about 26 of
+   33 slices are off, so this adds about half of the on slices' own loss to node 1 and is one
+   reason Q still falls at fast_hot. It is not mended in this release. Pulling the floating source
+   to a rail would change the gate capacitance between on and off, which the dummy exists to
+   keep constant.
+
+Tuning bench over its time-out at slow_cold
+   Every code of the tuning bench solved its operating point twice, once in ``op`` and again in
+   ``ac``, and the run at slow_cold passed 30 minutes on a loaded machine. The ``op`` lines were
+   removed, because each AC analysis solves its own.
