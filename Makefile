@@ -113,20 +113,20 @@ crossings: rtl layout
 # the slicer's trim range where the sf process meets wcs passives, low supply and 0 C
 crossing-trim:
 	commit=$$($(COMMIT)) && \
-	signoff sim benches/crossings.toml trim_range --corner sf_wcs_cold_low --out $(BUILD)/crossing_trim && \
-	echo $$commit > $(BUILD)/crossing_trim/commit
+	signoff sim benches/crossings.toml trim_range --corner sf_wcs_cold_low --out $(BUILD)/crossing_trim; \
+	status=$$?; echo $$commit > $(BUILD)/crossing_trim/commit; exit $$status
 
 # source impedance of VDUM from the bias cell alone
 vdum:
 	commit=$$($(COMMIT)) && \
-	signoff sim benches/crossings.toml vdum --corner tt --out $(BUILD)/vdum && \
-	echo $$commit > $(BUILD)/vdum/commit
+	signoff sim benches/crossings.toml vdum --corner tt --out $(BUILD)/vdum; \
+	status=$$?; echo $$commit > $(BUILD)/vdum/commit; exit $$status
 
 # one transconductor unit alone at the three corners, with its tails at 333 nA
 unit:
 	commit=$$($(COMMIT)) && \
-	signoff sim benches/crossings.toml unit --corner tt,slow_cold,fast_hot -j 3 --schematic --out $(BUILD)/unit && \
-	echo $$commit > $(BUILD)/unit/commit
+	signoff sim benches/crossings.toml unit --corner tt,slow_cold,fast_hot -j 3 --schematic --out $(BUILD)/unit; \
+	status=$$?; echo $$commit > $(BUILD)/unit/commit; exit $$status
 
 loop-mismatch: rtl layout
 	signoff sim benches/mismatch.toml loop --corner tt --samples 3 -j 3 --out $(BUILD)/loop_mismatch
