@@ -36,22 +36,25 @@ effect at 1.14 V.
      - Size (W/L, µm)
      - Bias at tt
    * - NMOS input pairs, main and dummy
-     - 0.75/1
-     - 75 nA each
+     - 0.25/2
+     - 167 nA each
    * - PMOS input pairs, main and dummy
-     - 2/0.5
-     - 75 nA each, gm/Id near 29 /V
-   * - N and P tails
+     - 0.6/1
+     - 167 nA each
+   * - N tails
      - 0.5/2
-     - 150 nA
+     - 333 nA
+   * - P tails
+     - 1/1
+     - 333 nA
    * - Steering switches, local inverter
      - 0.3/0.13
      - full-swing gates
 
 Every node is both an array input and an array output at VCM, so each NMOS input works with its
-drain at its gate, and its gm/gds sets much of the loss on node 1. The NMOS pairs have W/L = 0.75
-rather than 3 at the same gate area, which raises VGS and with it VDS. The attempt and its
-figures are recorded in the verification chapter.
+drain at its gate, and its gm/gds sets much of the loss on node 1. The NMOS pairs have W/L = 1/8 at a
+length of 2 µm, which raises VGS and with it VDS, so one unit's gu/go is 57 at fast_hot
+(``make unit``). The half and quarter slices stack three and six unit tails (failures chapter).
 
 The array places its 31 slices in a common-centroid row, slice 1 in the middle, odd slices to one
 side and even slices to the other, with the half and quarter slices between slices 1 and 2 and a

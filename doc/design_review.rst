@@ -165,8 +165,9 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
        fast_hot, the array loss exceeds Gm2 at the Q = 10 setting, and the Q = 5 setting rang at
        Q = 3.6 at fast_hot.
      - Q settings wrong at corners, q10 stretch at risk
-     - The NMOS input pairs now have W/L = 0.75 at the same gate area, which raises VGS and with
-       it VDS, and the Q diodes were refitted. The Q line that tracks the loss is later work.
+     - The first release gave the NMOS input pairs W/L = 0.75 at the same gate area, which raises
+       VGS and with it VDS, and refitted the Q diodes. The second release goes to W/L = 1/8 at
+       L = 2 µm (DR33). The Q line that tracks the loss is later work.
      - ``tuning`` bench: Q at each setting at the 5 MHz code at every corner (verification
        chapter); ``model`` bench: q10 (stretch) 10.55 at tt, 11.65 at slow_cold and 6.45 at
        fast_hot, missed there.
