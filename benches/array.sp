@@ -1,5 +1,5 @@
 * gm_array alone: transconductance against code, input and output capacitance
-.include benches/code_drivers.spice
+.include benches/code_lines.spice
 .param code=31 half=0 quarter=0 ain=0.5 aout=0
 
 * supplies

@@ -1,7 +1,7 @@
 * duitune cmfb: loop gain of both common-mode loops by double injection, codes 1 and 31
 .include analog/duitune_biquad.spice
 .include benches/next_stage.spice
-.include benches/code_drivers.spice
+.include benches/code_lines.spice
 .include benches/control_drivers.spice
 * gmin stepping converges from these guesses; the floating sources of unused pairs need rshunt
 .option rshunt=1e12 klu noopiter

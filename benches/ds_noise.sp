@@ -2,7 +2,7 @@
 .include analog/duitune_biquad.spice
 .include analog/duitune_core.spice
 .include benches/next_stage.spice
-.include benches/code_drivers.spice
+.include benches/code_lines.spice
 .include benches/control_drivers.spice
 * gmin stepping converges from these guesses; the floating sources of unused pairs need rshunt.
 * KLU is left off because it breaks .noise.

@@ -65,7 +65,7 @@ xcode
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
 + s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
-+ s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
++ s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 0 0
 + vddb 0 code_lines
 vsq1 sq1 0 pwl(0 {vddd} 10.700u {vddd} 10.701u 0)
 xbq1 qsel1 sq1 vddb 0 sg13g2_buf_1

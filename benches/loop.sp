@@ -60,7 +60,7 @@ xlines
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
 + at1 at2 at3 at4 at5 at6 at7 at8 at9 at10 at11 at12 at13 at14 at15 at16
-+ at17 at18 at19 at20 at21 at22 at23 at24 at25 at26 at27 at28 at29 at30 at31
++ at17 at18 at19 at20 at21 at22 at23 at24 at25 at26 at27 at28 at29 at30 at31 0 0
 + vddd 0 code_lines
 xbq1 qsel1 aqs1 vddd 0 sg13g2_buf_1
 xbq2 qsel2 aqs2 vddd 0 sg13g2_buf_1

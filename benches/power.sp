@@ -38,7 +38,7 @@ xlines
 + lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16
 + lb17 lb18 lb19 lb20 lb21 lb22 lb23 lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 lbh lbq
 + lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16
-+ lt17 lt18 lt19 lt20 lt21 lt22 lt23 lt24 lt25 lt26 lt27 lt28 lt29 lt30 lt31
++ lt17 lt18 lt19 lt20 lt21 lt22 lt23 lt24 lt25 lt26 lt27 lt28 lt29 lt30 lt31 0 0
 + vddd 0 code_lines_loaded
 
 * code and q forced through kit cells, one segment each 0.5 us from 3.2 us
@@ -77,7 +77,7 @@ xcode
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
 + s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
-+ s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
++ s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 0 0
 + vddb 0 code_lines
 vsq1 sq1 0 pwl(0 {vddd} 3.700u {vddd} 3.701u {vddd} 4.200u {vddd} 4.201u {vddd} 4.700u {vddd} 4.701u 0 5.200u 0 5.201u 0 5.700u 0 5.701u 0)
 xbq1 qsel1 sq1 vddb 0 sg13g2_buf_1

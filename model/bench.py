@@ -71,7 +71,7 @@ wrdata model_core_code{code}.txt h
 {header()}.include {ROOT}/analog/duitune_biquad.spice
 .include {ROOT}/analog/duitune_core.spice
 .include {ROOT}/benches/next_stage.spice
-.include {ROOT}/benches/code_drivers.spice
+.include {ROOT}/benches/code_lines.spice
 .include {ROOT}/benches/control_drivers.spice
 .option rshunt=1e12 klu noopiter
 .nodeset {nodeset}
@@ -151,7 +151,7 @@ def array_deck(cases):
             control.append(two_port_control(f"{name}_c{code}"))
     control = "\n".join(control)
     return f"""* model bench: the extracted array as a differential two-port
-{header()}.include {ROOT}/benches/code_drivers.spice
+{header()}.include {ROOT}/benches/code_lines.spice
 .option rshunt=1e12 klu noopiter
 .param code=0 vbn=0.26 vbp=0.75 vin=0.6 vout=0.6 vdum=0.6 ain=0 aout=0
 vdda vdda 0 {{vdd}}
