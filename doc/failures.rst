@@ -301,3 +301,15 @@ Tuning bench over its time-out at slow_cold
    Every code of the tuning bench solved its operating point twice, once in ``op`` and again in
    ``ac``, and the run at slow_cold passed 30 minutes on a loaded machine. The ``op`` lines were
    removed, because each AC analysis solves its own.
+
+Planted gyrator fault leaves no resonance at slow_cold
+   The CI run of f5359d8 failed its faults check: with Gm3's N tails on the Q line, the model
+   bench at slow_cold gave no value, and a run that gives no value is no catch. At the Q 5
+   setting that line carries about 42 nA a unit against the 333 nA of the resized unit, so at
+   slow_cold node 1 falls to 12 mV and node 2 rises to 0.85 V. The core's response then rises
+   from 0.2 MHz to the sweep's top at 42.4 MHz, and the model, built from the arrays at that
+   operating point, follows it: at 40 MHz its magnitude is 0.0140, 0.0149 and 0.0174 at codes 8,
+   16 and 31 against the core's 0.0143, 0.0149 and 0.0167 (read between the core's samples at
+   37.6 and 42.4 MHz), and it has no peak below 9.5 GHz. Neither has an f0, so the bench cannot give an
+   f0 error at that corner, and no bench change would make one honest. The fault stays planted and
+   is listed in ``signoff/pending`` with its figures at tt and fast_hot.

@@ -33,10 +33,11 @@ configurations shared the machine's eight cores, so an idle machine is faster.
      - lock_tt, search_f0, wakeup
      - 27 min
    * - tuning
-     - AC at codes 1 and 8 to 31, Q = 5, f0 at the peak of \|BP/IN\| by a parabola through the
-       largest point of a fine grid; then Q and centre gain at each of the five settings at the
-       5 MHz code, Q fitted to the points between 30 % and 80 % of the peak
-     - tune_low_tt, tune_high_tt, tuning_linearity
+     - AC at codes 1 and 8 to 31 and at the top code (31 slices with the half and quarter
+       slices), Q = 5, f0 at the peak of \|BP/IN\| by a parabola through the largest point of a
+       fine grid; then Q and centre gain at each of the five settings at the 5 MHz code, Q fitted
+       to the points between 30 % and 80 % of the peak
+     - tune_low_tt, tune_high_tt, tuning_linearity, range_top (own)
      - 16 min
    * - power
      - Both supplies, with the logic as its synthesised kit cells on transistors running a search,
@@ -108,9 +109,10 @@ configurations shared the machine's eight cores, so an idle machine is faster.
      - model_f0, q10 (stretch)
      - 8 min
    * - array (``signoff/gm_array.toml``)
-     - The drawn array alone, extracted, inputs and outputs at VCM, tails from diodes at 150 nA a
-       unit: transconductance at codes 1 and 8 to 31 and port capacitance at codes 1 and 31
-     - gm_linearity
+     - The drawn array alone, extracted, inputs and outputs at VCM, tails from diodes at 333 nA a
+       unit: transconductance at codes 1 and 8 to 31, port capacitance at codes 1 and 31, and the
+       half and quarter slices' transconductance in quarter slices
+     - gm_linearity, half_slice and quarter_slice (own)
      - 35 s
 
 ``.ci/run`` in a fresh clone of commit bf1452c with an empty HOME took 71 minutes on the eight cores and exited 0, most of them for the loop decks (about 2,900 MOS and 22.7 µs of transient each) and for the 30 samples each of the slicer and trim benches.
@@ -127,92 +129,95 @@ row of the specification rests on them.
    * - Target
      - Design
      - Consequence
-   * - unit gm/gds at least 50
-     - about 30 at tt, lower at fast_hot
-     - Q settings fall at fast_hot (see Q at each setting)
-   * - f0(31) at least 11.5 MHz at tt
-     - 10.45 MHz with the extracted arrays (``tuning``)
-     - the 10 MHz row holds with 4.5 % margin
+   * - every Q setting within ±10 % of nominal at every corner
+     - Q 5 spans 4.685 to 6.165 and Q 10 spans 8.548 to 13.720 (``tuning``, commit 8200e45)
+     - see Unit sizing and Q at each setting; q10 (stretch) is printed by the model bench
    * - slicer offset sigma at most 2 mV alone
-     - σ = 2.43 mV over 30 samples (``slicer``)
+     - σ = 2.43 mV over 30 samples (``slicer``, CI run of bf1452c; the slicer is unchanged since)
      - the 10 mV row holds, and the trim cancels it
    * - slicer aperture delay at most 3 ns at full-scale trim
-     - 6.5 to 6.9 ns at zero trim at tt, 7.0 to 8.4 ns at full scale from the clock edge to DEC (``slicer``, ``trim_range``)
+     - 6.5 to 6.9 ns at zero trim at tt, 7.0 to 8.4 ns at full scale from the clock edge to DEC
+       (``slicer``, ``trim_range``, CI run of bf1452c)
      - the sample is taken about 12° late at 5 MHz, which puts f0 near 2 % high at Q = 5 and is
        part of every loop figure; a tail of three times the current gave 3.1 to 3.5 ns in a
        scratch deck outside CI, but a step of 1.15 mV
    * - output capacitance equal within 0.1 fF between a slice on and off
-     - 2.56 fF more at code 1 than at code 31 on each output (``array``, schematic and extracted
-       alike)
+     - 0.76 fF more at code 1 than at code 31 on each output (83.41 against 82.65 fF, ``array``
+       at tt, extracted, commit 019c8be)
      - the dummy drains sit on VDUM, so the outputs see the main pairs switch; tuning linearity
-       stays near 0.1 %
+       stays within 0.25 %
    * - VDUM source impedance at most 50 kΩ
-     - 95 kΩ, from a run at tt outside CI that drew ±0.5 µA from VDUM, not kept as a bench
-     - VDUM moves about ±47 mV for ±0.5 µA of dummy current imbalance
+     - 97.7 kΩ (``make vdum``, commit 8200e45: the bias cell with its tail lines loaded as in the
+       core, 0.5 µA drawn each way at tt)
+     - VDUM moves about ±49 mV for ±0.5 µA of dummy current imbalance
    * - ``.ci/run`` within 30 minutes
      - 71 minutes (CI run of commit bf1452c)
      - the 30-sample slicer and trim rows and the three loop runs set the CPU time
 
-Q at each setting
------------------
+Unit sizing and Q at each setting
+---------------------------------
 
-The tuning bench fits Q at each setting at the code whose f0 lies nearest 5 MHz, with the
-extracted arrays, in the CI run named above.
+The second release resized the transconductor unit for range at every corner and for Q at
+fast_hot (design chapter). Every attempt used NMOS pairs of 0.25/2 and PMOS pairs of 0.6/1 with
+N tails of 0.5/2 at 333 nA a tail, and differed in the P tails and the Q-line diodes. Each was run
+with ``signoff sim signoff/duitune.toml tuning`` at tt, slow_cold and fast_hot, outside CI; Q is
+fitted at the code nearest 5 MHz. gu/go is one unit's transconductance over its output
+conductance, from ``make unit`` (commit 48cb87d, P tails 1/1).
 
 .. list-table::
    :header-rows: 1
+   :widths: 16 16 12 10 24 22
 
-   * - Corner
-     - Code
+   * - Attempt (run)
+     - P tails, Q diodes (units)
+     - f0 at the top code, slow_cold
+     - gu/go, fast_hot
      - Q, settings 1 / 2 / 3 / 5 / 10
-     - Centre gain, settings 1 / 2 / 3 / 5 / 10
-   * - tt
-     - 15
-     - 1.07 / 2.04 / 3.13 / 5.16 / 10.48
-     - 0.92 / 0.88 / 0.84 / 0.76 / 0.56
-   * - slow_cold
-     - 19
-     - 1.09 / 2.09 / 3.25 / 5.47 / 11.49
-     - 0.93 / 0.90 / 0.86 / 0.79 / 0.59
-   * - fast_hot
-     - 11
-     - 1.02 / 1.82 / 2.64 / 3.95 / 6.43
-     - 0.86 / 0.79 / 0.72 / 0.60 / 0.38
+     - Outcome
+   * - 1 (tree of 8add41d, arrays as schematics)
+     - 0.5/2; 5, 10, 16, 28, 67
+     - 14.41 MHz
+     - not run on this unit
+     - tt 1.07 / 1.68 / 2.34 / 3.55 / 7.04; slow_cold 1.10 / 1.74 / 2.45 / none / none;
+       fast_hot 1.02 / 1.57 / 2.11 / 3.04 / 5.33
+     - node 1 and VDUM collapsed at slow_cold at the Q 5 and Q 10 settings below code 17
+       (failures chapter)
+   * - 2 (commit 4dd9d9c, arrays as schematics)
+     - 1/1; 5, 10, 16, 28, 67
+     - 14.41 MHz
+     - 56.9
+     - tt 1.06 / 1.68 / 2.34 / 3.54 / 7.03; slow_cold 1.09 / 1.74 / 2.45 / 3.79 / not reached
+       (the run passed its 30-minute time-out); fast_hot 1.01 / 1.56 / 2.11 / 3.03 / 5.32
+     - every code works; the first-guess diodes leave the Q 5 and Q 10 settings about 30 % low
+   * - 3, kept (commit 8200e45, arrays extracted)
+     - 1/1; 5, 13, 23, 48, 124
+     - 12.24 MHz
+     - 56.9
+     - tt 1.12 / 2.12 / 3.21 / 5.64 / 11.98; slow_cold 1.15 / 2.22 / 3.41 / 6.17 / 13.72;
+       fast_hot 1.07 / 1.97 / 2.87 / 4.69 / 8.55
+     - diodes refitted and centred over the three corners
 
-At tt every setting lies within 5 % of its nominal Q, so the plan's ±20 % at tt holds. At
-slow_cold the settings lie up to 15 % high (the Q = 10 setting at 11.5). At fast_hot the Q = 3, 5
-and 10 settings fall 12 %, 21 % and 36 % short, because the loss grows with the NMOS inputs' gds.
+The slow_cold figures of attempts 1 and 2 were read from the grids that the runs left, with
+``benches/tuning_post.py``'s own peak and Q fits, since neither run's post script finished.
 
-The first lever on Q was tried as the plan asks: a lower NMOS W/L at the same gate area. AC runs
-at the 5 MHz code outside CI, on the schematic arrays (``qscratch`` decks, not kept), gave:
+Centre gain at the settings 1 / 2 / 3 / 5 / 10 in attempt 3: tt 0.96 / 0.95 / 0.95 / 0.92 /
+0.86, slow_cold 0.97 / 0.97 / 0.96 / 0.95 / 0.91, fast_hot 0.93 / 0.91 / 0.88 / 0.82 / 0.69. The
+lowest, 0.69 at Q 10 and fast_hot, is −3.2 dB, within the −6 dB target. The codes nearest 5 MHz
+are 10, 12 and 9 at tt, slow_cold and fast_hot.
 
-.. list-table::
-   :header-rows: 1
+The design target of every setting within ±10 % of nominal at every corner is missed after these
+three attempts, at the Q 5 and Q 10 settings: they span 4.685 to 6.165 and 8.548 to 13.720. The
+spread comes from the loss on node 1, which grows from slow_cold to fast_hot with the on slices'
+gds and with the off slices' channels at zero VGS (failures chapter), while the Q line's current
+is fixed. The Q target stands in ``signoff/pending`` as a missed design target. The gu/go target
+of at least 40 at fast_hot is met (56.9). So is the power target of 90 µW for the whole filter with
+its logic at tt: with the centred Q diodes the power bench gives 86.6 µW at worst (code 1, Q = 1),
+51.6 µW at best (code 1, Q = 10), and 0.45 µA in power-down (``signoff sim signoff/duitune.toml
+power --corner tt`` on commit 019c8be, outside CI); before the diodes were centred it gave
+90.16 µW.
 
-   * - NMOS pair (W/L, µm)
-     - Q diodes (K)
-     - Q at tt, settings 1 / 2 / 3 / 5 / 10
-     - Q at fast_hot, settings 1 / 2 / 3 / 5 / 10
-   * - 1.5/0.5 (first cut)
-     - 6, 13, 22, 47, 180
-     - 1.02 / 1.94 / 2.94 / 5.06 / 10.06
-     - 0.95 / 1.69 / 2.40 / 3.64 / 5.53
-   * - 1.0/0.75
-     - 6, 13, 22, 47, 180
-     - 1.03 / 1.96 / 3.01 / 5.31 / 11.36
-     - 0.97 / 1.73 / 2.47 / 3.84 / 6.14
-   * - 0.75/1.0
-     - 6, 13, 22, 47, 180
-     - 1.04 / 1.98 / 3.05 / 5.50 / 12.56
-     - 0.99 / 1.78 / 2.59 / 4.14 / 7.10
-   * - 0.75/1.0, kept
-     - 6, 13, 22, 42, 124
-     - 1.04 / 1.98 / 3.05 / 5.06 / 10.35
-     - 0.99 / 1.78 / 2.59 / 3.89 / 6.38
-
-The kept change raises Q at the Q = 5 and Q = 10 settings at fast_hot by 7 % and 15 % and holds
-every locked row in the CI run. The Q = 10 setting still falls about 36 % short at fast_hot, so
-the model's q10 stretch row will likely miss there. A Q line that tracks the loss is later work.
+The first release's Q table against the NMOS pairs' W/L, from decks that were not kept, is
+dropped: its units are gone, and no kept make target reproduces it.
 
 Directed test of the search
 ---------------------------
@@ -283,7 +288,8 @@ Wake-up after power-down
 ------------------------
 
 The ``wake`` bench holds the 5 MHz code and Q = 2 with no search, and times the wake-up after
-0.6 µs and after 20 µs of power-down. Before VDUM was held at VCM, entering power-down lifted
+0.6 µs and after 20 µs of power-down. The table below is the first release's (CI run of
+bf1452c). Before VDUM was held at VCM, entering power-down lifted
 node 1 by about 90 mV at tt; the lift is now about 3 mV. In the CI run named above:
 
 .. list-table::
@@ -315,8 +321,10 @@ The project row wake_after_pd holds the worst of both to the wakeup limit of 2 �
 Crossings
 ---------
 
-``make crossings`` ran each block's shortest bench once at six crossings of the specification's
-ranges, from ``benches/crossings.toml``, outside CI. bias, cmfb, wake, tone2m and three trim_range
+These crossings were run on the first release's unit and have not been run again on the second
+release's, except the trim-range crossing at the end of this section. ``make crossings`` ran each
+block's shortest bench once at six crossings of the specification's ranges, from
+``benches/crossings.toml``, outside CI. bias, cmfb, wake, tone2m and three trim_range
 corners ran on commit c9c1d60 with the extracted arrays; the other three trim_range corners ran
 again on commit 7f53aab, because the first run's post script had changed under it and read none
 of their figures. The trim_range deck's threshold ramps are the same in both commits.
@@ -387,13 +395,16 @@ of their figures. The trim_range deck's threshold ramps are the same in both com
 
 The first decision at 2 MHz misses at ff_hot_low as it does at fast_hot, and stays listed with
 that row. Wake-up after the long power-down is slowest where the N tails leak most (ff and
-85 °C), because VCM sinks during the power-down (failures chapter); it holds at 1.95 µs. A scratch
-deck outside CI with the slicer's clock driven directly gave a trim range of 9.81 mV at sf with
-wcs passives, 1.14 V and 0 °C, a crossing not in this set; it is listed in ``signoff/pending``.
+85 °C), because VCM sinks during the power-down (failures chapter); it holds at 1.95 µs.
+
+``make crossing-trim`` runs trim_range at one more crossing, sf_wcs_cold_low (sf, 1.14 V, 0 °C,
+wcs passives). On commit 8200e45 it gave a trim range of 9.65 mV against the row's 10 mV, outside
+CI; the crossing is listed in ``signoff/pending``.
 
 Loop on mismatch samples
 ------------------------
 
+This run is the first release's, on its unit; it has not been run on the second release's.
 ``make loop-mismatch`` ran the whole loop at tt on three fixed-seed mismatch samples (seeds 1 to
 3), with the extracted arrays, outside CI on commit c9c1d60. The nominal run came with it. The
 first three runs' post script read the code on the edge where the held code replaces the last

@@ -27,8 +27,8 @@ B. Venkataramani), Sections 2 and 3.
 
 | Block | Netlist | Function |
 |---|---|---|
-| gm_unit | `analog/gm_unit.spice` | double CMOS pair with its dummy and steering switches, 150 nA tails |
-| gm_array | `analog/gm_array.spice` | 31 units and two end dummies in common-centroid order |
+| gm_unit | `analog/gm_unit.spice` | double CMOS pair with its dummy and steering switches, 333 nA tails; half and quarter slices with three and six unit tails in series |
+| gm_array | `analog/gm_array.spice` | 31 units, a half and a quarter slice and two end dummies in common-centroid order |
 | duitune_biquad | `analog/duitune_biquad.spice` | four arrays, 1 pF cap_cmim a side of each node, power-down hold gates |
 | cmfb | `analog/cmfb.spice` | differential-difference common-mode amplifier driving a P-tail line |
 | bias | `analog/bias.spice` | constant-gm cell on rppd, Q-scaled line, VCM, VDUM, start-up, power-down |
