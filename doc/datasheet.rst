@@ -3,19 +3,23 @@ Datasheet
 
 Duitune is a tunable, fully differential Gm-C bandpass filter for the IF of a duty-cycled low-IF
 receiver, on IHP SG13G2 at 1.2 V. One second-order section of four switched transconductor arrays
-sets its centre frequency from 0.34 to 10.45 MHz at tt in 31 equal steps, with a Q of 1, 2, 3, 5
-or 10. An on-chip search trims the phase slicer's offset, then finds the code whose centre
-frequency matches a reference clock (REF) against a search tone, and holds it through power-down,
-so the filter wakes in under 2 µs with no retune. At tt the filter with its logic draws at most
-51 µW at any code during a search (50.7 µW at code 16, Q = 1) and under 1 µA in power-down.
+sets its centre frequency from 0.49 to 15.15 MHz at tt in 31 equal steps (12.0 MHz at code 31 at
+slow_cold), with a Q of 1, 2, 3, 5 or 10. Each array also has a half and a quarter slice for a
+finer search, held off by the present five-bit search. An on-chip search trims the phase
+slicer's offset, then finds the code whose centre frequency matches a reference clock (REF)
+against a search tone, and holds it through power-down, so the filter wakes in under 2 µs with no
+retune. At tt the filter with its logic draws at most 87 µW at any code during a search (86.6 µW
+at code 1, Q = 1) and under 1 µA in power-down.
 
 Every figure below names its source: the model, the schematic, or the extracted layout (the four
 transconductor arrays are simulated as drawn and extracted in every filter bench; the bias, CMFB
-and slicer are schematics with estimated wire loads). "CI run of bf1452c" is ``.ci/run`` on that
-commit in a fresh clone with an empty HOME, which exited 0 after 71 minutes: SIGNOFF OPEN for
-the filter (every row met but first_decision_2mhz, which is listed in ``signoff/pending``, and
-every planted fault caught) and SIGNOFF PASS for the drawn array. Other runs are named where they
-are used.
+and slicer are schematics with estimated wire loads). "CI run of 0900145" is ``.ci/run`` on that
+commit in a fresh clone with an empty HOME, which exited 0 after 89 minutes 40 seconds: SIGNOFF OPEN
+for the filter (every row met but first_decision_2mhz; that row and the planted fault
+``gyrator_tails_on_q_line``, which leaves the filter without a resonance at slow_cold so that the
+model bench gives no value there, are listed in ``signoff/pending``) and SIGNOFF PASS for the
+drawn array. "CI run of bf1452c" is the first release's. Other runs are named where they are
+used.
 
 Block diagram
 -------------
@@ -57,6 +61,9 @@ Analog core (``duitune_core``):
    * - T1 … T31
      - in
      - thermometer code from the logic
+   * - TH, TQ
+     - in
+     - the half and quarter slices' enables; the five-bit search holds them low
    * - QSEL1, QSEL2, QSEL3, QSEL5, QSEL10
      - in
      - one-hot Q setting
@@ -136,7 +143,8 @@ Search tone
 
 The search tone is applied at INP/INN while ``tone`` is high. It is a differential sine at REF's
 frequency, rising through zero at REF's rising edge, from 5 kΩ a side. The model's search
-(``make model-search``, model chapter) sets its tolerances at 5 MHz:
+(``make model-search``, model chapter, run on the first release's unit and not run again on the
+second release's) sets its tolerances at 5 MHz:
 
 .. list-table::
    :header-rows: 1
@@ -174,135 +182,145 @@ arrays as drawn and extracted and its other blocks as schematics.
      - Run
    * - lock_tt
      - ±12 %
-     - +1.22 % (code 15, 5.061 MHz)
+     - −2.79 % (code 10, 4.861 MHz)
      - extracted
-     - ``loop``, tt, CI run of bf1452c
+     - ``loop``, tt, CI run of 0900145
    * - search_f0
      - ±12 %
-     - −2.95 % (fast_hot, code 11) to +1.22 %
+     - −4.85 % (fast_hot, code 8) to +1.25 % (slow_cold, code 13)
      - extracted
-     - ``loop``, every corner, CI run of bf1452c
+     - ``loop``, every corner, CI run of 0900145
    * - wakeup
      - ≤ 2 µs
      - 0.76 µs worst
      - extracted
-     - ``loop``, every corner, CI run of bf1452c
+     - ``loop``, every corner, CI run of 0900145
    * - tune_low_tt
      - ≤ 2 MHz
-     - 0.337 MHz
+     - 0.487 MHz
      - extracted
-     - ``tuning``, CI run of bf1452c
+     - ``tuning``, CI run of 0900145
    * - tune_high_tt
      - ≥ 10 MHz
-     - 10.45 MHz
+     - 15.15 MHz
      - extracted
-     - ``tuning``, CI run of bf1452c
+     - ``tuning``, CI run of 0900145
    * - tuning_linearity
      - ≤ 3 %
-     - 0.13 % worst
+     - 0.24 % worst
      - extracted
-     - ``tuning``, every corner, CI run of bf1452c
+     - ``tuning``, every corner, CI run of 0900145
+   * - range_top (own)
+     - ≥ 11 MHz
+     - 12.24 MHz worst (slow_cold)
+     - extracted
+     - ``tuning``, every corner, CI run of 0900145
    * - slicer_offset
      - σ ≤ 10 mV
      - σ = 2.47 mV before trim
      - schematic
-     - ``slicer``, 30 samples at tt, CI run of bf1452c
+     - ``slicer``, 30 samples at tt, CI run of 0900145
    * - thd
      - ≤ −35 dB
-     - −57.6 dB worst
+     - −67.8 dB worst
      - extracted
-     - ``thd``, 30 mVpp, Q 2, every corner, CI run of bf1452c
+     - ``thd``, 30 mVpp, Q 2, every corner, CI run of 0900145
    * - noise
      - ≤ 400 µVrms
-     - 126.5 µVrms, estimated from .noise
+     - 143.7 µVrms, estimated from .noise
      - extracted
-     - ``noise``, tt, CI run of bf1452c
+     - ``noise``, tt, CI run of 0900145
    * - power
      - ≤ 150 µW
-     - 50.7 µW worst over code
+     - 86.6 µW worst over code
      - extracted
-     - ``power``, tt, CI run of bf1452c
+     - ``power``, tt, CI run of 0900145
    * - pd_current
      - ≤ 1 µA
-     - 0.44 µA
+     - 0.45 µA
      - extracted
-     - ``power``, tt, CI run of bf1452c
+     - ``power``, tt, CI run of 0900145
    * - pd_current_hot (stretch)
      - ≤ 1 µA
-     - 0.85 µA at 85 °C
+     - 0.86 µA at 85 °C
      - extracted
-     - ``power``, CI run of bf1452c
+     - ``power``, CI run of 0900145
    * - cmfb_stability
      - ≥ 45°
-     - 59.7° worst
+     - 59.5° worst
      - schematic
-     - ``cmfb``, every corner, CI run of bf1452c
+     - ``cmfb``, every corner, CI run of 0900145
    * - bias_startup
      - ≤ 1 µs
      - 0.46 µs worst
      - schematic
-     - ``bias``, every corner, CI run of bf1452c
+     - ``bias``, every corner, CI run of 0900145
    * - gm_linearity
      - ≤ 3 %
-     - 8.3e-4 % worst
+     - 8.8e-4 % worst
      - extracted
-     - ``array`` in ``signoff/gm_array.toml``, CI run of bf1452c
+     - ``array`` in ``signoff/gm_array.toml``, CI run of 0900145
+   * - half_slice, quarter_slice (own)
+     - 1.5 to 2.5, 0.5 to 1.5 quarter slices
+     - 1.72 to 1.81, 0.96 to 1.03 (extracted)
+     - extracted
+     - ``array`` in ``signoff/gm_array.toml``, every corner, CI run of 0900145
    * - model_f0
      - ≤ 2 %
-     - 0.032 % worst
+     - 0.031 % worst
      - model against extracted
-     - ``model``, every corner, CI run of bf1452c
+     - ``model``, every corner, CI run of 0900145
    * - q10 (stretch)
      - 8 to 12
-     - 10.55 tt, 11.65 slow_cold, 6.45 fast_hot (missed)
+     - 12.02 tt, 14.10 slow_cold (missed), 8.20 fast_hot
      - model
-     - ``model``, CI run of bf1452c
+     - ``model``, CI run of 0900145
    * - logic_bench
      - 0 failures
      - 0, with 11 listed misses of 178 cases (logic bench chapter)
      - RTL with the model
-     - ``logic``, CI run of bf1452c
+     - ``logic``, CI run of 0900145
    * - flow_setup, flow_hold
      - ≥ 0 ns
      - 25.08 ns, 0.122 ns
      - routed layout
-     - ``flow``, CI run of bf1452c
+     - ``flow``, CI run of 0900145
    * - flow_violations
      - 0
      - 0
      - routed layout
-     - ``flow``, CI run of bf1452c
+     - ``flow``, CI run of 0900145
    * - trim_residual (own)
      - 3σ ≤ 1.5 mV
      - 1.28 mV
      - schematic
-     - ``trim``, 30 samples at tt, CI run of bf1452c
+     - ``trim``, 30 samples at tt, CI run of 0900145
    * - trim_range (own)
      - ≥ 10 mV
      - 10.70 mV worst (slow_cold)
      - schematic
-     - ``trim_range``, CI run of bf1452c
+     - ``trim_range``, CI run of 0900145
    * - wake_after_pd (own)
      - ≤ 2 µs
-     - 1.95 µs worst (fast_hot, after 20 µs)
+     - 1.75 µs worst (fast_hot, after 20 µs)
      - extracted
-     - ``wake``, CI run of bf1452c
+     - ``wake``, CI run of 0900145
    * - first_decision_2mhz (own)
      - ≥ 7.5 mV
-     - 6.97 mV at fast_hot, missed after three attempts
+     - 5.54 mV at fast_hot, 6.66 at tt, 8.20 at slow_cold: missed
      - extracted
-     - ``tone2m``, CI run of bf1452c
+     - ``tone2m``, CI run of 0900145
    * - search_directed (own)
      - 0 failures
      - 0
      - RTL
-     - ``rtl``, CI run of bf1452c
+     - ``rtl``, CI run of 0900145
 
 Q at each setting
 -----------------
 
 Q at the code nearest 5 MHz. The tuning bench fits it on the extracted filter, and the model bench
-gives it from the model's own response, both in the CI run of bf1452c.
+gives it from the model's own response, both in the CI run of 0900145.
 
 .. list-table::
    :header-rows: 1
@@ -313,28 +331,31 @@ gives it from the model's own response, both in the CI run of bf1452c.
      - model
      - Centre gain, extracted
    * - tt
-     - 15
-     - 1.07 / 2.04 / 3.13 / 5.16 / 10.48
-     - 1.06 / 2.02 / 3.11 / 5.16 / 10.55
-     - 0.92 / 0.88 / 0.84 / 0.76 / 0.56
+     - 10
+     - 1.12 / 2.13 / 3.21 / 5.64 / 11.98
+     - 1.12 / 2.12 / 3.20 / 5.64 / 12.02
+     - 0.96 / 0.95 / 0.95 / 0.92 / 0.86
    * - slow_cold
-     - 19 (model 20)
-     - 1.09 / 2.09 / 3.25 / 5.47 / 11.49
-     - 1.06 / 2.07 / 3.24 / 5.48 / 11.65
-     - 0.93 / 0.90 / 0.86 / 0.79 / 0.59
+     - 12 (model 13)
+     - 1.15 / 2.22 / 3.41 / 6.17 / 13.72
+     - 1.13 / 2.21 / 3.42 / 6.23 / 14.10
+     - 0.97 / 0.97 / 0.96 / 0.95 / 0.91
    * - fast_hot
-     - 11
-     - 1.02 / 1.82 / 2.64 / 3.95 / 6.43
-     - 1.03 / 1.82 / 2.64 / 3.95 / 6.45
-     - 0.86 / 0.79 / 0.72 / 0.60 / 0.38
+     - 9 (model 8)
+     - 1.07 / 1.97 / 2.87 / 4.69 / 8.55
+     - 1.09 / 1.96 / 2.83 / 4.58 / 8.20
+     - 0.93 / 0.91 / 0.88 / 0.82 / 0.69
 
-At fast_hot the Q = 3, 5 and 10 settings fall short, because the array loss grows with the NMOS
-inputs' output conductance.
+The Q line's current is fixed while the loss on node 1 grows from slow_cold to fast_hot, so the
+Q 5 and Q 10 settings lie high at slow_cold and low at fast_hot; the design target of ±10 % is
+missed there (verification chapter). The lowest centre gain, 0.69 (−3.2 dB) at Q 10 and fast_hot,
+is within the −6 dB target.
 
 Centre frequency against code
 -----------------------------
 
-f0 from the model at Q 5 (``make model-search``, commit b57f965):
+f0 at Q 5 from the tuning bench, extracted (CI run of 0900145). The top code is 31 slices with the
+half and quarter slices on; the five-bit search reaches code 31 and holds those two off.
 
 .. list-table::
    :header-rows: 1
@@ -344,30 +365,37 @@ f0 from the model at Q 5 (``make model-search``, commit b57f965):
      - slow_cold (MHz)
      - fast_hot (MHz)
    * - 1
-     - 0.336
-     - 0.250
-     - 0.466
+     - 0.487
+     - 0.386
+     - 0.599
    * - 8
-     - 2.692
-     - 1.998
-     - 3.539
+     - 3.897
+     - 3.086
+     - 4.742
    * - 16
-     - 5.387
-     - 3.999
-     - 7.068
+     - 7.804
+     - 6.176
+     - 9.495
    * - 31
-     - 10.451
-     - 7.756
-     - 13.702
+     - 15.152
+     - 11.983
+     - 18.445
+   * - top
+     - 15.482
+     - 12.239
+     - 18.861
 
-A 10 MHz reference lies outside slow_cold's range (0.25 to 7.76 MHz): the search ends at code 31
-with range_err set.
+A 10 MHz reference lies within every corner's range. At 2 MHz a slice is 19 to 30 % of f0, so the
+five-bit search cannot hold ±12 % there; the half and quarter slices are drawn for the seven-bit
+search, which is not built yet.
 
 Search yield
 ------------
 
-Share of 400 parts of a fixed-seed offset draw (σ = 2.47 mV) whose f0 after the trimmed search
-lies within ±12 % of the reference, from the model (model chapter): 100 % at 5 and 10 MHz at
+This section is the first release's (its unit at 150 nA, ``make model-search`` on commit
+b57f965); it has not been run again on the second release's unit. Share of 400 parts of a
+fixed-seed offset draw (σ = 2.47 mV) whose f0 after the trimmed search lies within ±12 % of the
+reference, from the model (model chapter): 100 % at 5 and 10 MHz at
 every corner where the reference is in range, and at 2 MHz 48.50 % at tt, 100 % at slow_cold and
 at fast_hot. The search keeps the highest code that lags, so its error lies between minus one
 code step and zero; at 2 MHz a step is 16 to 22 % of f0, and at tt 2 MHz lies 0.9 % below
@@ -378,7 +406,10 @@ Typical performance
 -------------------
 
 At tt, from the datasheet's curve runs outside CI (curves chapter, which gives each run's command
-and commit, and each figure's method), and in the last row from the CI power bench:
+and commit, and each figure's method). These runs, and the curves below, are the first release's,
+on its unit at 150 nA a tail; they have not been run again on the second release's unit, whose
+own figures are in the performance table above. The last row is from the first release's CI power
+bench:
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +440,7 @@ and commit, and each figure's method), and in the last row from the CI power ben
      - 7.7 µW, 6.5 µW
      - ``ds_logic_power``, commit 0bfaf03
    * - Whole filter during a search, codes 1, 16 and 31
-     - 30.8 to 50.7 µW
+     - 30.8 to 50.7 µW (first release; 51.6 to 86.6 µW in the CI run of 0900145)
      - ``power``, CI run of bf1452c
 
 The ds_power figures leave the search logic out (curves chapter); the ds_logic_power row is the
@@ -430,10 +461,10 @@ Wake-up and power-down
 ----------------------
 
 Wake-up from EN to gain within 1 dB and output common mode within 10 mV is 0.76 µs worst after
-the loop's 0.6 µs power-down, and 1.95 µs worst at fast_hot after 20 µs (``loop`` and ``wake``,
-CI run of bf1452c). At ff and 85 °C the N-tail leakage lets VCM sink during a long power-down,
-which sets that margin. Power-down current is 0.44 µA at tt and 0.85 µA at 85 °C with REF
-running.
+the loop's 0.6 µs power-down, and 1.75 µs worst at fast_hot after 20 µs (``loop`` and ``wake``,
+CI run of 0900145). At ff and 85 °C the N-tail leakage lets VCM sink during a long power-down,
+which sets that margin. Power-down current is 0.45 µA at tt and 0.86 µA at 85 °C with REF
+running (``power``, same run).
 
 Layout
 ------

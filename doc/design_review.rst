@@ -201,7 +201,8 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
      - ``.ci/run`` took 42 minutes on eight cores because the power deck started after the loops.
      - misses the 30-minute aim
      - Benches are listed longest first, and the search is shorter.
-     - The whole ``.ci/run`` time, recorded in the verification chapter.
+     - The whole ``.ci/run`` time, recorded in the verification chapter: 89 minutes 40 seconds in
+       the CI run of 0900145.
    * - DR18
      - Trimming at the held code: after a search that ended at code 1, the next trim sees one
        slice's offset and every later search can collapse again until reset.
@@ -379,4 +380,5 @@ release plans and that is not in the design.
        minutes.
      - longer CI, nearer the time limit of a run
      - The whole ``.ci/run`` time is recorded. The shorter loop deck and benches are not built yet.
-     - The whole ``.ci/run`` time, recorded in the verification chapter.
+     - The whole ``.ci/run`` time, recorded in the verification chapter: 89 minutes 40 seconds in
+       the CI run of 0900145.

@@ -62,8 +62,44 @@ devices are noiseless, and the delay is not measured as a sampling instant.
 Agreement with the transistors
 ------------------------------
 
+In the CI run of 0900145, on the second release's unit (tails at 333 nA), the model bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 code 8, model / core (MHz)
+     - code 16
+     - code 31
+     - Worst error
+     - Q at the Q 10 setting, 5 MHz code
+   * - tt
+     - 3.8983 / 3.8973
+     - 7.8056 / 7.8034
+     - 15.154 / 15.149
+     - 0.029 %
+     - 12.02 (code 10)
+   * - slow_cold
+     - 3.0868 / 3.0861
+     - 6.1787 / 6.1770
+     - 11.988 / 11.985
+     - 0.031 %
+     - 14.10 (code 13)
+   * - fast_hot
+     - 4.7437 / 4.7424
+     - 9.4972 / 9.4946
+     - 18.448 / 18.443
+     - 0.028 %
+     - 8.20 (code 8)
+
+The stretch row q10 is missed at slow_cold (14.10 against 8 to 12) and met at tt and fast_hot; the
+tuning bench gives 13.72 at slow_cold on the transistors. With the planted fault
+``gyrator_tails_on_q_line`` the error is 61.6 % at tt and 54.5 % at fast_hot; at slow_cold the
+faulty filter has no resonance and the bench gives no value (failures chapter).
+
+The first release's unit (tails at 150 nA), with
 ``signoff sim signoff/duitune.toml model trim_range --corner tt,slow_cold,fast_hot -j 2`` on commit
-b57f965 (the first step of ``make model-search``) gave:
+b57f965 (the first step of ``make model-search``), gave:
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +133,10 @@ The row model_f0 (at most 2 %) is met with a wide margin because the model is bu
 devices at the same operating point, only taken apart. What it tests is the decomposition: that
 the arrays are linear in the code, that the nodes carry nothing the model leaves out, and that the
 arrays are wired and biased as designed. The planted fault
-``tests/faults/gyrator_tails_on_q_line.patch`` puts Gm3's N tails on the Q line and makes the
-error 71 % at tt. The stretch row q10 is missed at fast_hot: Q = 6.45 against 8 to 12, which
-agrees with the tuning bench's 6.43 on the transistors.
+``tests/faults/gyrator_tails_on_q_line.patch`` puts Gm3's N tails on the Q line; on the first
+release's unit it made the error 71 % at tt. There the stretch row q10 was missed at fast_hot:
+Q = 6.45 against 8 to 12, which agreed with the tuning bench's 6.43 on the transistors. The search
+below was run on the first release's unit and has not been run again on the second release's.
 
 Search over the offset distribution
 -----------------------------------

@@ -14,8 +14,9 @@ holds the drawn array alone to DRC, LVS and its own row.
 Benches
 -------
 
-Bench wall times are from the CI run named after the table, where the benches of both
-configurations shared the machine's eight cores, so an idle machine is faster.
+Bench wall times are from the CI run of 0900145, where the benches of both configurations shared
+the machine's eight cores (and, for its first 17 minutes, two model runs outside CI), so an idle
+machine is faster. Each is the time of its tt run, or of the first sample.
 
 .. list-table::
    :header-rows: 1
@@ -31,19 +32,19 @@ configurations shared the machine's eight cores, so an idle machine is faster.
        mode. After the search, a ring-down at Q = 5 timed once below 5 mV, with its DC level
        removed, and corrected to ω0. Power-down with Q = 2 selected, then wake-up with the tone on.
      - lock_tt, search_f0, wakeup
-     - 27 min
+     - 36 min
    * - tuning
      - AC at codes 1 and 8 to 31 and at the top code (31 slices with the half and quarter
        slices), Q = 5, f0 at the peak of \|BP/IN\| by a parabola through the largest point of a
        fine grid; then Q and centre gain at each of the five settings at the 5 MHz code, Q fitted
        to the points between 30 % and 80 % of the peak
      - tune_low_tt, tune_high_tt, tuning_linearity, range_top (own)
-     - 16 min
+     - 21 min
    * - power
      - Both supplies, with the logic as its synthesised kit cells on transistors running a search,
        at codes 1, 16 and 31 and Q = 1 and 10, then EN low with REF running
      - power, pd_current, pd_current_hot
-     - 18 min
+     - 20 min
    * - trim
      - The slicer alone at zero input runs the logic's trim search (sign, then magnitude bits 3 to
        0, majority of three) from the control section, then a fine ramp finds the threshold left
@@ -53,69 +54,69 @@ configurations shared the machine's eight cores, so an idle machine is faster.
      - The slicer alone at zero trim with its clock gate and load, narrowing input ramps in both
        directions, then 5 mV steps for the decision delay
      - slicer_offset (30 samples)
-     - 3.2 min a sample
+     - 5.0 min a sample
    * - wake
      - Fixed 5 MHz code found by AC, Q = 2, the 60 mVpp tone, wake-up after 0.6 µs and after
        20 µs of power-down
      - wake_after_pd (own)
-     - 2.5 min
+     - 3.9 min
    * - flow
      - ``flow/flow.sh``: the logic through the stock OpenROAD flow to a routed layout, timed at
        the slow and fast corners, then ``benches/flow_post.py`` reads its slacks and violations
        (physical flow chapter)
      - flow_setup, flow_hold, flow_violations
-     - 3.6 min
+     - 3.2 min
    * - thd
      - Finds the 5 MHz code by AC, then a 30 mVpp differential 5 MHz tone at Q = 2 and ten periods
        of spectrum
      - thd
-     - 5.2 min
+     - 7.2 min
    * - cmfb
      - Loop gain of both common-mode loops by voltage and current injection at the CMFB output,
        and each node's closed-loop common-mode resistance, at codes 1 and 31
      - cmfb_stability
-     - 3.3 min
+     - 5.3 min
    * - tone2m
      - Bit 4's trial (code 16, Q = 1) against a 2 MHz reference and its sine tone, slicer input at
        REF's rising edges
      - first_decision_2mhz (own)
-     - 4.7 min
+     - 5.0 min
    * - trim_range
      - The slicer's threshold at trim 0, +15 and −15, and the decision delay at full-scale trim of
        each sign
      - trim_range (own)
-     - 6.8 min
+     - 7.5 min
    * - noise
      - .noise from 1 to 20 MHz at the 5 MHz code and Q = 2, without KLU
      - noise
-     - 1.5 min
+     - 3.0 min
    * - bias
      - EN step and a 10 µs VDDA ramp, each line loaded by its tails, to the last line within 1 %
      - bias_startup
-     - 19 s
+     - 17 s
    * - rtl
      - The directed Icarus test of the search logic
      - search_directed (own)
-     - seconds
+     - 8 s
    * - logic
      - The cocotb bench of the search logic against the Python model, and the reset test (see the
        logic bench chapter)
      - logic_bench
-     - 11 s
+     - 12 s
    * - model
      - ``model/bench.py``: the core's operating point at the five Q settings and its AC peak at
        codes 8, 16 and 31, .noise, the extracted array's two-port at codes 0 and 31 and the node
        loads, then the Python model's f0 at the same codes and its Q (model chapter)
      - model_f0, q10 (stretch)
-     - 8 min
+     - 11 min
    * - array (``signoff/gm_array.toml``)
      - The drawn array alone, extracted, inputs and outputs at VCM, tails from diodes at 333 nA a
        unit: transconductance at codes 1 and 8 to 31, port capacitance at codes 1 and 31, and the
        half and quarter slices' transconductance in quarter slices
      - gm_linearity, half_slice and quarter_slice (own)
-     - 35 s
+     - 63 s, all corners
 
-``.ci/run`` in a fresh clone of commit bf1452c with an empty HOME took 71 minutes on the eight cores and exited 0, most of them for the loop decks (about 2,900 MOS and 22.7 µs of transient each) and for the 30 samples each of the slicer and trim benches.
+``.ci/run`` in a fresh clone of commit 0900145 with an empty HOME took 89 minutes 40 seconds on the eight cores and exited 0 (SIGNOFF OPEN for the filter, SIGNOFF PASS for the array), most of them for the three loop decks, the tuning and power benches and the 30 samples each of the slicer and trim benches. The first release's CI run of bf1452c took 71 minutes; the second release's tuning bench adds the top code, and two model runs outside CI shared the machine for the first 17 minutes.
 
 Design targets missed
 ---------------------
@@ -151,7 +152,7 @@ row of the specification rests on them.
        core, 0.5 µA drawn each way at tt)
      - VDUM moves about ±49 mV for ±0.5 µA of dummy current imbalance
    * - ``.ci/run`` within 30 minutes
-     - 71 minutes (CI run of commit bf1452c)
+     - 89 minutes 40 seconds (CI run of commit 0900145)
      - the 30-sample slicer and trim rows and the three loop runs set the CPU time
 
 Unit sizing and Q at each setting
@@ -193,7 +194,7 @@ conductance, from ``make unit`` (commit 48cb87d, P tails 1/1).
      - 1/1; 5, 13, 23, 48, 124
      - 12.24 MHz
      - 56.9
-     - tt 1.12 / 2.12 / 3.21 / 5.64 / 11.98; slow_cold 1.15 / 2.22 / 3.41 / 6.17 / 13.72;
+     - tt 1.12 / 2.13 / 3.21 / 5.64 / 11.98; slow_cold 1.15 / 2.22 / 3.41 / 6.17 / 13.72;
        fast_hot 1.07 / 1.97 / 2.87 / 4.69 / 8.55
      - diodes refitted and centred over the three corners
 
@@ -254,8 +255,10 @@ REF cycles and a trim phase of 22 (CI run of bf1452c).
 Trim
 ----
 
-The trim's step and range at the three corners, and its decision delay, come from the CI run
-named above (``trim_range``, every corner; ``slicer``, zero trim):
+The trim's step and range at the three corners, and its decision delay, come from the first
+release's CI run of bf1452c (``trim_range``, every corner; ``slicer``, zero trim). The slicer is
+unchanged since, and the CI run of 0900145 gave the same ranges, 11.13, 10.70 and 12.65 mV, and
+the same residual, 1.28 mV:
 
 .. list-table::
    :header-rows: 1
@@ -287,36 +290,32 @@ side and its mean is about half a step.
 Wake-up after power-down
 ------------------------
 
-The ``wake`` bench holds the 5 MHz code and Q = 2 with no search, and times the wake-up after
-0.6 µs and after 20 µs of power-down. The table below is the first release's (CI run of
-bf1452c). Before VDUM was held at VCM, entering power-down lifted
-node 1 by about 90 mV at tt; the lift is now about 3 mV. In the CI run named above:
+The ``wake`` bench holds the code nearest 5 MHz, found by AC, and Q = 2 with no search, and times
+the wake-up after 0.6 µs and after 20 µs of power-down. Before VDUM was held at VCM, entering
+power-down lifted node 1 by about 90 mV at tt; the lift is now about 3 mV. In the CI run of
+0900145 (the first release's CI run of bf1452c gave 0.45, 0.25 and 1.95 µs after 20 µs):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code
      - After 0.6 µs (µs)
      - After 20 µs (µs)
      - Loop, after 0.6 µs (µs)
    * - tt
-     - 15
-     - 0.25
-     - 0.45
+     - 0.55
+     - 0.55
      - 0.35
    * - slow_cold
-     - 19
-     - 0.25
-     - 0.25
-     - 0.45
+     - 0.57
+     - 0.47
+     - 0.35
    * - fast_hot
-     - 11
      - 0.75
-     - 1.95
+     - 1.75
      - 0.76
 
-The project row wake_after_pd holds the worst of both to the wakeup limit of 2 µs. It is met with little margin at fast_hot, where VCM sinks during the long power-down (failures chapter).
+The project row wake_after_pd holds the worst of both to the wakeup limit of 2 µs. It is met with a margin of 0.25 µs at fast_hot, where VCM sinks during the long power-down (failures chapter).
 
 Crossings
 ---------
@@ -463,9 +462,11 @@ Model, logic and flow
 
 The model bench, the logic bench and the flow are described in their own chapters (model, logic
 bench, flow). Their figures in those chapters come from runs outside the CI run above, each named
-there. The planted faults, each caught by the faults check in the CI run of bf1452c, are
-``trim_drop_on_wrong_output`` (trim_range, −3.53 mV worst against at least 10 mV),
-``gyrator_tails_on_q_line`` (model_f0, 62.8 to 73.6 % over the three corners against at most 2 %),
-``trim_sign_inverted`` (logic_bench, 6 failed tests) and ``dummy_drain_on_outp`` (LVS in
-``signoff/gm_array.toml``: port OUTP gains the dummies' 31 NMOS and 31 PMOS drains that belong to
-VDUM).
+there. In the CI run of 0900145 the faults check caught ``trim_drop_on_wrong_output`` (trim_range,
+−3.53 mV worst against at least 10 mV) and ``trim_sign_inverted`` (logic_bench, 6 failed tests).
+It did not count ``gyrator_tails_on_q_line``: the model bench gave no value at slow_cold, where
+the faulty filter has no resonance, although at tt and fast_hot the fault moves model_f0 to 61.6
+and 54.5 % (failures chapter); it is listed in ``signoff/pending``. ``signoff/gm_array.toml``
+caught both of its layout faults by LVS: ``dummy_drain_on_outp`` (port OUTP gains the dummies'
+drains that belong to VDUM) and ``quarter_tail_full`` (the quarter slice's tail drawn as a single
+unit tail).
