@@ -132,7 +132,8 @@ Operating conditions
    * - Temperature
      - 0 to 85 °C
    * - REF
-     - 0.25 to 10 MHz within the corner's tuning range, 50 % duty
+     - 0.6 to 10 MHz (code 1 gives 0.39 to 0.60 MHz over the corners, CI run of 0900145), 50 %
+       duty
    * - Input source
      - 5 kΩ a side (the benches' source), common mode VDDA/2
    * - Output load
@@ -385,9 +386,10 @@ half and quarter slices on; the five-bit search reaches code 31 and holds those 
      - 12.239
      - 18.861
 
-A 10 MHz reference lies within every corner's range. At 2 MHz a slice is 19 to 30 % of f0, so the
-five-bit search cannot hold ±12 % there; the half and quarter slices are drawn for the seven-bit
-search, which is not built yet.
+A 10 MHz reference lies within every corner's range. At 2 MHz a slice is 19 to 30 % of f0, and
+the search keeps the highest code that lags, so a five-bit search can end up to one such step
+below the reference; no search at 2 MHz was run on this unit. The half and quarter slices are
+drawn for the seven-bit search, which is not built yet.
 
 Search yield
 ------------

@@ -169,8 +169,8 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
        VGS and with it VDS, and refitted the Q diodes. The second release goes to W/L = 1/8 at
        L = 2 µm (DR33). The Q line that tracks the loss is later work.
      - ``tuning`` bench: Q at each setting at the 5 MHz code at every corner (verification
-       chapter); ``model`` bench: q10 (stretch) 10.55 at tt, 11.65 at slow_cold and 6.45 at
-       fast_hot, missed there.
+       chapter); ``model`` bench: q10 (stretch) 12.02 at tt, 14.10 at slow_cold (missed) and 8.20
+       at fast_hot in the CI run of 0900145 (first release: 6.45 at fast_hot, missed there).
    * - DR14
      - The trimmed search ends after the loop deck stopped its tone, so its last votes would see
        no tone.

@@ -310,8 +310,8 @@ Planted gyrator fault leaves no resonance at slow_cold
    from 0.2 MHz to the sweep's top at 42.4 MHz, and the model, built from the arrays at that
    operating point, follows it: at 40 MHz its magnitude is 0.0140, 0.0149 and 0.0174 at codes 8,
    16 and 31 against the core's 0.0143, 0.0149 and 0.0167 (read between the core's samples at
-   37.6 and 42.4 MHz), and it has no peak below 9.5 GHz. Neither has an f0, so the bench has no f0 error
-   to give at that corner. At tt and fast_hot the fault
-   moves model_f0 to 61.6 and 54.5 % against at most 2 % (``signoff sim signoff/duitune.toml
-   model --corner tt,fast_hot`` on commit 019c8be with the patch applied, outside CI). The fault
-   stays planted and is listed in ``signoff/pending``.
+   37.6 and 42.4 MHz), and it has no peak below 9.5 GHz. Neither has an f0, so the bench has no
+   f0 error to give at that corner. At tt and fast_hot the fault moves model_f0 to 61.6 and
+   54.5 % against at most 2 % (``signoff sim signoff/duitune.toml model --corner tt,fast_hot`` on
+   commit 019c8be with the patch applied, outside CI). The fault stays planted and is listed in
+   ``signoff/pending``.

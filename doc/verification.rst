@@ -134,7 +134,8 @@ row of the specification rests on them.
      - Q 5 spans 4.685 to 6.165 and Q 10 spans 8.548 to 13.720 (``tuning``, commit 8200e45)
      - see Unit sizing and Q at each setting; q10 (stretch) is printed by the model bench
    * - slicer offset sigma at most 2 mV alone
-     - σ = 2.43 mV over 30 samples (``slicer``, CI run of bf1452c; the slicer is unchanged since)
+     - σ = 2.47 mV over 30 samples (``slicer``, CI run of 0900145; the slicer is unchanged since
+       the first release)
      - the 10 mV row holds, and the trim cancels it
    * - slicer aperture delay at most 3 ns at full-scale trim
      - 6.5 to 6.9 ns at zero trim at tt, 7.0 to 8.4 ns at full scale from the clock edge to DEC
