@@ -13,9 +13,10 @@ that lacks a test). The wrapper ``tb/logic_top.sv`` gives the RTL its timescale.
 Model coupling
 --------------
 
-The bench drives REF (``clk``) itself. Just before each REF edge it reads the code as the number
-of ones in ``therm``, the Q from ``qsel`` and the ``tone``, ``trim``, ``sen`` and ``sfall``
-outputs. The slicer clock is REF ? sen : sfall, so an evaluation takes place at a rising REF edge
+The bench drives REF (``clk``) itself and can hold it high or low. Just before each REF edge it
+reads the seven-bit ``code``, checks ``therm``, ``th`` and ``tq`` against it, and reads the Q from
+``qsel`` and the ``tone``, ``trim``, ``sen`` and ``sfall`` outputs. Every model function takes the
+seven-bit code (0 to 127). The slicer clock is REF ? sen : sfall, so an evaluation takes place at a rising REF edge
 with sen high and at a falling REF edge with sfall high. ``dec`` is driven 1 ns after the
 evaluating edge and held until the next one, as the latch holds it. The slicer input at an
 evaluation is the sum below, and ``dec`` is 1 when it is positive.
@@ -39,6 +40,9 @@ evaluation is the sum below, and ``dec`` is 1 when it is positive.
        case names
    * - Missing tone
      - The tone term is held at 0
+
+The testbenches start with en high and drop it just after reset is asserted. The en synchroniser
+is cleared by rst_n & en, and an event simulator never sees a clear that is low from time zero.
 
 The parameter file is named once, by ``LOGIC_PARAMS`` in the Makefile, and is now
 ``tests/cases/model_tt.json``, the typical corner's filter parameters with the slicer record under
@@ -70,11 +74,18 @@ have these offsets:
 Accepted codes
 --------------
 
-For each reference the model's tone samples at Q = 5 are taken at codes 1 to 31. A trial below the
-zero-phase code reads lag (negative) and one above it reads lead. Where the samples change sign
-once, from lag to lead, between codes c and c + 1, the search must end at c or c + 1 with
-range_err low. Where they do not change sign, the search must end at code 1 (all lead) or code 31
-(all lag) with range_err high. Any other sign pattern fails the case.
+For each reference the model's tone samples at Q = 5 are taken at codes 1 to 127. A trial below the
+zero-phase code reads lag (negative) and one above it reads lead. A sample under 50 uV carries no
+sign, because far from resonance Gm1's feedthrough leaves a few uV of either sign at the lowest
+codes. Where the signed samples change once, from lag to lead, between codes c and d (normally
+c + 1), the search must end at a code from c to d with range_err low. Where they do not change
+sign, the search must end at code 1 (all lead) or code 127 (all lag) with range_err high. Any other
+sign pattern fails the case.
+
+A search that sees no tone keeps the code and trim held before it and raises range_err. Below the
+range every trial lies far above the reference, where the tone is smaller than the trim step left
+at the Q = 5 steps, so a part whose residual offset reads lag sees no tone. The outside_range test
+accepts the held code and trim with range_err high for such a part.
 
 A lock one code outside that pair is a listed miss, and no failure, when every other check of the
 case holds and the bracketing code on that side has a tone sample within the part's residual
@@ -86,7 +97,7 @@ noise sigmas at Q = 1 (0.742 + 0.308 mV).
 Monitors run through every test and fail it when an output is unknown at a REF edge, when
 ``therm`` is not the thermometer code of ``code``, when ``qsel`` is not a one-hot Q setting, and
 when sen moves while REF is high or sfall while REF is low, which would clock
-the slicer off a REF edge.
+the slicer off a REF edge. Reset and en low clear sen and sfall at once and are exempt.
 
 Cases
 -----
@@ -102,11 +113,11 @@ Cases
      - 0.5, 0.75, 1, 1.5, 2 and 3 to 10 MHz in 1 MHz steps, each with parts 1 to 8
      - done, range_err low, code in the accepted pair, trim residual
    * - outside_range
-     - 0.2, 0.3, 11 and 13 MHz, each with parts 1 to 8
-     - done, range_err high, code at the end stop, trim residual
+     - 0.04, 0.06, 12 and 14 MHz, each with parts 1 to 8
+     - done, range_err high, code at the end stop and trim residual, or the held code and trim
    * - missing_tone
-     - 2 and 5 MHz with no tone at the filter, parts 1 to 8
-     - done, range_err high, trim residual
+     - A search at 3 or 7.5 MHz, then one at 2 or 5 MHz with no tone at the filter, parts 1 to 8
+     - done, range_err high, code and trim of the search before kept
    * - abort_on_en_low
      - A search at 2 MHz, then en low at busy cycles 5, 20, 40 and 70 of searches at 8 MHz, then
        a whole search at 8 MHz
@@ -117,16 +128,37 @@ Cases
        search without them
      - the same trials, slicer decisions and result
    * - start_before_ready
-     - A start pulse 1 to 8 REF cycles after en rises, then a start 12 cycles after it
-     - busy never rises for the early pulses, and the late start runs and locks at 7 MHz
+     - A one-cycle start pulse d = 1 to 17 REF cycles after en rises, sampled at rising edge d + 1
+     - busy never rises for d up to 16, and for d = 17 it rises at the 20th rising edge after en
+       rises and the search locks at 7 MHz
    * - q_code_after_search
      - q_code 0 to 7 after a search at 4 MHz
      - qsel as the RTL's table (1 gives Q 2, 2 gives Q 3, 3 gives Q 5, 4 gives Q 10, others
        Q 1), code and trim held, done high
+   * - ref_stopped_across_en
+     - REF held high, then low, and en low while idle and at busy cycles 12 and 60, for 20 us,
+       then REF restarts and en rises; a search at 6 MHz after each
+     - code and trim held, busy, tone, sen and sfall low 1 ns after en falls, busy low for 60
+       edges after en rises, and each later search locks
+   * - start_held_across_power_down
+     - en low and REF held low half a cycle later, start high on wake-up. First a start held since
+       a search at 3 MHz, then one raised 5 us into the power-down
+     - the held start starts nothing and keeps the code and trim, and the raised one starts a search
+       at the 20th rising edge after en rises, which locks at 8 MHz
+   * - tone_less_after_good
+     - A search that locks at 2, 5 and 9 MHz (parts 1, 6 and 7), each followed by one without tone
+     - the tone-less search ends with done and range_err high and the code and trim of the search
+       before it
+   * - start_across_ref_edge
+     - start rising from 2 ns before to 2 ns after a REF rising edge in 0.25 ns steps, at 6 MHz
+     - busy rises two edges after that REF edge when start rose before it and three when after it
+       (either at 0 ns), with the same trials, decisions and result at every position. The RTL
+       has no metastability, so only the logic's side of the synchroniser is covered.
    * - reset_test
      - Reset held with REF stopped and running, released with en low, then a wake-up, searches
-       with a pseudo-random ``dec``, every q_code, a reset within a search and a power-down
-     - each of the 52 output bits is 0 or 1 at every check, 25 ns apart, from 21 ns after reset
+       with a pseudo-random ``dec``, every q_code, a reset within a search, a power-down, en low
+       in a search with REF stopped and a reset during that power-down
+     - each of the 56 output bits is 0 or 1 at every check, 25 ns apart, from 21 ns after reset
        is first asserted
 
 Results

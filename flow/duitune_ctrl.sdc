@@ -18,9 +18,10 @@ set_input_delay -clock clk -clock_fall -add_delay -max [expr 0.25 * $clk_period]
 set_input_delay -clock clk -clock_fall -add_delay -min [expr 0.03 * $clk_period] [get_ports dec]
 
 # system inputs
-# en passes a synchroniser and q_code is static, but start and rst_n reach
-# the search flops directly, so all of them are budgeted as outputs of
-# system logic on REF's rising edge.
+# en clears its synchroniser asynchronously, start passes two REF flops,
+# q_code is static and rst_n reaches the held flops directly. All of them
+# are budgeted as outputs of system logic on REF's rising edge, so the
+# recovery checks of the asynchronous clears stay in the report.
 set system_inputs [get_ports {rst_n start en q_code[*]}]
 set_input_delay -clock clk -max [expr 0.2 * $clk_period] $system_inputs
 set_input_delay -clock clk -min [expr 0.02 * $clk_period] $system_inputs

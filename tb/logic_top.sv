@@ -9,10 +9,11 @@ module logic_top;
   logic [2:0]  q_code = 3'd3;
   logic        dec = 1'b0;
   logic [30:0] therm;
+  logic        th, tq;
   logic [4:0]  qsel;
   logic [4:0]  trim;
   logic        tone, sfall, sen, busy, done, range_err;
-  logic [4:0]  code;
+  logic [6:0]  code;
 
   duitune_ctrl dut (.*);
 

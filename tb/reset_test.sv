@@ -7,14 +7,18 @@ module reset_test;
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        start = 1'b0;
-  logic        en = 1'b0;
+  // en starts high, so that the clear of the en synchroniser (rst_n & en)
+  // falls when reset is asserted. An event simulator never sees a clear
+  // that is low from time zero, and those flops would stay unknown.
+  logic        en = 1'b1;
   logic [2:0]  q_code = 3'd0;
   logic        dec = 1'b0;
   logic [30:0] therm;
+  logic        th, tq;
   logic [4:0]  qsel;
   logic [4:0]  trim;
   logic        tone, sfall, sen, busy, done, range_err;
-  logic [4:0]  code;
+  logic [6:0]  code;
 
   duitune_ctrl dut (.*);
 
@@ -29,20 +33,22 @@ module reset_test;
 
   // output check
   // Icarus 13 reports a concatenation as unknown, so test one vector.
-  logic [51:0] outputs;
-  assign outputs = {therm, qsel, trim, tone, sfall, sen, busy, done, range_err, code};
+  logic [55:0] outputs;
+  assign outputs = {therm, th, tq, qsel, trim, tone, sfall, sen, busy, done, range_err, code};
 
   function automatic string bit_name(input int index);
-    if (index >= 21) return $sformatf("therm[%0d]", index - 21);
-    if (index >= 16) return $sformatf("qsel[%0d]", index - 16);
-    if (index >= 11) return $sformatf("trim[%0d]", index - 11);
+    if (index >= 25) return $sformatf("therm[%0d]", index - 25);
+    if (index >= 18 && index < 23) return $sformatf("qsel[%0d]", index - 18);
+    if (index >= 13 && index < 18) return $sformatf("trim[%0d]", index - 13);
     case (index)
-      10: return "tone";
-      9:  return "sfall";
-      8:  return "sen";
-      7:  return "busy";
-      6:  return "done";
-      5:  return "range_err";
+      24: return "th";
+      23: return "tq";
+      12: return "tone";
+      11: return "sfall";
+      10: return "sen";
+      9:  return "busy";
+      8:  return "done";
+      7:  return "range_err";
       default: return $sformatf("code[%0d]", index);
     endcase
   endfunction
@@ -52,7 +58,7 @@ module reset_test;
   int    checks = 0;
   int    unknown = 0;
   int    stalls = 0;
-  bit    reported[52];
+  bit    reported[56];
 
   // samples fall between clock edges, whose times are multiples of 100 ns
   initial begin
@@ -61,7 +67,7 @@ module reset_test;
       #25;
       if (checking) begin
         checks++;
-        for (int index = 0; index < 52; index++)
+        for (int index = 0; index < 56; index++)
           if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) begin
             unknown++;
             if (!reported[index]) begin
@@ -109,6 +115,7 @@ module reset_test;
   initial begin
     // held with the clock stopped, then running
     #5 rst_n = 1'b0;
+    #1 en = 1'b0;
     #5 checking = 1'b1;
     phase = "while reset is held, clock stopped";
     #500;
@@ -122,7 +129,7 @@ module reset_test;
     cycles(20);
     #41 en = 1'b1;
     phase = "after reset, en high";
-    cycles(20);
+    cycles(24);
 
     phase = "in the first search";
     pulse_start();
@@ -142,15 +149,37 @@ module reset_test;
     cycles(5);
     #29 rst_n = 1'b1;
     phase = "after reset in a search";
-    cycles(12);
+    cycles(24);
     pulse_start();
     finish_search();
     #53 en = 1'b0;
     phase = "after power-down";
     cycles(20);
 
+    // en low in a search with REF stopped, then reset and a wake-up
+    #41 en = 1'b1;
+    phase = "after a wake-up";
+    cycles(24);
+    pulse_start();
+    phase = "in a search before REF stops";
+    cycles(40);
+    #1 clock_on = 1'b0;
+    phase = "en low with REF stopped";
+    #500 en = 1'b0;
+    #500 rst_n = 1'b0;
+    phase = "reset with en low and REF stopped";
+    #500 rst_n = 1'b1;
+    phase = "after reset with en low and REF stopped";
+    #500 clock_on = 1'b1;
+    cycles(10);
+    #41 en = 1'b1;
+    phase = "after the last wake-up";
+    cycles(24);
+    pulse_start();
+    finish_search();
+
     checking = 1'b0;
-    $display("reset test: %0d unknown output bits in %0d checks of 52 bits, %0d searches unfinished",
+    $display("reset test: %0d unknown output bits in %0d checks of 56 bits, %0d searches unfinished",
              unknown, checks, stalls);
     $display("%s", unknown == 0 && stalls == 0 ? "PASS reset_test" : "FAIL reset_test");
     $finish;

@@ -1,11 +1,13 @@
-"""Slicer decisions from the filter model, and the codes that a search may end at."""
+"""Slicer decisions from the filter model, and the seven-bit codes that a search may end at."""
 
 import math
 import random
 
 TONE_V = 0.030
-CODES = range(1, 32)
+TOP_CODE = 127
+CODES = range(1, TOP_CODE + 1)
 LOCK_Q = 5
+FLOOR_V = 50e-6
 
 
 class Filter:
@@ -75,24 +77,29 @@ def part_offset(sigma_v, part):
 
 
 def zero_phase_codes(samples):
-    """Codes a search may end at, and whether range_err is due, from the Q-5 samples at codes 1 to 31.
+    """Codes a search may end at, and whether range_err is due, from the Q-5 samples at codes 1 to 127.
 
-    A trial below the zero-phase code reads lag (negative) and one above it reads lead, so the two
-    codes on either side of the one sign change are accepted. A reference outside the range gives
-    no sign change, and the search must then stop at the end stop and flag the range.
+    A trial below the zero-phase code reads lag (negative) and one above it reads lead, so the codes
+    on either side of the one sign change are accepted. Samples under FLOOR_V carry no sign: far
+    from resonance Gm1's feedthrough leaves a few uV of either sign at the lowest codes, and a
+    sample that small at the crossing may read either way, so the codes around it are accepted too.
+    A reference outside the range gives no sign change, and the search must then stop at the end
+    stop and flag the range.
     """
     if len(samples) != len(CODES):
         raise ValueError(f"{len(samples)} samples, expected {len(CODES)}")
     if not all(math.isfinite(value) for value in samples):
         raise ValueError("non-finite sample")
-    lead = [value > 0.0 for value in samples]
-    changes = [index for index in range(len(lead) - 1) if lead[index] != lead[index + 1]]
+    signed = [(code, value > 0.0) for code, value in zip(CODES, samples) if abs(value) >= FLOOR_V]
+    if not signed:
+        raise ValueError("every sample under the floor")
+    changes = [index for index in range(len(signed) - 1) if signed[index][1] != signed[index + 1][1]]
     if not changes:
-        return ({CODES[0]}, True) if lead[0] else ({CODES[-1]}, True)
-    if len(changes) > 1 or lead[changes[0]]:
-        raise ValueError(f"no single lag-to-lead crossing (changes after codes {[CODES[i] for i in changes]})")
-    below = CODES[changes[0]]
-    return {below, below + 1}, False
+        return ({CODES[0]}, True) if signed[0][1] else ({CODES[-1]}, True)
+    if len(changes) > 1 or signed[changes[0]][1]:
+        raise ValueError(f"no single lag-to-lead crossing (changes after codes {[signed[i][0] for i in changes]})")
+    below, above = signed[changes[0]][0], signed[changes[0] + 1][0]
+    return set(range(below, above + 1)), False
 
 
 def tolerance_codes(samples, accepted, residual_v, noise_v):

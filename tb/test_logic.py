@@ -4,19 +4,21 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
 import duitune_model as model
 from search import one_step_short as search_trim
 from slicer_model import Filter, Slicer, part_offset, tolerance_codes, zero_phase_codes
 
 LOCK_REFERENCES_MHZ = (0.5, 0.75, 1, 1.5, 2, 3, 4, 5, 6, 7, 8, 9, 10)
-OUTSIDE_REFERENCES_MHZ = (0.2, 0.3, 11, 13)
+OUTSIDE_REFERENCES_MHZ = (0.04, 0.06, 12, 14)
 PARTS = range(1, 9)
 LATCH_DELAY_PS = 1000
 SEARCH_LIMIT = 200
+READY_EDGE = 20
+WAKE_CYCLES = READY_EDGE + 4
 Q_CODE_SETTING = {0: 1, 1: 2, 2: 3, 3: 5, 4: 10, 5: 1, 6: 1, 7: 1}
-OUTPUTS = ("therm", "code", "qsel", "trim", "tone", "sen", "sfall", "busy", "done", "range_err")
+OUTPUTS = ("therm", "th", "tq", "code", "qsel", "trim", "tone", "sen", "sfall", "busy", "done", "range_err")
 
 
 class Model:
@@ -48,6 +50,7 @@ class Result:
     cycles: int
     trace: list
     evaluations: list
+    taken_ps: int
 
 
 class Bench:
@@ -59,17 +62,25 @@ class Bench:
         self.errors = []
         self.cases = []
         self.evaluations = []
+        self.stop_level = None
+        self.stopped = Event()
+        self.resume = Event()
         self.set_reference(5e6)
 
     @classmethod
     async def start(cls, dut, test):
         bench = cls(dut, test)
-        dut.rst_n.value = 0
+        # en starts high, so that the clear of the en synchroniser (rst_n & en) falls with reset;
+        # an event simulator never sees a clear that is low from time zero
+        dut.rst_n.value = 1
         dut.start.value = 0
-        dut.en.value = 0
+        dut.en.value = 1
         dut.q_code.value = 3
         dut.dec.value = 0
         await Timer(1, "ns")
+        dut.rst_n.value = 0
+        await Timer(1, "ns")
+        dut.en.value = 0
         cocotb.start_soon(bench._reference())
         cocotb.start_soon(bench._watch(dut.sen, "sen", 1))
         cocotb.start_soon(bench._watch(dut.sfall, "sfall", 0))
@@ -96,9 +107,9 @@ class Bench:
                 self.error(f"{name} unknown ({value})")
                 return None
             values[name] = int(value)
-        if values["therm"] != (1 << values["code"]) - 1:
-            self.error(f"therm {values['therm']:031b} is not code {values['code']}")
-        values["slices"] = bin(values["therm"]).count("1")
+        code = values["code"]
+        if (values["therm"], values["th"], values["tq"]) != ((1 << (code >> 2)) - 1, (code >> 1) & 1, code & 1):
+            self.error(f"therm {values['therm']:031b} th {values['th']} tq {values['tq']} is not code {code}")
         values["q"] = model.QSEL_SETTING.get(values["qsel"])
         return values
 
@@ -117,7 +128,7 @@ class Bench:
                     if state["q"] is None:
                         self.error(f"qsel {state['qsel']:05b} is no Q setting")
                     else:
-                        self.slicer.advance(state["slices"], state["q"], state["tone"])
+                        self.slicer.advance(state["code"], state["q"], state["tone"])
 
                 self.dut.clk.value = int(rising)
                 if evaluate:
@@ -128,6 +139,12 @@ class Bench:
                 else:
                     await Timer(self.half_ps, "ps")
 
+                # REF held at this level until resumed
+                if self.stop_level == int(rising):
+                    self.stopped.set()
+                    await self.resume.wait()
+                    self.resume.clear()
+
     def evaluate(self, rising, state):
         if self.slicer is None:
             self.error("slicer evaluated outside a search")
@@ -135,15 +152,28 @@ class Bench:
         if state["q"] is None:
             return False
         decision = self.slicer.decide(rising, state["q"], state["trim"])
-        self.evaluations.append((rising, state["slices"], state["q"], state["trim"], decision))
+        self.evaluations.append((rising, state["code"], state["q"], state["trim"], decision))
         return decision
 
     async def _watch(self, signal, name, selected):
-        """An enable may move only while REF deselects it, or the slicer sees a clock edge off REF's edges."""
+        """An enable may move only while REF deselects it, or the slicer sees a clock edge off REF's edges.
+
+        Reset and en low clear both at once, and the slicer is then off.
+        """
         while True:
             await signal.value_change
-            if int(self.dut.rst_n.value) == 1 and int(self.dut.clk.value) == selected:
+            if int(self.dut.rst_n.value) == 1 and int(self.dut.en.value) == 1 and int(self.dut.clk.value) == selected:
                 self.error(f"{name} moved while the slicer clock selects it")
+
+    async def stop_ref(self, level):
+        """REF stops at the given level once it next reaches it."""
+        self.stopped.clear()
+        self.stop_level = level
+        await self.stopped.wait()
+
+    def restart_ref(self):
+        self.stop_level = None
+        self.resume.set()
 
     # stimulus
     async def cycles(self, count):
@@ -154,7 +184,7 @@ class Bench:
         await FallingEdge(self.dut.clk)
         await Timer(37, "ns")
         self.dut.en.value = 1
-        await self.cycles(14)
+        await self.cycles(WAKE_CYCLES)
 
     async def power_down(self):
         await FallingEdge(self.dut.clk)
@@ -170,15 +200,24 @@ class Bench:
                              tone_reaches_filter)
         return f_ref
 
-    async def search(self, starts_at=(), abort_at=None):
-        """One search from a start pulse, with more start pulses or en dropped at given busy cycles."""
+    async def search(self, starts_at=(), abort_at=None, start_offset_ps=None):
+        """One search from a start pulse, with more start pulses or en dropped at given busy cycles.
+
+        With start_offset_ps, start rises that far from a REF rising edge (negative before it) and
+        is held until busy rises.
+        """
         dut = self.dut
         await self.cycles(4)
         first = len(self.evaluations)
         await FallingEdge(dut.clk)
-        dut.start.value = 1
-        await FallingEdge(dut.clk)
-        dut.start.value = 0
+        self.start_edge_ps = cocotb.utils.get_sim_time("ps") + self.half_ps
+        if start_offset_ps is None:
+            dut.start.value = 1
+            await FallingEdge(dut.clk)
+            dut.start.value = 0
+        else:
+            await Timer(self.half_ps + start_offset_ps, "ps")
+            dut.start.value = 1
 
         waited = 0
         while True:
@@ -187,8 +226,11 @@ class Bench:
             if int(dut.busy.value) == 1:
                 break
             waited += 1
-            if waited > 3:
+            if waited > 4:
+                await FallingEdge(dut.clk)
+                dut.start.value = 0
                 return None
+        taken_ps = cocotb.utils.get_sim_time("ps")
 
         trace = []
         while True:
@@ -212,7 +254,14 @@ class Bench:
         if state is None:
             return None
         return Result(state["code"], state["trim"], state["range_err"], state["done"], len(trace), trace,
-                      self.evaluations[first:])
+                      self.evaluations[first:], taken_ps)
+
+    def now(self):
+        """The outputs as a Result of no search cycles, or None where one is unknown."""
+        state = self.read()
+        if state is None:
+            return None
+        return Result(state["code"], state["trim"], state["range_err"], state["done"], 0, [], [], 0)
 
     # checks
     def describe(self, result):
@@ -263,6 +312,23 @@ def search_problems(bench, result, accepted, range_expected):
     ]
 
 
+def lock_case(bench, name, result, f_ref, extra=()):
+    """A search that must lock: a lock one code outside the accepted pair that the residual offset
+    at the Q 5 steps explains is a listed miss."""
+    accepted, outside = zero_phase_codes(bench.filter.lock_samples(f_ref))
+    problems = search_problems(bench, result, accepted, False) + list(extra)
+    if outside:
+        problems.append("the model puts this reference outside the range")
+    verdict = "FAIL"
+    if result is not None and result.code not in accepted and sum(map(bool, problems)) == 1:
+        residual = bench.slicer.residual_v(search_trim(result.trim))
+        samples = bench.filter.lock_samples(f_ref)
+        if result.code in tolerance_codes(samples, accepted, residual, bench.filter.noise(5)):
+            problems.append("the offset left at the Q 5 steps moves the crossing by a code")
+            verdict = "MISS"
+    return bench.case(name, problems, result, verdict)
+
+
 @cocotb.test()
 async def lock_across_range(dut):
     """Final code against the model's zero-phase code at Q 5, over the tuning range and several parts."""
@@ -270,50 +336,58 @@ async def lock_across_range(dut):
     for f_mhz in LOCK_REFERENCES_MHZ:
         for part in PARTS:
             f_ref = bench.part(part, f_mhz * 1e6, f"{f_mhz} MHz part {part}")
-            accepted, outside = zero_phase_codes(bench.filter.lock_samples(f_ref))
             result = await bench.search()
-            problems = search_problems(bench, result, accepted, False)
-            if outside:
-                problems.append("the model puts this reference outside the range")
-            verdict = "FAIL"
-            if result is not None and result.code not in accepted and sum(map(bool, problems)) == 1:
-                residual = bench.slicer.residual_v(search_trim(result.trim))
-                samples = bench.filter.lock_samples(f_ref)
-                if result.code in tolerance_codes(samples, accepted, residual, bench.filter.noise(5)):
-                    problems.append("the offset left at the Q 5 steps moves the crossing by a code")
-                    verdict = "MISS"
-            bench.case(f"{f_mhz} MHz part {part}", problems, result, verdict)
+            lock_case(bench, f"{f_mhz} MHz part {part}", result, f_ref)
     bench.finish()
 
 
 @cocotb.test()
 async def outside_range(dut):
-    """A reference outside the tuning range flags the range and leaves the code at the end stop."""
+    """A reference outside the tuning range flags the range. A search that saw the tone ends at the end
+    stop; below the range every trial reads the residual offset, and a part whose residual reads lag
+    sees no tone and keeps the code and trim held before."""
     bench = await Bench.start(dut, "outside_range")
     for f_mhz in OUTSIDE_REFERENCES_MHZ:
         for part in PARTS:
             f_ref = bench.part(part, f_mhz * 1e6, f"{f_mhz} MHz part {part}")
             accepted, outside = zero_phase_codes(bench.filter.lock_samples(f_ref))
+            held = bench.read()
             result = await bench.search()
+            name = f"{f_mhz} MHz part {part}"
             problems = search_problems(bench, result, accepted, True)
+            if any(problems) and result is not None and held is not None \
+                    and (result.code, result.trim) == (held["code"], held["trim"]):
+                name += ", no tone seen, held code kept"
+                problems = [None if result.done else "done low", None if result.range_err else "range_err low"]
             if not outside:
                 problems.append(f"the model puts this reference inside the range, at {sorted(accepted)}")
-            bench.case(f"{f_mhz} MHz part {part}", problems, result)
+            bench.case(name, problems, result)
     bench.finish()
+
+
+def held_problems(now, held, what):
+    """The code and trim held before, after a search or a wake-up that must not overwrite them."""
+    if now is None or held is None:
+        return ["an output was unknown or no search"]
+    if (now.code, now.trim) != (held.code, held.trim):
+        return [f"code {now.code} trim {now.trim:05b} {what}, held {held.code} {held.trim:05b}"]
+    return []
 
 
 @cocotb.test()
 async def missing_tone(dut):
-    """With no tone at the filter's input the search must flag the range."""
+    """With no tone at the filter's input the search must flag the range and keep the code and trim held."""
     bench = await Bench.start(dut, "missing_tone")
     for f_mhz in (2, 5):
         for part in PARTS:
+            bench.part(part, 1.5 * f_mhz * 1e6, f"{f_mhz} MHz part {part} held")
+            held = await bench.search()
             bench.part(part, f_mhz * 1e6, f"{f_mhz} MHz part {part}", tone_reaches_filter=False)
             result = await bench.search()
             problems = ["the search did not start or an output was unknown"] if result is None else [
                 None if result.done else "done low",
                 None if result.range_err else "range_err low",
-                bench.trim_fault(result),
+                *held_problems(result, held, "after the search"),
             ]
             bench.case(f"{f_mhz} MHz part {part}", problems, result)
     bench.finish()
@@ -379,42 +453,52 @@ async def start_during_search(dut):
     bench.finish()
 
 
+async def busy_edge(bench, limit):
+    """The REF rising edge, counted from 1 after the call, at which busy is first high, or None."""
+    for edge in range(1, limit + 1):
+        await RisingEdge(bench.dut.clk)
+        await ReadOnly()
+        if int(bench.dut.busy.value) == 1:
+            return edge
+    return None
+
+
 @cocotb.test()
 async def start_before_ready(dut):
-    """A start within 8 REF cycles of en rising is ignored, and one after the wake-up count is taken."""
+    """A start is taken at the 20th REF rising edge after en rises at the earliest.
+
+    A one-cycle pulse sampled at edge d + 1 after en rises reaches the end of the synchroniser at
+    edge d + 2, so pulses up to d = 16 are gone by edge 20 and ignored, and d = 17 is taken there.
+    """
     bench = await Bench.start(dut, "start_before_ready")
     f_ref = bench.part(4, 5e6, "held")
     accepted, _ = zero_phase_codes(bench.filter.lock_samples(f_ref))
     held = await bench.search()
     bench.case("search before", search_problems(bench, held, accepted, False), held)
 
-    for delay in range(1, 9):
+    for delay in range(1, READY_EDGE - 2):
         await bench.power_down()
         await FallingEdge(dut.clk)
         await Timer(29, "ns")
         dut.en.value = 1
+        f_ref = bench.part(4, 7e6, f"after wake-up {delay}")
         await bench.cycles(delay)
         await FallingEdge(dut.clk)
         dut.start.value = 1
         await FallingEdge(dut.clk)
         dut.start.value = 0
-        taken = False
-        for _ in range(20):
+        taken = await busy_edge(bench, READY_EDGE + 4 - delay - 1)
+        if delay < READY_EDGE - 3:
+            problems = [] if taken is None else [f"busy rose at edge {delay + 1 + taken} after en rose"]
+            bench.case(f"start {delay} cycles after en rose", problems, held)
+            continue
+        problems = [] if taken is not None and delay + 1 + taken == READY_EDGE else [
+            f"busy at edge {None if taken is None else delay + 1 + taken} after en rose, {READY_EDGE} expected"]
+        while int(dut.busy.value) == 1:
             await RisingEdge(dut.clk)
             await ReadOnly()
-            taken |= int(dut.busy.value) == 1
-        problems = ["busy rose"] if taken else []
-        bench.case(f"start {delay} cycles after en rose", problems, None if taken else held)
-
-    await bench.power_down()
-    await FallingEdge(dut.clk)
-    await Timer(29, "ns")
-    dut.en.value = 1
-    await bench.cycles(8)
-    f_ref = bench.part(4, 7e6, "after wake-up")
-    accepted, _ = zero_phase_codes(bench.filter.lock_samples(f_ref))
-    result = await bench.search()
-    bench.case("start 12 cycles after en rose", search_problems(bench, result, accepted, False), result)
+        lock_case(bench, f"start {delay} cycles after en rose", bench.now(), f_ref, problems)
+        await FallingEdge(dut.clk)
     bench.finish()
 
 
@@ -444,4 +528,157 @@ async def q_code_after_search(dut):
                                 f"done {state['done']}")
         bench.case(f"q_code {value}", problems, held)
         await FallingEdge(dut.clk)
+    bench.finish()
+
+
+async def stop_and_wake(bench, level, held, name):
+    """en falls while REF is stopped at the given level, REF restarts, en rises, and nothing runs."""
+    dut = bench.dut
+    problems = []
+    await bench.stop_ref(level)
+    await Timer(700, "ns")
+    dut.en.value = 0
+    await Timer(1, "ns")
+    await ReadOnly()
+    state = bench.read()
+    if state is None:
+        problems.append("an output was unknown with en low")
+    elif held is not None:
+        if (state["code"], state["trim"]) != (held.code, held.trim):
+            problems.append(f"code {state['code']} trim {state['trim']:05b} at once after en fell")
+        if state["busy"] or state["tone"] or state["sen"] or state["sfall"]:
+            problems.append("busy, tone, sen or sfall high at once after en fell")
+    await Timer(20, "us")
+    bench.restart_ref()
+    await bench.cycles(10)
+    await FallingEdge(dut.clk)
+    await Timer(37, "ns")
+    dut.en.value = 1
+    taken = await busy_edge(bench, 3 * READY_EDGE)
+    if taken is not None:
+        problems.append(f"busy rose at edge {taken} after en rose")
+    now = bench.now()
+    problems += held_problems(now, held, "after the wake-up")
+    bench.case(name, problems, now)
+
+
+@cocotb.test()
+async def ref_stopped_across_en(dut):
+    """REF stops high or low, then en falls in a search or while idle: the outputs take the held code and
+    trim at once, nothing resumes on wake-up, and a later search locks."""
+    bench = await Bench.start(dut, "ref_stopped_across_en")
+    f_ref = bench.part(2, 4e6, "held")
+    held = await bench.search()
+    lock_case(bench, "search before", held, f_ref)
+
+    for level in (1, 0):
+        for busy_at in (None, 12, 60):
+            what = "idle" if busy_at is None else f"at busy cycle {busy_at}"
+            if busy_at is not None:
+                bench.part(2, 9e6, f"aborted {level} {busy_at}")
+                await FallingEdge(dut.clk)
+                dut.start.value = 1
+                await FallingEdge(dut.clk)
+                dut.start.value = 0
+                await bench.cycles(2 + busy_at)
+            await stop_and_wake(bench, level, held, f"REF stopped {'high' if level else 'low'} {what}")
+
+            f_ref = bench.part(2, 6e6, f"after {level} {busy_at}")
+            result = await bench.search()
+            lock_case(bench, f"search after REF stopped {'high' if level else 'low'} {what}", result, f_ref)
+            held = result
+    bench.finish()
+
+
+@cocotb.test()
+async def start_held_across_power_down(dut):
+    """en falls, REF stops half a cycle later, and start is high on wake-up. A start held since before
+    the power-down has had its search and starts nothing; one raised during it is taken at edge 20."""
+    bench = await Bench.start(dut, "start_held_across_power_down")
+    f_ref = bench.part(6, 3e6, "held")
+    await FallingEdge(dut.clk)
+    dut.start.value = 1
+    await busy_edge(bench, 4)
+    while int(dut.busy.value) == 1:
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+    held = bench.now()
+    lock_case(bench, "search with start held", held, f_ref)
+
+    for raised_in_power_down in (False, True):
+        f_ref = bench.part(6, 8e6, f"wake-up {raised_in_power_down}")
+        await FallingEdge(dut.clk)
+        if raised_in_power_down:
+            dut.start.value = 0
+            await bench.cycles(4)
+        await RisingEdge(dut.clk)
+        await Timer(37, "ns")
+        dut.en.value = 0
+        await bench.stop_ref(0)
+        await Timer(5, "us")
+        dut.start.value = 1
+        await Timer(15, "us")
+        bench.restart_ref()
+        await bench.cycles(5)
+        await FallingEdge(dut.clk)
+        await Timer(41, "ns")
+        dut.en.value = 1
+        taken = await busy_edge(bench, 3 * READY_EDGE)
+        if not raised_in_power_down:
+            now = bench.now()
+            problems = [] if taken is None else [f"busy rose at edge {taken} after en rose"]
+            problems += held_problems(now, held, "after the wake-up")
+            bench.case("start held since before the power-down", problems, now)
+            continue
+        problems = [] if taken == READY_EDGE else [f"busy at edge {taken} after en rose, {READY_EDGE} expected"]
+        while int(dut.busy.value) == 1:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+        lock_case(bench, "start raised in power-down with REF stopped", bench.now(), f_ref, problems)
+    await FallingEdge(dut.clk)
+    dut.start.value = 0
+    bench.finish()
+
+
+@cocotb.test()
+async def tone_less_after_good(dut):
+    """A search that sees no tone after one that locked keeps its code and trim, with range_err and done high."""
+    bench = await Bench.start(dut, "tone_less_after_good")
+    for f_mhz, part in ((2, 1), (5, 6), (9, 7)):
+        f_ref = bench.part(part, f_mhz * 1e6, f"{f_mhz} MHz part {part} good")
+        held = await bench.search()
+        lock_case(bench, f"{f_mhz} MHz part {part} good", held, f_ref)
+        bench.part(part, f_mhz * 1e6, f"{f_mhz} MHz part {part} tone-less", tone_reaches_filter=False)
+        result = await bench.search()
+        problems = ["the search did not start or an output was unknown"] if result is None else [
+            None if result.done else "done low",
+            None if result.range_err else "range_err low",
+            *held_problems(result, held, "after the tone-less search"),
+        ]
+        bench.case(f"{f_mhz} MHz part {part} tone-less", problems, result)
+    bench.finish()
+
+
+@cocotb.test()
+async def start_across_ref_edge(dut):
+    """start rising at 0.25 ns steps from 2 ns before to 2 ns after a REF rising edge starts one search,
+    two edges after that REF edge when it rose before it and three when after it, with the same trials,
+    decisions and result each time. The RTL has no metastability, so only the logic's part is run."""
+    bench = await Bench.start(dut, "start_across_ref_edge")
+    plain = None
+    for step in range(-8, 9):
+        offset_ps = 250 * step
+        f_ref = bench.part(8, 6e6, "across the edge")
+        result = await bench.search(start_offset_ps=offset_ps)
+        problems = []
+        if result is not None:
+            edges = round((result.taken_ps - bench.start_edge_ps) / (2 * bench.half_ps))
+            allowed = {2} if offset_ps < 0 else {3} if offset_ps > 0 else {2, 3}
+            if edges not in allowed:
+                problems.append(f"busy {edges} edges after the REF edge, {sorted(allowed)} expected")
+            if plain is None:
+                plain = result
+            elif (plain.trace, plain.evaluations) != (result.trace, result.evaluations):
+                problems.append("trials or decisions differ from the first position")
+        lock_case(bench, f"start {offset_ps / 1000:+.2f} ns from REF's edge", result, f_ref, problems)
     bench.finish()

@@ -50,7 +50,18 @@ def test_crossing_bracketed_by_two_codes():
 
 def test_reference_outside_the_range_gives_the_end_stop():
     assert slicer_model.zero_phase_codes(line_samples(0.5)) == ({1}, True)
-    assert slicer_model.zero_phase_codes(line_samples(31.5)) == ({31}, True)
+    assert slicer_model.zero_phase_codes(line_samples(127.5)) == ({127}, True)
+
+
+def test_samples_under_the_floor_carry_no_sign():
+    samples = line_samples(127.5)
+    samples[0] = 0.2 * slicer_model.FLOOR_V
+    assert slicer_model.zero_phase_codes(samples) == ({127}, True)
+    samples = line_samples(60.0)
+    assert samples[59] == 0.0
+    assert slicer_model.zero_phase_codes(samples) == ({59, 60, 61}, False)
+    with pytest.raises(ValueError):
+        slicer_model.zero_phase_codes([0.0] * len(slicer_model.CODES))
 
 
 def test_lead_to_lag_crossing_fails():
