@@ -3,7 +3,10 @@
 Run by signoff as a command bench, in $SIGNOFF_DIR, with the corner's header and netlist.
 """
 
+import bisect
+import cmath
 import json
+import math
 import os
 import re
 import subprocess
@@ -14,12 +17,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from duitune_model import Q_SETTINGS, SLICES, load  # noqa: E402
+from duitune_model import Q_SETTINGS, SLICES, load, slices  # noqa: E402
 from tuning_post import peak_frequency, read_grid  # noqa: E402
 
-COMPARED_CODES = (8, 16, 31)
+# seven-bit codes: 8, 16 and 31 slices, then every unit on
+COMPARED_CODES = (32, 64, 124, 127)
 NOISE_SETTINGS = (1, 2, 5, 10)
-BIAS_CODE = 16
+BIAS_CODE = 64
+# the array's two-port at code 0, 31 slices, the half slice alone and the quarter slice alone
+ARRAY_CODES = {"code0": 0, "code31": 4 * SLICES, "half": 2, "quarter": 1}
 MEASURE_HZ = 5e6
 OP_NODES = {
     "vbn": "xcore.vbn", "vbn_q": "xcore.vbn_q", "vbp_q": "xcore.vbp_q",
@@ -28,7 +34,19 @@ OP_NODES = {
     "n2p": "xcore.n2p", "n2n": "xcore.n2n", "inp": "inp", "inn": "inn",
 }
 SLICE_PINS = " ".join(f"t{n}" for n in range(1, SLICES + 1)) + " th tq"
+# sampling instant: a sine of node 1's tone that slides one turn against a 10 MHz REF
+SAMPLE_REF_HZ = 10e6
+SAMPLE_CYCLES = 240
+SAMPLE_WARMUP = 8
+SAMPLE_FIRST_EDGE = 100.5e-9
+SAMPLE_READ_S = 45e-9
+TONE_AMPLITUDE = 0.03
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def set_code(code):
+    whole, half, quarter = slices(code)
+    return f"alterparam slices={whole}\nalterparam half={half}\nalterparam quarter={quarter}"
 
 
 def header():
@@ -39,19 +57,19 @@ def header():
 def core_deck():
     nodeset = " ".join(f"v({node})=0.6" for node in ("bpp", "bpn", "xcore.n2p", "xcore.n2n", "vcm", "xcore.vdum"))
     op_echo = " ".join(f"{name}=$&v({node})" for name, node in OP_NODES.items())
-    ops = "\n".join(f"""alterparam code={BIAS_CODE}
+    ops = "\n".join(f"""{set_code(BIAS_CODE)}
 alterparam q={q}
 reset
 op
 echo "op q={q} {op_echo}"
 """ for q in Q_SETTINGS)
-    noise = "\n".join(f"""alterparam code={BIAS_CODE}
+    noise = "\n".join(f"""{set_code(BIAS_CODE)}
 alterparam q={q}
 reset
 noise v(bpp,bpn) vinp dec 40 1e6 20e6
 echo "noise q={q} v=$&onoise_total"
 """ for q in NOISE_SETTINGS)
-    peaks = "\n".join(f"""alterparam code={code}
+    peaks = "\n".join(f"""{set_code(code)}
 alterparam q=5
 reset
 op
@@ -77,7 +95,7 @@ wrdata model_core_code{code}.txt h
 .nodeset {nodeset}
 + v(xcore.vbn)=0.26 v(xcore.vbn_q)=0.18 v(xcore.vbp_q)=0.86 v(xcore.vbn_cmfb)=0.26
 + v(xcore.vbp_cm1)=0.75 v(xcore.vbp_cm2)=0.75
-.param code={BIAS_CODE} q=5
+.param slices={BIAS_CODE >> 2} half=0 quarter=0 q=5
 
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
@@ -88,7 +106,7 @@ rinp inpx inp 5k
 rinn innx inn 5k
 xcontrol vddd en qsel1 qsel2 qsel3 qsel5 qsel10 ref sen sfall trim4 trim3 trim2 trim1 trim0
 + vddd 0 control_drivers q={{q}} level={{vddd}}
-xcode {SLICE_PINS} vddd 0 code_drivers slices={{code}} level={{vddd}}
+xcode {SLICE_PINS} vddd 0 code_drivers slices={{slices}} half={{half}} quarter={{quarter}} level={{vddd}}
 xcore vdda vddd 0 inp inn bpp bpn ref en {SLICE_PINS}
 + qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
 xnext bpp bpn vdda 0 next_stage
@@ -113,7 +131,7 @@ def noise_deck(core):
 
 
 def array_cases(op):
-    """Bias and port voltages of each array as the biquad connects it, at the code-16 operating point."""
+    """Bias and port voltages of each array as the biquad connects it, at the operating point of 16 slices."""
     out = {q: op[q] for q in Q_SETTINGS}
     typical = op[5]
     node1 = (typical["bpp"] + typical["bpn"]) / 2
@@ -145,15 +163,15 @@ def two_port_control(tag):
 def array_deck(cases):
     control = []
     for name, case in cases.items():
-        for code in (0, SLICES):
+        for setting, code in ARRAY_CODES.items():
             control.append("\n".join(f"alterparam {key}={value:.6g}" for key, value in case.items()))
-            control.append(f"alterparam code={code}")
-            control.append(two_port_control(f"{name}_c{code}"))
+            control.append(set_code(code))
+            control.append(two_port_control(f"{name}_{setting}"))
     control = "\n".join(control)
     return f"""* model bench: the extracted array as a differential two-port
 {header()}.include {ROOT}/benches/code_lines.spice
 .option rshunt=1e12 klu noopiter
-.param code=0 vbn=0.26 vbp=0.75 vin=0.6 vout=0.6 vdum=0.6 ain=0 aout=0
+.param slices=0 half=0 quarter=0 vbn=0.26 vbp=0.75 vin=0.6 vout=0.6 vdum=0.6 ain=0 aout=0
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vbn vbn 0 {{vbn}}
@@ -163,7 +181,7 @@ vip ip 0 dc {{vin}} ac {{ain}}
 vin in 0 dc {{vin}} ac {{-ain}}
 vop op 0 dc {{vout}} ac {{aout}}
 von on 0 dc {{vout}} ac {{-aout}}
-xcode {SLICE_PINS} vddd 0 code_drivers slices={{code}} level={{vddd}}
+xcode {SLICE_PINS} vddd 0 code_drivers slices={{slices}} half={{half}} quarter={{quarter}} level={{vddd}}
 xa ip in op on {SLICE_PINS} vbn vbp vdum vdda 0 gm_array
 
 .control
@@ -236,6 +254,167 @@ set num_threads=1
 """
 
 
+def node1_source(corner, f_ref=SAMPLE_REF_HZ):
+    """Node 1 as the slicer sees it at the code nearest f_ref, Q 5: a resistance and capacitance a side.
+
+    The resistance is the node's at f_ref, where the tank's susceptance nearly cancels. The
+    capacitance is the node's own, which is what the slicer's kickback meets within its edges.
+    """
+    code = corner.code_nearest(f_ref)
+    (y11, y12, y21, y22), _ = corner.node_matrix(code, 5)
+    s = 2j * math.pi * f_ref
+    impedance = y22.at(s) / (y11.at(s) * y22.at(s) - y12.at(s) * y21.at(s))
+    resistance = 1 / (2 * (1 / impedance).real)
+    amplitude = TONE_AMPLITUDE * abs(corner.tone_response(code, 5, f_ref))
+    return code, resistance, 2 * y11.c, amplitude
+
+
+def sampling_deck(resistance, capacitance, amplitude, trims):
+    """The slicer, clocked as in the core, on a sine that slides a whole turn against REF at each trim."""
+    period = 1 / SAMPLE_REF_HZ
+    tone_hz = SAMPLE_REF_HZ * (1 + 1 / SAMPLE_CYCLES)
+    stop = (SAMPLE_WARMUP + SAMPLE_CYCLES + 1) * period + SAMPLE_FIRST_EDGE
+    # the source leads by the rc of the node, so node 1 starts the turn at about a quarter
+    lead = math.degrees(math.atan(2 * math.pi * tone_hz * resistance * capacitance))
+    source = amplitude * abs(1 + 2j * math.pi * tone_hz * resistance * capacitance)
+    start = (90 + lead - 360 * tone_hz * (SAMPLE_FIRST_EDGE + SAMPLE_WARMUP * period)) % 360
+    runs = []
+    for trim in trims:
+        bits = "\n".join(f"alterparam t{bit}={trim >> bit & 1}" for bit in range(5))
+        runs.append(f"""{bits}
+reset
+tran 0.2n {stop:.6g} 0 1n
+wrdata model_sampling_trim{trim}.txt v(ref) v(dec) v(inp) v(inn)
+destroy all""")
+    runs = "\n".join(runs)
+    return f"""* model bench: the slicer's sampling instant against a sine that slides against REF
+{header()}.option rshunt=1e12
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+
+* reference as in the loop deck, gated into the slicer clock as in the core
+vrefs refsource 0 pulse(0 {{vddd}} {SAMPLE_FIRST_EDGE - 0.5e-9:.6g} 1n 1n {period / 2 - 1e-9:.6g} {period:.6g})
+rref refsource ref 200
+cref ref 0 50f
+vhigh high 0 {{vddd}}
+xbsen sen high vddd 0 sg13g2_buf_1
+xbsfall sfall 0 vddd 0 sg13g2_buf_1
+xclk sclk sfall sen ref vddd 0 sg13g2_mux2_1
+
+* node 1 from its source impedance
+vcm cm 0 {{vdd/2}}
+vsp srcp cm sin(0 {source / 2:.6g} {tone_hz:.9g} 0 0 {start:.6f})
+esn srcn cm srcp cm -1
+rp srcp inp {resistance:.6g}
+rn srcn inn {resistance:.6g}
+cp inp 0 {capacitance:.6g}
+cn inn 0 {capacitance:.6g}
+
+* trim through kit buffers, dec into a logic input
+.param t4=0 t3=0 t2=0 t1=0 t0=0
+vtr4 tr4 0 {{vddd*t4}}
+vtr3 tr3 0 {{vddd*t3}}
+vtr2 tr2 0 {{vddd*t2}}
+vtr1 tr1 0 {{vddd*t1}}
+vtr0 tr0 0 {{vddd*t0}}
+xbtr4 trim4 tr4 vddd 0 sg13g2_buf_1
+xbtr3 trim3 tr3 vddd 0 sg13g2_buf_1
+xbtr2 trim2 tr2 vddd 0 sg13g2_buf_1
+xbtr1 trim1 tr1 vddd 0 sg13g2_buf_1
+xbtr0 trim0 tr0 vddd 0 sg13g2_buf_1
+xsl inp inn sclk trim4 trim3 trim2 trim1 trim0 dec vdda 0 slicer
+xload decout dec vddd 0 sg13g2_buf_1
+.ic v(dec)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{runs}
+.endc
+.end
+"""
+
+
+def read_table(path, columns):
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != columns:
+        raise ValueError(f"{path}: columns {lines[0].split() if lines else None}, expected {columns}")
+    rows = [[float(field) for field in line.split()] for line in lines[1:] if line.strip()]
+    if any(len(row) != len(columns) for row in rows):
+        raise ValueError(f"{path}: a short row")
+    return list(zip(*rows))
+
+
+def level_at(times, values, t):
+    index = bisect.bisect_left(times, t)
+    if index == 0 or index >= len(times):
+        raise ValueError(f"no point around {t:.4g} s")
+    t0, t1 = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (t - t0) / (t1 - t0)
+
+
+def rising_edges(times, values, threshold):
+    edges = []
+    for index in range(1, len(times)):
+        if values[index - 1] < threshold <= values[index]:
+            t0, t1 = times[index - 1], times[index]
+            edges.append(t0 + (t1 - t0) * (threshold - values[index - 1]) / (values[index] - values[index - 1]))
+    return edges
+
+
+def tone_fit(times, values, frequency, start, stop):
+    """Amplitude and phase of the component a*sin(w t + phase) over [start, stop], by the trapezoid rule."""
+    w = 2 * math.pi * frequency
+    total = 0j
+    for index in range(1, len(times)):
+        t0, t1 = times[index - 1], times[index]
+        if t1 <= start or t0 >= stop:
+            continue
+        a, b = max(t0, start), min(t1, stop)
+        va, vb = level_at(times, values, a), level_at(times, values, b)
+        total += (b - a) / 2 * (va * cmath.exp(-1j * w * a) + vb * cmath.exp(-1j * w * b))
+    phasor = 2 * total / (stop - start)
+    # v = Re(phasor e^{jwt}) = |phasor| sin(w t + angle + pi/2)
+    return abs(phasor), cmath.phase(phasor) + math.pi / 2
+
+
+def sampling_instant(path, vddd, vdd):
+    """Delay of the effective sampling instant after REF's rising edge, the tone at the slicer and
+    the slicer's offset, from the decisions' flips in both directions over one turn."""
+    times, ref, dec, inp, inn = read_table(path, ["time", "v(ref)", "v(dec)", "v(inp)", "v(inn)"])
+    node = [p - n for p, n in zip(inp, inn)]
+    edges = rising_edges(times, ref, vddd / 2)
+    if len(edges) < SAMPLE_WARMUP + SAMPLE_CYCLES + 1:
+        raise ValueError(f"{path}: {len(edges)} REF edges, expected {SAMPLE_WARMUP + SAMPLE_CYCLES + 1}")
+    edges = edges[SAMPLE_WARMUP:SAMPLE_WARMUP + SAMPLE_CYCLES + 1]
+    tone_hz = SAMPLE_REF_HZ * (1 + 1 / SAMPLE_CYCLES)
+    amplitude, phase = tone_fit(times, node, tone_hz, edges[0], edges[0] + SAMPLE_CYCLES / SAMPLE_REF_HZ)
+    angles = [2 * math.pi * tone_hz * t + phase for t in edges]
+    # dec is read just before REF falls, while the latch holds the evaluation of that edge
+    highs = [level_at(times, dec, t + SAMPLE_READ_S) > vdd / 2 for t in edges]
+
+    # the polarity of dec comes from the edges where the sampled tone is clearly positive
+    positive = [high for high, angle in zip(highs, angles) if math.sin(angle) > 0.7]
+    if not positive or 0 < sum(positive) < len(positive):
+        raise ValueError(f"{path}: dec does not follow the tone where it is clearly positive")
+    reads_positive = [high == positive[0] for high in highs]
+
+    ups, downs = [], []
+    for k in range(1, len(edges)):
+        if reads_positive[k] != reads_positive[k - 1]:
+            middle = cmath.exp(1j * angles[k - 1]) + cmath.exp(1j * angles[k])
+            (ups if reads_positive[k] else downs).append(middle / abs(middle))
+    if len(ups) != 1 or len(downs) != 1:
+        raise ValueError(f"{path}: {len(ups)} upward and {len(downs)} downward flips in one turn, expected one each")
+
+    # an up flip is where the sampled phase passes 0 and a down flip where it passes pi; an offset
+    # moves them apart by the same angle, so their mean cancels it
+    late = -cmath.phase(ups[0] - downs[0])
+    spread = cmath.phase(downs[0] / ups[0] * -1) / 2
+    return late / (2 * math.pi * tone_hz), amplitude, amplitude * math.sin(spread)
+
+
 def simulate(folder, name, deck):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
@@ -278,14 +457,14 @@ def differential(currents, positive, negative):
 
 
 def two_ports(text, cases):
-    found = tagged(text, "port", 4 * len(cases))
+    found = tagged(text, "port", 2 * len(ARRAY_CODES) * len(cases))
     arrays = {}
     for name in cases:
         record = {}
-        for code in (0, SLICES):
-            by_in = found[(f"{name}_c{code}", "in")]
-            by_out = found[(f"{name}_c{code}", "out")]
-            record[f"code{code}"] = {
+        for setting in ARRAY_CODES:
+            by_in = found[(f"{name}_{setting}", "in")]
+            by_out = found[(f"{name}_{setting}", "out")]
+            record[setting] = {
                 "y11": differential(by_in, "vip", "vin"), "y21": differential(by_in, "vop", "von"),
                 "y12": differential(by_out, "vip", "vin"), "y22": differential(by_out, "vop", "von"),
             }
@@ -318,6 +497,7 @@ def main(folder):
         "gm3": arrays["gm3"], "gm4": arrays["gm4"],
         "node1": node1, "node2": node2,
         "noise_v": {str(q): v for q, v in noise.items()},
+        "sample_delay_s": 0.0,
         "operating_point": {str(q): values for q, values in op.items()},
         "transistor_f0_hz": {str(code): f for code, f in transistors.items()},
     }
@@ -340,8 +520,8 @@ def main(folder):
         print(f"q_set{q} = {corner.quality(code5, q):.3f}")
     print(f"q10 = {corner.quality(code5, 10):.3f}")
     print(f"gu_us = {-corner.gm3.gu * 1e6:.4f}")
-    print(f"c1_side_pf = {2 * corner.node_matrix(16, 5)[0][0].c * 1e12:.4f}")
-    print(f"c2_side_pf = {2 * corner.node_matrix(16, 5)[0][3].c * 1e12:.4f}")
+    print(f"c1_side_pf = {2 * corner.node_matrix(BIAS_CODE, 5)[0][0].c * 1e12:.4f}")
+    print(f"c2_side_pf = {2 * corner.node_matrix(BIAS_CODE, 5)[0][3].c * 1e12:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,11 @@
 """Small-signal and decision model of the Duitune filter.
 
 The two integrating nodes are solved as a differential two-node circuit. Each array is a
-differential two-port whose admittances are a conductance and a capacitance, and each is linear in
-the number of enabled slices, so the residual capacitance that switching leaves and the output
-conductance of enabled and disabled slices both follow the code. With node 1 the bandpass output
+differential two-port whose admittances are a conductance and a capacitance. The seven-bit code
+enables code[6:2] whole slices, the half slice with code[1] and the quarter slice with code[0], and
+each array is the sum of its admittances at code 0 and the measured step of every enabled unit,
+so the residual capacitance that switching leaves and the output conductance of enabled and
+disabled slices both follow the code. With node 1 the bandpass output
 and node 2 the gyrator node,
 
     f0 = sqrt(gm3 gm4 + G1 G2) / (2 pi sqrt(C1 C2))        ~ N gu / (2 pi sqrt(C1 C2))
@@ -18,13 +20,15 @@ import cmath
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from tuning_post import peak_frequency, quality_factor  # noqa: E402
 
 SLICES = 31
+TOP_CODE = 127
+CODES = range(1, TOP_CODE + 1)
 SOURCE_OHM = 5e3
 Q_SETTINGS = (1, 2, 3, 5, 10)
 QSEL_SETTING = {0b00001: 1, 0b00010: 2, 0b00100: 3, 0b01000: 5, 0b10000: 10}
@@ -61,19 +65,29 @@ class TwoPort:
         return TwoPort(self.y11.scaled(k), self.y12.scaled(k), self.y21.scaled(k), self.y22.scaled(k))
 
 
+def slices(code):
+    """Whole, half and quarter slices that a seven-bit code enables."""
+    return code >> 2, (code >> 1) & 1, code & 1
+
+
 @dataclass(frozen=True)
 class Array:
-    """An array at code 0 (every slice on its dummy) and the step that each enabled slice adds."""
+    """An array at code 0 (every slice on its dummy) and what a whole, the half and the quarter slice add."""
 
     off: TwoPort
     step: TwoPort
+    half_step: TwoPort
+    quarter_step: TwoPort
 
     @classmethod
-    def from_codes(cls, at_zero, at_full):
-        return cls(at_zero, (at_full + at_zero.scaled(-1)).scaled(1 / SLICES))
+    def from_codes(cls, at_zero, at_full, half, quarter):
+        less = at_zero.scaled(-1)
+        return cls(at_zero, (at_full + less).scaled(1 / SLICES), half + less, quarter + less)
 
     def at(self, code):
-        return self.off + self.step.scaled(code)
+        whole, half, quarter = slices(code)
+        return (self.off + self.step.scaled(whole) + self.half_step.scaled(half)
+                + self.quarter_step.scaled(quarter))
 
     @property
     def gu(self):
@@ -105,6 +119,13 @@ class Corner:
     node1: Admittance
     node2: Admittance
     noise_v: dict
+    sample_delay_s: float
+    memo: dict = field(default_factory=dict, compare=False, repr=False)
+
+    def remembered(self, key, compute):
+        if key not in self.memo:
+            self.memo[key] = compute()
+        return self.memo[key]
 
     def node_matrix(self, code, q):
         """Admittances of nodes 1 and 2, and the transadmittance from the input into node 1.
@@ -151,25 +172,30 @@ class Corner:
 
     def f0(self, code, q=5):
         """Peak of |H|: a wide grid around the estimate finds the largest sample, a fine one refines it."""
+        return self.remembered(("f0", code, q), lambda: self._f0(code, q))
+
+    def _f0(self, code, q):
         frequencies, magnitudes = self.grid(code, q, span=1.0, points=201)
         top = frequencies[max(range(len(magnitudes)), key=magnitudes.__getitem__)]
         fine = [top * math.exp(0.03 * (2 * k / 60 - 1)) for k in range(61)]
         return peak_frequency(fine, [abs(self.response(code, q, f)) for f in fine])
 
     def quality(self, code, q):
-        return quality_factor(*self.grid(code, q, span=1.5, points=601))
+        return self.remembered(("quality", code, q),
+                               lambda: quality_factor(*self.grid(code, q, span=1.5, points=601)))
 
     def centre_gain(self, code, q):
         return abs(self.response(code, q, self.f0(code, q)))
 
     def code_nearest(self, frequency):
-        """f0 is near proportional to the code, so the code is placed from f0(31) and its neighbours compared."""
-        guess = min(max(round(SLICES * frequency / self.f0(SLICES)), 1), SLICES)
-        candidates = range(max(guess - 1, 1), min(guess + 1, SLICES) + 1)
+        """f0 is near proportional to the code, so the code is placed from f0 at the top code and its neighbours compared."""
+        guess = min(max(round(TOP_CODE * frequency / self.f0(TOP_CODE)), 1), TOP_CODE)
+        candidates = range(max(guess - 3, 1), min(guess + 3, TOP_CODE) + 1)
         return min(candidates, key=lambda code: abs(self.f0(code) - frequency))
 
     def edge_sample(self, code, q, f_ref, amplitude, phase=0.0, harmonics=(), source_ohm=SOURCE_OHM):
-        """Slicer input at REF's rising edge in the steady state, for a tone amplitude*sin(w t + phase).
+        """Slicer input at its sampling instant, sample_delay_s after REF's rising edge, in the steady
+        state, for a tone amplitude*sin(w t + phase).
 
         harmonics lists (order, amplitude relative to the fundamental, phase) of the tone's other
         components. The tone comes through source_ohm a side.
@@ -177,7 +203,8 @@ class Corner:
         total = 0.0
         for order, relative, angle in ((1, 1.0, phase), *harmonics):
             h = self.tone_response(code, q, order * f_ref, source_ohm)
-            total += amplitude * relative * abs(h) * math.sin(angle + cmath.phase(h))
+            late = 2 * math.pi * order * f_ref * self.sample_delay_s
+            total += amplitude * relative * abs(h) * math.sin(angle + cmath.phase(h) + late)
         return total
 
     def settling(self, code, q, cycles, f_ref):
@@ -190,7 +217,7 @@ def two_port(record):
 
 
 def array(record):
-    return Array.from_codes(two_port(record["code0"]), two_port(record["code31"]))
+    return Array.from_codes(*(two_port(record[name]) for name in ("code0", "code31", "half", "quarter")))
 
 
 def load(path):
@@ -205,6 +232,7 @@ def load(path):
         node1=Admittance(*map(float, record["node1"])),
         node2=Admittance(*map(float, record["node2"])),
         noise_v={int(q): float(v) for q, v in record["noise_v"].items()},
+        sample_delay_s=float(record["sample_delay_s"]),
     )
 
 

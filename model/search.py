@@ -15,16 +15,25 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from duitune_model import Q_SETTINGS, Slicer, load
+from duitune_model import CODES, Q_SETTINGS, TOP_CODE, Slicer, load
 
-TRIM_CODE = 16
+TRIM_CODE = 64
 TONE_AMPLITUDE = 0.03
 VOTES = 3
-# (probe bit, Q setting, settling wait) of each step of the code search
-CODE_STEPS = ((16, 1, 3), (8, 2, 4), (4, 2, 4), (2, 5, 8), (1, 5, 8))
+# (probe bit, Q setting, settling wait) of the upper bits
+UPPER_STEPS = ((64, 1, 3), (32, 2, 4), (16, 2, 4))
+# the steps at Q 5 search five bits again from 16 codes below the upper bits' result
+WINDOW_BELOW = 16
+WINDOW_PROBES = (16, 8, 4, 2, 1)
+FINE_Q, FINE_WAIT = 5, 8
 TRIM_SIGN_WAIT = 3
 TRIM_BIT_WAIT = 1
-REPAIR_Q, REPAIR_WAIT = 5, 8
+
+REFERENCES = (2e6, 5e6, 10e6)
+PARTS = 400
+SEED = 7
+SKEWS_DEG = tuple(range(-40, 45, 5))
+AMPLITUDES = (0.0005, 0.001, 0.0025, 0.005, 0.015, 0.03, 0.045)
 
 
 @dataclass(frozen=True)
@@ -79,27 +88,34 @@ class Part:
         self.tones = tones or Tones(corner, f_ref, tone)
         self.random = random.Random(seed)
         self.previous = 0.0
+        self.votes = 0
 
     def noise(self, q):
         table = self.corner.noise_v
         return table[q] if q in table else table[min(table, key=lambda s: abs(s - q))]
 
-    def trial(self, code, q, wait, trim, tone_on):
-        """Majority of the votes after the settling wait; True where the slicer reads high."""
+    def trial(self, code, q, wait, trim, tone_on, early=True):
+        """Majority of the votes after the settling wait; True where the slicer reads high.
+
+        A code step (early) stops after two votes that agree, as the RTL does; the trim steps take three.
+        """
         steady = self.tones.steady(code, q, tone_on)
         start = self.previous
-        highs = 0
+        votes = []
         for vote in range(VOTES):
             envelope = steady + (start - steady) * self.tones.decay(code, q, wait + vote)
             level = envelope + self.offset_v + self.slicer.trim_v(trim) + self.random.gauss(0, self.noise(q))
-            highs += level > 0
+            votes.append(level > 0)
+            if early and len(votes) == 2 and votes[0] == votes[1]:
+                break
+        self.votes += len(votes)
         self.previous = steady
-        return highs * 2 > VOTES
+        return sum(votes) * 2 > len(votes)
 
     def trim_search(self):
-        trim = (1 << 4) if self.trial(TRIM_CODE, 1, TRIM_SIGN_WAIT, 0, False) else 0
+        trim = (1 << 4) if self.trial(TRIM_CODE, 1, TRIM_SIGN_WAIT, 0, False, early=False) else 0
         for bit in (8, 4, 2, 1):
-            if self.trial(TRIM_CODE, 1, TRIM_BIT_WAIT, trim | bit, False) == bool(trim & 16):
+            if self.trial(TRIM_CODE, 1, TRIM_BIT_WAIT, trim | bit, False, early=False) == bool(trim & 16):
                 trim |= bit
         return trim
 
@@ -108,24 +124,33 @@ class Part:
 
     def search(self, trimmed=True):
         trim = self.trim_search() if trimmed else 0
-        fine = one_step_short(trim)
-        approx = 0
-        for bit, q, wait in CODE_STEPS:
-            trial = approx | bit
-            if not self.trial(trial, q, wait, fine if q == REPAIR_Q else trim, True):
-                approx = trial
-        if approx == 31:
-            return Result(31, trim, True)
+        short = one_step_short(trim)
+
+        upper = 0
+        for bit, q, wait in UPPER_STEPS:
+            if not self.trial(upper | bit, q, wait, trim, True):
+                upper |= bit
+
+        base = max(upper - WINDOW_BELOW, 0)
+        fine = 0
+        for probe in WINDOW_PROBES:
+            if not self.trial(base + (fine | probe), FINE_Q, FINE_WAIT, short, True):
+                fine |= probe
+        approx = base + fine
+        if approx == TOP_CODE:
+            return Result(TOP_CODE, trim, True)
+
+        # repair by one code at Q 5
         one_sided = approx == 0
         approx = max(approx, 1)
         trial = approx + (approx & 1)
-        lead = self.trial(trial, REPAIR_Q, REPAIR_WAIT, fine, True)
+        lead = self.trial(trial, FINE_Q, FINE_WAIT, short, True)
         return Result(trial - lead, trim, one_sided)
 
 
 def zero_phase_code(corner, f_ref, q=5, tone=Tone()):
-    """Highest code whose slicer input at REF's rising edge is not above zero, 0 where none is."""
-    below = [code for code in range(1, 32)
+    """Highest code whose slicer input at its sampling instant is not above zero, 0 where none is."""
+    below = [code for code in CODES
              if corner.edge_sample(code, q, f_ref, tone.amplitude, tone.phase, tone.harmonics) <= 0]
     return max(below, default=0)
 
@@ -155,13 +180,33 @@ def trim_residual_rms(corner, slicer, parts, seed):
 
 
 def in_range(corner, f_ref):
-    return corner.f0(1) <= f_ref <= corner.f0(31)
+    return corner.f0(1) <= f_ref <= corner.f0(TOP_CODE)
 
 
 def lock_error(corner, slicer, f_ref, tone, offset_v=0.0):
     """f0 error of one trimmed part of the given offset, where the tone moves the result."""
     part = Part(corner, slicer, offset_v, f_ref, tone, seed=1)
     return f0_error_pct(corner, part.search().code, f_ref)
+
+
+def reference_grid(corner, low=2e6, high=10e6, divisions=4):
+    """References from low to high that hold every code boundary: just below and above each code's
+    f0 and evenly between neighbouring codes."""
+    f0 = [corner.f0(code) for code in CODES]
+    grid = {low, high}
+    for below, above in zip(f0, f0[1:]):
+        grid.update((below * (1 + 1e-4), above * (1 - 1e-4)))
+        grid.update(below + (above - below) * k / divisions for k in range(1, divisions))
+    return sorted(f for f in grid if low <= f <= high)
+
+
+def lock_range(corner, slicer, references, seed=SEED, tone=Tone()):
+    """(reference, final code, f0 error in %) of a trimmed part without offset at each reference."""
+    found = []
+    for f_ref in references:
+        code = Part(corner, slicer, 0.0, f_ref, tone, seed=seed).search().code
+        found.append((f_ref, code, f0_error_pct(corner, code, f_ref)))
+    return found
 
 
 def read_values(path, row):
@@ -186,13 +231,6 @@ def offset_sigma(by_where):
                 raise ValueError(f"only {samples} slicer offset samples")
             return values[0] * 1e-3, samples
     raise ValueError(f"no sigma of the slicer offset among {list(by_where)}")
-
-
-REFERENCES = (2e6, 5e6, 10e6)
-PARTS = 400
-SEED = 7
-SKEWS_DEG = tuple(range(-40, 45, 5))
-AMPLITUDES = (0.0005, 0.001, 0.0025, 0.005, 0.015, 0.03, 0.045)
 
 
 def load_runs(folder):
