@@ -113,7 +113,7 @@ Cases
      - 0.5, 0.75, 1, 1.5, 2 and 3 to 10 MHz in 1 MHz steps, each with parts 1 to 8
      - done, range_err low, code in the accepted pair, trim residual
    * - outside_range
-     - 0.04, 0.06, 12 and 14 MHz, each with parts 1 to 8
+     - 0.04, 0.06, 18 and 21 MHz, each with parts 1 to 8 (the top code gives 15.5 MHz at tt)
      - done, range_err high, code at the end stop and trim residual, or the held code and trim
    * - missing_tone
      - A search at 3 or 7.5 MHz, then one at 2 or 5 MHz with no tone at the filter, parts 1 to 8

@@ -11,7 +11,7 @@ from search import one_step_short as search_trim
 from slicer_model import Filter, Slicer, part_offset, tolerance_codes, zero_phase_codes
 
 LOCK_REFERENCES_MHZ = (0.5, 0.75, 1, 1.5, 2, 3, 4, 5, 6, 7, 8, 9, 10)
-OUTSIDE_REFERENCES_MHZ = (0.04, 0.06, 12, 14)
+OUTSIDE_REFERENCES_MHZ = (0.04, 0.06, 18, 21)
 PARTS = range(1, 9)
 LATCH_DELAY_PS = 1000
 SEARCH_LIMIT = 200
