@@ -8,7 +8,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl synth flow test-rtl test logic loop layout layout-png crossings crossing-trim loop-mismatch model-search vdum unit clean
+.PHONY: all rtl synth flow test-rtl test logic loop layout layout-png crossings crossing-trim loop-mismatch loop-range model-search vdum unit clean
 .PHONY: curves curves-datasheet curves-power curves-logic-power curves-tuning curves-loop plots
 
 all: rtl synth
@@ -127,6 +127,13 @@ unit:
 	commit=$$($(COMMIT)) && \
 	signoff sim benches/crossings.toml unit --corner tt,slow_cold,fast_hot -j 3 --schematic --out $(BUILD)/unit; \
 	status=$$?; echo $$commit > $(BUILD)/unit/commit; exit $$status
+
+# the whole loop at 2 and 10 MHz at the three corners
+LOOP_RANGE_JOBS ?= 6
+loop-range: rtl layout
+	commit=$$($(COMMIT)) && \
+	signoff sim benches/loop_range.toml loop_2m loop_10m --corner tt,slow_cold,fast_hot -j $(LOOP_RANGE_JOBS) --out $(BUILD)/loop_range; \
+	status=$$?; echo $$commit > $(BUILD)/loop_range/commit; exit $$status
 
 loop-mismatch: rtl layout
 	signoff sim benches/mismatch.toml loop --corner tt --samples 3 -j 3 --out $(BUILD)/loop_mismatch

@@ -13,13 +13,14 @@ vrefs refsource 0 pulse(0 {vddd} 100n 1n 1n 99n 200n)
 rref refsource ref 200
 cref ref 0 50f
 
-* en high throughout, reset until 0.6 us, search started at 3 us, q_code 3. DEC is held low, so
-* every decision points the same way: the search runs its whole length, ends with range_err, and
-* holds its code; the logic's draw once held does not depend on which code it holds.
+* en high throughout, reset until 0.6 us, then start held high, so the search begins once the logic
+* is ready, 20 ref cycles after en; q_code 3. DEC is held low, so every decision points the same
+* way: the search climbs to the top code and ends there with range_err; the logic's draw once held
+* does not depend on which code it holds.
 xben en vddb vddb 0 sg13g2_buf_1
 vrst rsts 0 pwl(0 0 0.6u 0 0.601u {vddd})
 xbrst rst_n rsts vddb 0 sg13g2_buf_1
-vstart starts 0 pwl(0 0 3u 0 3.001u {vddd} 3.3u {vddd} 3.301u 0)
+vstart starts 0 pwl(0 0 0.65u 0 0.651u {vddd})
 xbstart start starts vddb 0 sg13g2_buf_1
 xbdec dec 0 vddb 0 sg13g2_buf_1
 vqh qh 0 {vddd}
@@ -28,12 +29,13 @@ vqh qh 0 {vddd}
 * power bench
 xlogic ref rst_n start en 0 qh qh dec
 + lt31 lt30 lt29 lt28 lt27 lt26 lt25 lt24 lt23 lt22 lt21 lt20 lt19 lt18 lt17 lt16 lt15 lt14 lt13 lt12 lt11 lt10 lt9 lt8 lt7 lt6 lt5 lt4 lt3 lt2 lt1
-+ lq4 lq3 lq2 lq1 lq0 trim4 trim3 trim2 trim1 trim0 tone sfall sen busy done range lc4 lc3 lc2 lc1 lc0 vddd 0 duitune_ctrl
++ lth ltq lq4 lq3 lq2 lq1 lq0 trim4 trim3 trim2 trim1 trim0 tone sfall sen busy done range
++ lc6 lc5 lc4 lc3 lc2 lc1 lc0 vddd 0 duitune_ctrl
 xlines
 + lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16
 + lb17 lb18 lb19 lb20 lb21 lb22 lb23 lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 lbh lbq
 + lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16
-+ lt17 lt18 lt19 lt20 lt21 lt22 lt23 lt24 lt25 lt26 lt27 lt28 lt29 lt30 lt31 0 0
++ lt17 lt18 lt19 lt20 lt21 lt22 lt23 lt24 lt25 lt26 lt27 lt28 lt29 lt30 lt31 lth ltq
 + vddd 0 code_lines_loaded
 
 * windows of ten ref periods: 1 in the search's code steps, 2 with the code held

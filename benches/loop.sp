@@ -1,98 +1,30 @@
 * duitune loop: search against a 5 mhz reference, ring-down at q 5, power-down, wake-up at q 2
-.include analog/duitune_biquad.spice
-.include analog/duitune_core.spice
-.include benches/next_stage.spice
-.include benches/code_lines.spice
 * the floating sources of unused pairs need rshunt. Trapezoidal steps at reltol 1e-3 took 3 us of
-* this deck from 4 down to 2.5 minutes, and the 2 ns largest step keeps 100 steps a tone period.
+* this deck from 4 down to 2.5 minutes, and the largest step keeps 100 steps a tone period.
 .option rshunt=1e12 klu reltol=1e-3 method=trap
 
-* 5 mhz reference, rising at 0.1 us and every 0.2 us after
-.param fref=5e6 tref=100.5n vpp=0.06
-* the longest search is 75 ref cycles, so a start at 3 us ends by 18.2 us and the ring-down has
-* 1.3 us before power-down; the control section's tran stops at 22.7 us
-.param tstart=3u tq2=19.3u tpd=19.5005u twake=20.1005u
-
-* supplies ramp up in 0.5 us, so the run starts from a real power-on rather than an operating point
-vdda vdda 0 pwl(0 0 0.5u {vdd})
-vddd vddd 0 pwl(0 0 0.5u {vddd})
-
-* reference through 200 ohm and 50 ff of wire, enable through a kit cell
-vrefs refsource 0 pulse(0 {vddd} 100n 1n 1n 99n 200n)
-rref refsource ref 200
-cref ref 0 50f
-vens ens 0 pwl(0 {vddd} {tpd-1n} {vddd} {tpd} 0 {twake-1n} 0 {twake} {vddd})
-xben en ens vddd 0 sg13g2_buf_1
-
-* search tone: a sine in phase with ref, 60 mvpp differential, through 5 kohm a side, while the
-* logic asks for it; the bench applies it again from power-down on for the wake-up
-vwake wake 0 pwl(0 0 {tpd-1n} 0 {tpd} 1)
-bgate gate 0 v = v(tone)/{vddd} + v(wake)
-ecm cm 0 vdda 0 0.5
-btp inpx cm v = {vpp/4}*v(gate)*sin(2*pi*{fref}*(time-{tref}))
-btn innx cm v = {-vpp/4}*v(gate)*sin(2*pi*{fref}*(time-{tref}))
-rinp inpx inp 5k
-rinn innx inn 5k
-
-* logic inputs
-vrst rsts 0 pwl(0 0 0.6u 0 0.601u {vddd})
-vstart starts 0 pwl(0 0 {tstart} 0 {tstart+1n} {vddd} {tstart+300n} {vddd} {tstart+301n} 0)
-* q_code 3 (q 5) for the search and ring-down, then 1 (q 2) for wake-up
-vq2 qc2 0 0
-vq1 qc1 0 pwl(0 {vddd} {tq2} {vddd} {tq2+1n} 0)
-vq0 qc0 0 {vddd}
-aadc [ref rsts starts en qc2 qc1 qc0 dec] [dclk drst dstart den dq2 dq1 dq0 ddec] tologic
-.model tologic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
-
-* search logic
-alogic [dclk drst dstart den dq2 dq1 dq0 ddec]
-+ [dt31 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1
-+ dqs10 dqs5 dqs3 dqs2 dqs1 dtr4 dtr3 dtr2 dtr1 dtr0 dtone dsfall dsen dbusy ddone drange dc4 dc3 dc2 dc1 dc0] ctrl
-.model ctrl d_cosim delay=1e-12 simulation="ivlng" sim_args=["$ROOT/build/rtl/duitune_cosim.vvp"]
-
-* logic outputs through kit cells
-adac [dt31 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1
-+ dqs10 dqs5 dqs3 dqs2 dqs1 dtr4 dtr3 dtr2 dtr1 dtr0 dtone dsfall dsen ddone drange dc4 dc3 dc2 dc1 dc0]
-+ [at31 at30 at29 at28 at27 at26 at25 at24 at23 at22 at21 at20 at19 at18 at17 at16 at15 at14 at13 at12 at11 at10 at9 at8 at7 at6 at5 at4 at3 at2 at1
-+ aqs10 aqs5 aqs3 aqs2 aqs1 atr4 atr3 atr2 atr1 atr0 tone asfall asen done range c4 c3 c2 c1 c0] fromlogic
-.model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
-xlines
-+ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
-+ at1 at2 at3 at4 at5 at6 at7 at8 at9 at10 at11 at12 at13 at14 at15 at16
-+ at17 at18 at19 at20 at21 at22 at23 at24 at25 at26 at27 at28 at29 at30 at31 0 0
-+ vddd 0 code_lines
-xbq1 qsel1 aqs1 vddd 0 sg13g2_buf_1
-xbq2 qsel2 aqs2 vddd 0 sg13g2_buf_1
-xbq3 qsel3 aqs3 vddd 0 sg13g2_buf_1
-xbq5 qsel5 aqs5 vddd 0 sg13g2_buf_1
-xbq10 qsel10 aqs10 vddd 0 sg13g2_buf_1
-xbsen sen asen vddd 0 sg13g2_buf_1
-xbsf sfall asfall vddd 0 sg13g2_buf_1
-xbtr4 trim4 atr4 vddd 0 sg13g2_buf_1
-xbtr3 trim3 atr3 vddd 0 sg13g2_buf_1
-xbtr2 trim2 atr2 vddd 0 sg13g2_buf_1
-xbtr1 trim1 atr1 vddd 0 sg13g2_buf_1
-xbtr0 trim0 atr0 vddd 0 sg13g2_buf_1
-
-xcore vdda vddd 0 inp inn bpp bpn ref en
-+ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 th tq
-+ qsel1 qsel2 qsel3 qsel5 qsel10 sen sfall trim4 trim3 trim2 trim1 trim0 dec vcm duitune_core
-
-* next stage
-xnext bpp bpn vdda 0 next_stage
+.param fref=5e6 vpp=0.06
+* the search begins at the 20th ref edge after reset and its longest run is 108 cycles, with one
+* cycle to spare; the ring-down then has 6.5 cycles at q 5, power-down lasts 0.6 us, and the
+* wake-up is read against its last three periods, 1.5 us after en rises
+.param tdone={0.6u + 130/fref}
+.param tq2={tdone + 5.5/fref} tpd={tdone + 6.5/fref + 0.5n} twake={tpd + 0.6u}
+.param tstop={twake + 1.5u + 3/fref} tmax={0.01/fref}
+.csparam tstop={tstop} tmax={tmax}
+.include benches/loop_circuit.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save bpp bpn inp inn gate en done range c4 c3 c2 c1 c0
-tran 1n 22.7u 0 2n uic
-linearize bpp bpn inp inn gate en done range c4 c3 c2 c1 c0
+save bpp bpn inp inn gate en done range c6 c5 c4 c3 c2 c1 c0
+set stop = "$&tstop"
+set step = "$&tmax"
+tran 1n $stop 0 $step uic
+linearize bpp bpn inp inn gate en done range c6 c5 c4 c3 c2 c1 c0
 let bp = v(bpp)-v(bpn)
 let cm = (v(bpp)+v(bpn))/2
 let in = v(inp)-v(inn)
-wrdata loop_wave.txt bp cm in gate en done range c4 c3 c2 c1 c0
+wrdata loop_wave.txt bp cm in gate en done range c6 c5 c4 c3 c2 c1 c0
 .endc
 .end

@@ -9,7 +9,8 @@ from pathlib import Path
 
 from wrdata import read_rows, run
 
-COLUMNS = ("bp", "cm", "in", "gate", "en", "done", "range", "c4", "c3", "c2", "c1", "c0")
+CODE_BITS = ("c6", "c5", "c4", "c3", "c2", "c1", "c0")
+COLUMNS = ("bp", "cm", "in", "gate", "en", "done", "range") + CODE_BITS
 RING_START_V = 5e-3
 RING_FLOOR_V = 0.2e-3
 GAIN_DB = 1.0
@@ -180,7 +181,7 @@ def main(folder):
     reference = 1 / (2 * half_period)
 
     index = max(i for i, x in enumerate(t) if x <= stop[0] + CODE_READ_S)
-    code = sum(16 >> bit for bit, name in enumerate(("c4", "c3", "c2", "c1", "c0")) if wave[name][index] > LOGIC_HIGH_V)
+    code = sum(64 >> bit for bit, name in enumerate(CODE_BITS) if wave[name][index] > LOGIC_HIGH_V)
     ring_times, keep = window(wave, stop[0], power_down[0])
     f0, q = ring_down(ring_times, [wave["bp"][i] for i in keep])
 

@@ -1,4 +1,4 @@
-* duitune first decision: bit 4's trial (code 16, q 1) against a 2 mhz reference and its sine tone
+* duitune first decision: bit 6's trial (code 64, 16 slices, q 1) against a 2 mhz reference and its sine tone
 .include analog/duitune_biquad.spice
 .include analog/duitune_core.spice
 .include benches/next_stage.spice

@@ -36,12 +36,12 @@ def synthetic(f0=5.2e6, q=5.0, ring_amplitude=25e-3, wake_tau=0.3e-6, cm_tau=0.1
         else:
             bp = 0.02 * (1 - math.exp(-(t - T_WAKE) / wake_tau)) * math.sin(2 * math.pi * REF * t)
             cm = 0.6 - cm_step * math.exp(-(t - T_WAKE) / cm_tau)
-        rows.append((t, bp, cm, tone, gate, en, 1.2 if done and t > T_DONE else 0.0, 0.0, 0.0, 1.2, 1.2, 0.0, 1.2))
+        rows.append((t, bp, cm, tone, gate, en, 1.2 if done and t > T_DONE else 0.0, 0.0, 0.0, 1.2, 1.2, 0.0, 1.2, 0.0, 0.0))
     return rows
 
 
 def write(folder, rows):
-    text = "time bp cm in gate en done range c4 c3 c2 c1 c0\n" + "".join(" ".join(f"{x:.10e}" for x in r) + "\n" for r in rows)
+    text = "time bp cm in gate en done range c6 c5 c4 c3 c2 c1 c0\n" + "".join(" ".join(f"{x:.10e}" for x in r) + "\n" for r in rows)
     (folder / "loop_wave.txt").write_text(text)
 
 
@@ -79,7 +79,7 @@ def test_main_error_sign_and_size(tmp_path, capsys, f0, sign):
     out = figures(tmp_path, capsys)
     assert out["f0_err_pct"] == pytest.approx(sign * 8.0, abs=0.2)
     assert out["ref_mhz"] == pytest.approx(5.0, rel=1e-4)
-    assert out["code_found"] == 13
+    assert out["code_found"] == 52
 
 
 def test_wake_from_the_gain(tmp_path, capsys):
@@ -142,7 +142,7 @@ def test_code_read_after_the_last_trial(tmp_path, capsys):
     rows = []
     for row in synthetic():
         t = row[0]
-        bits = (1.2, 0.0, 0.0, 0.0, 0.0) if t < T_STOP else (0.0, 1.2, 1.2, 1.2, 1.2)
+        bits = (1.2, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0) if t < T_STOP else (0.0, 1.2, 1.2, 1.2, 1.2, 0.0, 1.2)
         rows.append(row[:8] + bits)
     write(tmp_path, rows)
-    assert figures(tmp_path, capsys)["code_found"] == 15
+    assert figures(tmp_path, capsys)["code_found"] == 61
