@@ -13,13 +13,16 @@ vdda vdda 0 pwl(0 0 0.5u {vdd})
 vddd vddd 0 pwl(0 0 0.5u {vddd})
 vddb vddb 0 pwl(0 0 0.5u {vddd})
 
-* 5 mhz reference through 200 ohm and 50 ff of wire; it keeps running in power-down. A kit buffer
-* as its driver made the time step collapse on the buffer's inner node at ref edges.
-vrefs refsource 0 pulse(0 {vddd} 100n 1n 1n 99n 200n)
+* 5 mhz reference through 200 ohm and 50 ff of wire; it runs for 1.15 us of power-down and then
+* stops low, between edges. A kit buffer as its driver made the time step collapse on the buffer's
+* inner node at ref edges.
+vrefp refpulse 0 pulse(0 {vddd} 100n 1n 1n 99n 200n)
+brefs refsource 0 v = v(refpulse)*(time < 9.45u ? 1 : 0)
 rref refsource ref 200
 cref ref 0 50f
 
-* enable falls at 8.25 us; power-down current is averaged from 8.85 to 9.45 us
+* enable falls at 8.25 us; power-down current is averaged from 8.85 to 9.45 us with ref running
+* and from 10.05 to 10.65 us with it stopped
 vens ens 0 pwl(0 {vddd} 8.250u {vddd} 8.251u 0)
 xben en ens vddb 0 sg13g2_buf_1
 
@@ -89,8 +92,8 @@ xbq5 qsel5 0 vddb 0 sg13g2_buf_1
 vsq10 sq10 0 pwl(0 0 5.700u 0 5.701u 0 6.200u 0 6.201u 0 6.700u 0 6.701u {vddd} 7.200u {vddd} 7.201u {vddd} 7.700u {vddd} 7.701u {vddd})
 xbq10 qsel10 sq10 vddb 0 sg13g2_buf_1
 
-* measurement windows: 1 to 6 are one ref period near each segment's end, 7 is power-down
-vwindow window 0 pwl(0 0 5.450u 0 5.451u 1 5.650u 1 5.651u 0 5.950u 0 5.951u 2 6.150u 2 6.151u 0 6.450u 0 6.451u 3 6.650u 3 6.651u 0 6.950u 0 6.951u 4 7.150u 4 7.151u 0 7.450u 0 7.451u 5 7.650u 5 7.651u 0 7.950u 0 7.951u 6 8.150u 6 8.151u 0 8.850u 0 8.851u 7 9.450u 7)
+* measurement windows: 1 to 6 are one ref period near each segment's end, 7 and 8 are power-down
+vwindow window 0 pwl(0 0 5.450u 0 5.451u 1 5.650u 1 5.651u 0 5.950u 0 5.951u 2 6.150u 2 6.151u 0 6.450u 0 6.451u 3 6.650u 3 6.651u 0 6.950u 0 6.951u 4 7.150u 4 7.151u 0 7.450u 0 7.451u 5 7.650u 5 7.651u 0 7.950u 0 7.951u 6 8.150u 6 8.151u 0 8.850u 0 8.851u 7 9.450u 7 9.451u 0 10.050u 0 10.051u 8 10.650u 8)
 
 * search tone on the logic's request, 60 mvpp differential through 5 kohm a side
 ecm cm 0 vdda 0 0.5
@@ -114,7 +117,7 @@ set wr_singlescale
 set wr_vecnames
 save vdda vddd window vdda#branch vddd#branch
 * the raw time points go out as they are, since a fixed grid would miss the cells' sub-ns spikes
-tran 1n 9.45u 0 2n uic
+tran 1n 10.65u 0 2n uic
 let ia = -vdda#branch
 let id = -vddd#branch
 let va = v(vdda)

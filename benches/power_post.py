@@ -4,9 +4,11 @@ from pathlib import Path
 
 from wrdata import read_rows, run
 
-# the deck's window marker: 1 to 6 are these code and q settings, 7 is power-down
+# the deck's window marker: 1 to 6 are these code and q settings, 7 is power-down with REF running
+# and 8 power-down with REF stopped
 SEGMENTS = {1: (1, 1), 2: (16, 1), 3: (31, 1), 4: (31, 10), 5: (16, 10), 6: (1, 10)}
 POWER_DOWN = 7
+POWER_DOWN_STOPPED = 8
 COLUMNS = 6
 
 
@@ -49,6 +51,8 @@ def main(folder):
     print(f"pd_vdda_ua = {window_average(rows, POWER_DOWN, lambda r: r[1]) * 1e6:.4f}")
     print(f"pd_vddd_ua = {window_average(rows, POWER_DOWN, lambda r: r[2]) * 1e6:.4f}")
     print(f"pd_ua = {window_average(rows, POWER_DOWN, lambda r: r[1] + r[2]) * 1e6:.4f}")
+    print(f"pd_stopped_vddd_ua = {window_average(rows, POWER_DOWN_STOPPED, lambda r: r[2]) * 1e6:.4f}")
+    print(f"pd_stopped_ua = {window_average(rows, POWER_DOWN_STOPPED, lambda r: r[1] + r[2]) * 1e6:.4f}")
 
 
 if __name__ == "__main__":

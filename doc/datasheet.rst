@@ -30,7 +30,7 @@ Block diagram
                             ▲    │  ▲
                   [Gm2 ×31]─┘    │  └──[Gm4 ×31]◄── node 2 (C2) ◄──[Gm3 ×31]◄── node 1
                                  └──► [slicer, 5-bit trim] ── DEC ──► duitune_ctrl
-    [bias: constant-gm, Q line]   [CMFB ×2]                 REF ──► duitune_ctrl ──► T1…T31, QSEL, TRIM, SEN, SFALL, TONE
+    [bias: constant-gm, Q line]   [CMFB ×2]                 REF ──► duitune_ctrl ──► T1…T31, TH, TQ, QSEL, TRIM, SEN, SFALL, TONE
 
 Pins
 ----
@@ -63,7 +63,7 @@ Analog core (``duitune_core``):
      - thermometer code from the logic
    * - TH, TQ
      - in
-     - the half and quarter slices' enables; the five-bit search holds them low
+     - the half and quarter slices' enables, code[1] and code[0]
    * - QSEL1, QSEL2, QSEL3, QSEL5, QSEL10
      - in
      - one-hot Q setting
@@ -93,31 +93,38 @@ Search logic (``duitune_ctrl``, on REF):
      - REF, at most 10 MHz
    * - rst_n
      - in
-     - asynchronous reset, low active; the held code resets to 16
+     - asynchronous reset, low active; the held code resets to 64 (16 slices) and the trim to 0
    * - en
      - in
-     - enable, synchronised; a search may start 8 REF cycles after it rises
+     - enable, through two REF flip-flops that are cleared at once while it is low; a search
+       starts at the 20th REF rising edge after it rises at the earliest. REF may stop while it
+       is low
    * - start
      - in
-     - rising edge starts a search when ready; ignored while busy
+     - through two REF flip-flops; a rising edge, or a level held high from before the logic is
+       ready, starts a search when ready; ignored while busy
    * - q_code[2:0]
      - in
      - Q after the search: 0 Q 1, 1 Q 2, 2 Q 3, 3 Q 5, 4 Q 10, others Q 1
    * - dec
      - in
      - slicer decision
-   * - therm[30:0], qsel[4:0], trim[4:0], sen, sfall
+   * - therm[30:0], th, tq, qsel[4:0], trim[4:0], sen, sfall
      - out
-     - to the core
+     - to the core; while en is low they carry the held code and trim and the slicer enables
+       are low
    * - tone
      - out
      - high while the search tone must be applied
    * - busy, done, range_err
      - out
-     - search in progress, search ended, reference outside the range or no tone seen
-   * - code[4:0]
+     - search in progress, search ended, reference outside the range or no tone seen. A search
+       that saw no tone keeps the code and trim held before it
+   * - code[6:0]
      - out
-     - the held code, or the trial code while busy
+     - the held code, or the trial code while busy. code[6:2] is the number of whole slices
+       (T1 to T31 through the thermometer decoder), code[1] the half slice and code[0] the
+       quarter slice, so the filter has code/4 slices
 
 Operating conditions
 --------------------

@@ -290,21 +290,31 @@ release plans and that is not in the design.
        stopped mid-way stays busy through the power-down with its trial code on the T lines and
        resumes after wake-up.
      - silent wrong code after a duty cycle
-     - Not built yet.
-     - Not built yet.
+     - The two en flip-flops are cleared asynchronously by rst_n & en and released on REF's rising
+       edges, and en_sync clears the running search, the ready count and the slicer enables at
+       once. While en is low the outputs carry the held code and trim, with busy and tone low.
+     - Directed RTL test (``make test-rtl``, row search_directed): REF stopped high and low across
+       en, while idle and at two points of a search. cocotb case ref_stopped_across_en
+       (logic_bench). The reset test stops REF during a power-down in a search.
    * - DR26
      - A search without its tone overwrites the held code. With every decision low, a part held at
        code 15 ends at code 31 with range_err high.
      - the filter wakes detuned until a search succeeds
-     - Not built yet.
-     - Not built yet.
+     - A search that ends with no tone seen in any code step keeps the held code and trim and
+       raises range_err.
+     - Directed RTL test (every Q = 5 majority wrong, and references below the range).
+       cocotb cases tone_less_after_good and missing_tone. The planted fault
+       ``tests/faults/tone_less_search_overwrites.patch`` must fail logic_bench.
    * - DR27
      - ``start`` reaches about a dozen flip-flops without a synchroniser, so a start from another
        clock domain inside a flip-flop's window can leave ``done`` low for good or run a short
        pseudo-search.
      - rare hang or wrong code
-     - Not built yet.
-     - Not built yet.
+     - start passes two REF flip-flops, and a search begins on the synchronised edge only once the
+       start has been low since the last one (armed).
+     - Directed RTL test and cocotb case start_across_ref_edge: start moved from 2 ns before to
+       2 ns after a REF edge in 0.25 ns steps, with the same trials and result at every position.
+       The RTL has no metastability, so only the logic's side of the synchroniser is run.
    * - DR28
      - Long power-down at fast_hot. The N tails' subthreshold leakage exceeds the 40 nA keeper, node
        1's common mode falls to a floor of 0.17 V, and wake-up reads 1.95 µs against 2 µs for any
@@ -372,8 +382,11 @@ release plans and that is not in the design.
        at the third REF edge, and the trim sign is voted while the bias and common-mode loops
        settle.
      - untrimmed regime (DR11) after a duty cycle
-     - Not built yet.
-     - Not built yet.
+     - The ready count is cleared with the search while en is low, and a start is taken at the
+       20th REF rising edge after en rises and not before.
+     - Directed RTL test: en low and REF stopped half a cycle later, start held high on wake-up,
+       and start pulses before the ready edge. cocotb cases start_held_across_power_down and
+       start_before_ready.
    * - DR36
      - CI time. The seven-bit search and a 20-cycle ready count would lengthen the loop deck from
        22.7 to about 29 µs, about 36 minutes a corner at tt, on a CI run already at 71 to 81

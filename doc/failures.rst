@@ -153,6 +153,18 @@ Missing tone not flagged near zero residual
    at Q = 1 see about 1 mV of tone, less than the step's extra offset, and the search ended at
    code 31 instead of code 1. With the step at Q = 5 alone every missing-tone case is flagged.
 
+En synchroniser unknown from time zero
+   With the en flip-flops cleared asynchronously by rst_n & en, the first Icarus runs left them
+   unknown until en fell for the first time: an event simulator sees no falling edge on a clear
+   that is low from time zero, so the clear never acted. The testbenches now start with en high
+   and drop it just after reset is asserted, which every later clear follows.
+
+References above the range inside it after the resize
+   The logic bench's outside_range test kept the first release's references of 12 and 14 MHz,
+   which the second release's unit reaches (15.5 MHz at the top code at tt). The model placed the
+   lock at codes 99 and 116, the searches ended there with range_err low as they should, and all
+   16 cases failed on the missing range flag. The test now uses 18 and 21 MHz.
+
 Search
 ------
 

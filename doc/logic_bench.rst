@@ -164,20 +164,26 @@ Cases
 Results
 -------
 
-``make -s logic`` on commit 8efa879 printed ``failures = 0``, so the logic_bench row is met. Of the
-178 cases, 167 pass and 11 are listed misses, and the reset test passes. ``build/logic/misses.txt``
+``make -s logic`` on commit e334c19 printed ``failures = 0``, so the logic_bench row is met. Of the
+225 cases, 217 pass and 8 are listed misses, and the reset test passes. ``build/logic/misses.txt``
 lists every case that did not pass, and the bench prints the same lines.
 
-Every miss is a lock one code low at 1, 2, 3 or 4 MHz on parts 6, 7 and 8, whose offsets are
-positive. At tt these references lie 0.9 % below f0 of codes 3, 6, 9 and 12, where the tone gives
-the slicer only 0.4 to 0.6 mV at Q = 5. The steps at Q = 5 run one trim step short of the trim
-found (design review, DR23), which leaves 0.9 to 1.4 mV of offset the way the untrimmed slicer
-read, so those codes read lead and the lock ends one code lower. Before that change the same
-cases gave 2 listed misses and one failure: a missing tone at 5 MHz on part 7 left range_err low.
+Every miss is a lock one code (a quarter slice) low at 4, 7 or 10 MHz on parts 6, 7 and 8, whose
+offsets are positive. The steps at Q = 5 run one trim step short of the trim found (design review,
+DR23), which leaves up to 1.4 mV of offset the way the untrimmed slicer read, so the code just
+above the reference reads lead and the lock ends one code lower. A quarter slice is 1.2 to 3.1 % of
+f0 over these references, so each of these parts still ends well within ±12 %.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 ``tests/faults/trim_sign_inverted.patch`` sets the trim sign from the inverted majority. On a copy
-of the project with the patch applied, ``make -s logic`` printed ``failures = 6``, with every part
-left with its whole offset. The fault is listed in ``signoff/duitune.toml`` to fail logic_bench.
+of commit e334c19 with the patch applied, ``make -s logic`` printed ``failures = 9`` (111 failed
+cases), with every part left with its whole offset.
+
+``tests/faults/tone_less_search_overwrites.patch`` loads the held code and trim at the end of every
+search, as before the second release (DR26). On a copy of commit e334c19 with the patch applied,
+``make -s logic`` printed ``failures = 3`` (29 failed cases, in outside_range, missing_tone and
+tone_less_after_good).
+
+Both faults are listed in ``signoff/duitune.toml`` to fail logic_bench.

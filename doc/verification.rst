@@ -226,9 +226,10 @@ Directed test of the search
 
 ``make test-rtl`` runs ``tests/rtl/test_ctrl.sv`` against the RTL with a slicer model that takes
 each decision as the sign of A·y/(1+y²) plus an offset and the trim's effect (A = 26 mV,
-y = Q·(f/f0 − f0/f)), evaluating at every rising edge of REF ? sen : sfall, with the tone inverted
-at falling-edge evaluations. Locks run from code 4 to 29 in steps of 0.2 (126 positions). The
-counts of searches that end outside ±12 % of the lock are listed misses, not failures:
+y = Q·(c/c0 − c0/c) in seven-bit codes), evaluating at every rising edge of REF ? sen : sfall,
+with the tone inverted at falling-edge evaluations. Locks run from code 8 to 124 in steps of half
+a code (233 positions). The counts of searches that end outside ±12 % of the lock are listed
+misses, not failures:
 
 .. list-table::
    :header-rows: 1
@@ -236,22 +237,25 @@ counts of searches that end outside ±12 % of the lock are listed misses, not fa
    * - Case
      - Outside ±12 %
    * - no offset
-     - 3 (locks 4.6, 4.8 and 5.8 end one code low, the quantisation floor)
+     - 0
    * - untrimmed, +7.5 mV and −7.5 mV
-     - 31 (26 at +7.5 mV collapse to code 1, 5 at −7.5 mV end at code 31)
+     - 75 (53 at +7.5 mV, 22 at −7.5 mV)
    * - residual of ±1.5 mV after trim
-     - 11
+     - 1 (lock 8.0 ends at code 7, −12.5 %)
    * - ±7.5 mV with the trim search at a 0.75 mV step
-     - 11
+     - 1 (the same lock)
 
-Every trimmed miss is a lock at or below code 8 that ends one code low: the quantisation misses
-above, and integer locks where a leftover offset toward lead makes the lock code read lead. The
-test also checks, as failures: range_err with no tone and code-dependent offsets of 0.4 to 1 mV
-over several seeds, a search from held code 1 that then locks at 17.5, the same lock reached from
-held codes 1 and 31, the trim found to within one step of a known offset of either sign, trim
-held through power-down and restored on abort, the enables' edges and overlap, and the falling
-vote at least 1.5 cycles after its step's change. It reports 0 failures, a longest search of 75
-REF cycles and a trim phase of 22 (CI run of bf1452c).
+The test also checks, as failures: wrong upper-bit decisions repaired by the five bits searched
+again from 16 codes below, votes that end a code step after two agreeing decisions, range_err with
+no tone and code-dependent offsets of 0.4 to 1 mV over several seeds, references below and above
+the range, the same lock reached from both sides, the trim found to within one step of a known
+offset of either sign, trim at code 64 whatever code is held, code and trim held through
+power-down and restored on abort, REF stopped high and low across en while idle and in a search,
+en low with REF stopped half a cycle later and start held high on wake-up, a tone-less search
+after a good one, start moved across REF's edge in 0.25 ns steps, the ready edge at the 20th REF
+rising edge after en rises, the enables' edges and overlap, and the falling vote at least 1.5
+cycles after its step's change. On commit e334c19 it reported 12370 checks passed and 0 failed,
+a longest search of 105 REF cycles (shortest 89, mean 98.8) and a trim phase of 22.
 
 Trim
 ----

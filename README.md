@@ -21,7 +21,7 @@ B. Venkataramani), Sections 2 and 3.
               node 1 (C1) ◄──[Gm2 ×31]◄─────────┤
                  │    ▲                         ├──[slicer]── DEC ──► logic: PD flip-flop ─ search ─ thermometer
                  │    └────[Gm4 ×31]◄── node 2 (C2) ◄──[Gm3 ×31]◄──┘          │
-            [CMFB 1]─► Gm4 P tails       [CMFB 2]─► Gm3 P tails                 └──► T1…T31, QSEL, SEN
+            [CMFB 1]─► Gm4 P tails       [CMFB 2]─► Gm3 P tails                 └──► T1…T31, TH, TQ, QSEL, SEN
             [bias] VBN, VBN_Q, VBP_Q, VBN_CMFB, VCM, VDUM, EN, start-up
 ```
 
@@ -36,12 +36,17 @@ B. Venkataramani), Sections 2 and 3.
 | duitune_core | `analog/duitune_core.spice` | the analog top level |
 | duitune_ctrl | `rtl/duitune_ctrl.sv` | search logic with the kit clock gate, and `rtl/duitune_therm.sv` |
 
-A search first trims the slicer at code 16 with the input held at its common mode, then asks for
-the search tone, a 60 mVpp differential sine in phase with REF, at INP/INN. It tries bit 4 at
-Q = 1, bits 3 and 2 at Q = 2 and bits 1 and 0 at Q = 5, then takes a last step at Q = 5 that
-repairs a wrong upper bit near lock. The steps at Q = 5 run with the trim one step short of the
-one found, and one decision in each of them at REF's falling edge tells a tone from a DC
-residual, so a missing tone raises range_err.
+A search first trims the slicer at code 64 (16 slices) with the input held at its common mode,
+then asks for the search tone, a 60 mVpp differential sine in phase with REF, at INP/INN. The code
+has seven bits: code[6:2] is the number of whole slices, code[1] the half slice and code[0] the
+quarter slice. The search tries bit 6 at Q = 1 and bits 5 and 4 at Q = 2, then searches five bits
+at Q = 5 again from 16 codes below that result, because a phase at the slicer moves the lock seen
+at a low Q, and ends with a repair step of one code. A step ends as soon as its first two votes
+agree. The steps at Q = 5 run with the trim one step short of the one found, and one decision in
+each of them at REF's falling edge tells a tone from a DC residual, so a missing tone raises
+range_err and keeps the code and trim held before. en and start pass two REF flip-flops, the
+synchroniser on en is cleared at once while en is low, so REF may stop in power-down, and a start
+is taken at the 20th REF edge after en rises at the earliest.
 
 A Python model (`model/duitune_model.py`) solves the biquad from the extracted array's two-port
 admittances, the node loads and the core's operating point, all simulated at the corner by the
