@@ -57,79 +57,102 @@ let first = 100n
 let pole = 101.5n
 let maxstep = 10n
 
-* up ramps that narrow in on the threshold, +-30 mV at 2 mV a cycle, then +-1.5 mV at 0.1 mV
-let spans = vector(2)
-let spans[0] = 30m
-let spans[1] = 1.5m
-let pass = 0
-set center = 0
-while pass < 2
-  setplot const
-  let ramp_center = $center
-  let ramp_low = ramp_center - spans[pass]
-  let ramp_start = first + 2.5*period
-  let ramp_end = ramp_start + 30*period
-  let ramp_stop = ramp_end + period
-  let ramp_slope = 2*spans[pass]/(ramp_end - ramp_start)
-  let wave = vector(6)
-  let wave[0] = 0
-  let wave[1] = ramp_low/2
-  let wave[2] = ramp_start
-  let wave[3] = ramp_low/2
-  let wave[4] = ramp_end
-  let wave[5] = (ramp_center + spans[pass])/2
-  alter @vp[pwl] = wave
-  tran $&maxstep $&ramp_stop
-  if time[length(time) - 1] < ramp_stop - 1n
-    echo "error: the ramp stopped early"
-    quit 1
-  end
-  let high = v(dec) gt v(vdda)[0]/2
-  let rise_time = vecmin(time + 1 - high)
-  if rise_time > ramp_stop
-    echo "error: dec did not change on the ramp"
-    quit 1
-  end
-  let edge = first + floor((rise_time - first)/period)*period
-  let estimate = ramp_low + (edge - 0.5*period - ramp_start - pole)*ramp_slope
-  set center = "$&estimate"
-  let const.pass = const.pass + 1
-end
-
-* fine ramp up and down across +-0.45 mV at 0.03 mV a cycle, the ramp that the figure comes from
+* threshold by successive approximation over +-32 mV, 11 trials to 31 uV
+* each trial starts from an operating point at its level, so the input pole adds no lag
+* dec is read 30 ns after the first edge, and the latch regenerates with about 1 ns, so only an
+* input far under 1 uV from the threshold could still be undecided then
 setplot const
-let fine_center = $center
-let fine_span = 0.45m
-let fine_start = first + 3.5*period
-let fine_top = fine_start + 30*period
-let fine_fall = fine_top + 4*period
-let fine_end = fine_fall + 30*period
-let fine_stop = fine_end + 2*period
-let wave = vector(10)
-let wave[0] = 0
-let wave[1] = (fine_center - fine_span)/2
-let wave[2] = fine_start
-let wave[3] = (fine_center - fine_span)/2
-let wave[4] = fine_top
-let wave[5] = (fine_center + fine_span)/2
-let wave[6] = fine_fall
-let wave[7] = (fine_center + fine_span)/2
-let wave[8] = fine_end
-let wave[9] = (fine_center - fine_span)/2
-alter @vp[pwl] = wave
-tran $&maxstep $&fine_stop
-if time[length(time) - 1] < fine_stop - 1n
-  echo "error: the fine ramp stopped early"
+let search_span = 32m
+let search_low = -search_span
+let search_width = 2*search_span
+let trial_stop = first + 0.3*period
+let trial = 0
+while trial < 11
+  setplot const
+  let search_width = search_width/2
+  let level = search_low + search_width
+  let wave = vector(4)
+  let wave[0] = 0
+  let wave[1] = level/2
+  let wave[2] = trial_stop
+  let wave[3] = level/2
+  alter @vp[pwl] = wave
+  tran $&maxstep $&trial_stop
+  if time[length(time) - 1] < trial_stop - 1n
+    echo "error: a trial stopped early"
+    quit 1
+  end
+  if v(dec)[length(time) - 1] < v(vdda)[0]/2
+    let const.search_low = const.level
+  end
+  let const.trial = const.trial + 1
+end
+setplot const
+if search_low < search_width - search_span or search_low > search_span - 2*search_width
+  echo "error: the threshold lies outside +-$&search_span V"
   quit 1
+end
+let estimate = search_low + search_width/2
+set center = "$&estimate"
+
+* fine ramp up and down at 0.03 mV a cycle, the ramp that the figure comes from
+* +-0.09 mV leaves room for the bracket, the input lag of 0.03 mV and some chatter, and a ramp
+* on which dec does not change both ways is run again over +-0.45 mV
+let fine_spans = vector(2)
+let fine_spans[0] = 0.09m
+let fine_spans[1] = 0.45m
+let attempt = 0
+while attempt < 2
+  setplot const
+  let fine_center = $center
+  let fine_span = fine_spans[attempt]
+  let fine_cycles = fine_span/0.015m
+  let fine_start = first - 0.5*period
+  let fine_top = fine_start + fine_cycles*period
+  let fine_fall = fine_top + period
+  let fine_end = fine_fall + fine_cycles*period
+
+  * the tables are read just before each edge, so the run ends 3 ns past the edge after the last
+  * decision, before the latch decides again
+  let fine_stop = fine_end + 1.5*period + 3n
+  let wave = vector(10)
+  let wave[0] = 0
+  let wave[1] = (fine_center - fine_span)/2
+  let wave[2] = fine_start
+  let wave[3] = (fine_center - fine_span)/2
+  let wave[4] = fine_top
+  let wave[5] = (fine_center + fine_span)/2
+  let wave[6] = fine_fall
+  let wave[7] = (fine_center + fine_span)/2
+  let wave[8] = fine_end
+  let wave[9] = (fine_center - fine_span)/2
+  alter @vp[pwl] = wave
+  tran $&maxstep $&fine_stop
+  if time[length(time) - 1] < fine_stop - 1n
+    echo "error: the fine ramp stopped early"
+    quit 1
+  end
+
+  * dec low at the first edge, high at the top and low again at the end
+  let high = v(dec) gt v(vdda)[0]/2
+  let before = high[floor(mean(time lt first + 0.4*period)*length(time))]
+  let top = high[floor(mean(time lt fine_fall - 0.1*period)*length(time))]
+  let after = high[length(time) - 1]
+  if before eq 0 and top eq 1 and after eq 0
+    let const.attempt = 2
+  else
+    let const.attempt = const.attempt + 1
+    if const.attempt > 1
+      echo "error: dec did not change both ways on the fine ramp"
+      quit 1
+    end
+    echo "note: dec did not change both ways over +-$&fine_span V, ramp widened"
+  end
 end
 wrdata slicer_ramp.txt v(clk) v(dec) v(srcp) v(srcn) v(vdda) i(vdda)
 let high = v(dec) gt v(vdda)[0]/2
 let rise_time = vecmin(time + 1 - high)
 let fall_time = vecmin(time + high + (time lt fine_top))
-if rise_time > fine_top or fall_time > fine_end
-  echo "error: dec did not change both ways on the fine ramp"
-  quit 1
-end
 let fine_slope = 2*fine_span/(fine_top - fine_start)
 let rise_edge = first + floor((rise_time - first)/period)*period
 let fall_edge = first + floor((fall_time - first)/period)*period
@@ -140,13 +163,14 @@ set center = "$&estimate"
 
 * 5 mV steps about the threshold for the delay
 * each step overshoots for one period, so that the input pole reaches the new level at the next edge
+* two decisions go ahead of each step, as the delay depends on the decisions before it
 setplot const
 let step_center = $center
 let step_size = 5m
 let step_boost = 2*step_size/(1 - exp(-(period - 2n)/pole))
-let step_up = first + 3*period + 2n
-let step_down = step_up + 4*period
-let step_stop = step_down + 4*period
+let step_up = first + period + 2n
+let step_down = step_up + 2*period
+let step_stop = step_down + 1.2*period
 let wave = vector(18)
 let wave[0] = 0
 let wave[1] = (step_center - step_size)/2
