@@ -160,9 +160,11 @@ def main(argv):
     try:
         ramp = read_table(folder / RAMP_TABLE)
         steps = read_table(folder / STEP_TABLE)
+        # energy comes from the 5 mV steps, because a decision within 0.1 mV of the threshold
+        # regenerates slowly and draws up to 60 % more, so a ramp's mean depends on its span
         figures = [
             ("offset_mv", f"{offset(ramp) * 1e3:.4f}"),
-            ("slicer_energy_fj", f"{energy_per_decision(ramp) * 1e15:.1f}"),
+            ("slicer_energy_fj", f"{energy_per_decision(steps) * 1e15:.1f}"),
             ("slicer_delay_ns", f"{worst_delay(steps) * 1e9:.3f}"),
         ]
     except MeasureError as error:
