@@ -16,7 +16,8 @@ Benches
 
 Bench wall times are from the CI run of 0900145, where the benches of both configurations shared
 the machine's eight cores (and, for its first 17 minutes, two model runs outside CI), so an idle
-machine is faster. Each is the time of its tt run, or of the first sample.
+machine is faster. Each is the time of its tt run, or of the first sample. The slicer, trim and
+trim_range times are from later runs outside CI, given below the table.
 
 .. list-table::
    :header-rows: 1
@@ -47,14 +48,16 @@ machine is faster. Each is the time of its tt run, or of the first sample.
      - 20 min
    * - trim
      - The slicer alone at zero input runs the logic's trim search (sign, then magnitude bits 3 to
-       0, majority of three) from the control section, then a fine ramp finds the threshold left
+       0, majority of three) from the control section, then the threshold left is found over
+       ±8 mV
      - trim_residual (own, 30 samples)
-     - 2.7 min a sample
+     - 36 s a sample
    * - slicer
-     - The slicer alone at zero trim with its clock gate and load, narrowing input ramps in both
-       directions, then 5 mV steps for the decision delay
+     - The slicer alone at zero trim with its clock gate and load, threshold found over ±32 mV,
+       then 5 mV steps, two decisions ahead of each, for the decision delay and the energy per
+       decision
      - slicer_offset (30 samples)
-     - 5.0 min a sample
+     - 40 s a sample
    * - wake
      - Fixed 5 MHz code found by AC, Q = 2, the 60 mVpp tone, wake-up after 0.6 µs and after
        20 µs of power-down
@@ -82,10 +85,10 @@ machine is faster. Each is the time of its tt run, or of the first sample.
      - first_decision_2mhz (own)
      - 5.0 min
    * - trim_range
-     - The slicer's threshold at trim 0, +15 and −15, and the decision delay at full-scale trim of
-       each sign
+     - The slicer's threshold at trim 0, +15 and −15, each found over ±32 mV, and the decision
+       delay at full-scale trim of each sign
      - trim_range (own)
-     - 7.5 min
+     - 72 s
    * - noise
      - .noise from 1 to 20 MHz at the 5 MHz code and Q = 2, without KLU
      - noise
@@ -115,6 +118,24 @@ machine is faster. Each is the time of its tt run, or of the first sample.
        half and quarter slices' transconductance in quarter slices
      - gm_linearity, half_slice and quarter_slice (own)
      - 63 s, all corners
+
+The slicer, trim and trim_range benches find a threshold in two steps. A successive
+approximation first brackets it within 31 µV. Each trial is a short transient from the operating
+point at its level, so the input's 101.5 ns pole adds no lag, and DEC is read 30 ns after the
+first clock edge. A ramp up and down at 0.03 mV a cycle over ±0.09 mV about that estimate then
+gives the threshold, as the mean of the inputs at which DEC changes on the way up and on the way
+down. Where DEC does not change both ways, the ramp is run again over ±0.45 mV. The figures
+therefore have the ramp's resolution of 0.03 mV. The trim search also reads each decision 30 ns
+after its edge.
+
+The three benches' wall times come from ``signoff sim signoff/duitune.toml BENCH -j 2`` outside CI
+while other simulations shared the machine: slicer at tt, 10 minutes 1 second for 30 samples
+(commit c7e77c2), trim at tt, 8 minutes 53 seconds for 30 samples (commit 2f34ae8), and trim_range
+at the three corners, 2 minutes 18 seconds (commit 2f34ae8, 68 to 72 s a corner). A sample's time
+is the run's wall time over its samples, times its two jobs. The former decks, whose ramps narrowed
+in on the threshold from ±30 mV, took 5.0 and 2.7 minutes a sample and 7.5 minutes at tt in the CI
+run of 0900145, and 3.1 and 2.4 minutes a sample and 6.5 minutes when run again beside the new
+ones.
 
 ``.ci/run`` in a fresh clone of commit 0900145 with an empty HOME took 89 minutes 40 seconds on the eight cores and exited 0 (SIGNOFF OPEN for the filter, SIGNOFF PASS for the array), most of them for the three loop decks, the tuning and power benches and the 30 samples each of the slicer and trim benches. The first release's CI run of bf1452c took 71 minutes; the second release's tuning bench adds the top code, and two model runs outside CI shared the machine for the first 17 minutes.
 
@@ -287,6 +308,49 @@ The residual after the trim search over 30 fixed-seed samples at tt (``trim``) h
 1.28 mV about a mean of -0.02 mV, with values from -0.70 to +0.73 mV against the project row's 1.5 mV. The successive approximation keeps a bit while the
 decision still equals the sign, so the residual lies between zero and one step on the offset's
 side and its mean is about half a step.
+
+The threshold search of commit 2f34ae8 gives the same figures within the ramp's 0.03 mV, on the
+same samples and seeds. The former decks' figures are those quoted above, and the new ones come
+from the runs of commits 2f34ae8 and c7e77c2 named under Benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Former decks
+     - Decks of commit 2f34ae8
+   * - slicer offset σ, 30 samples at tt
+     - 2.47 mV
+     - 2.467 mV
+   * - decision delay at zero trim, 30 samples at tt
+     - 6.53 to 6.87 ns
+     - 6.53 to 6.87 ns
+   * - trim residual 3σ, 30 samples at tt
+     - 1.28 mV, values −0.70 to +0.73 mV
+     - 1.274 mV, values −0.703 to +0.718 mV
+   * - range +15 / −15, tt
+     - 11.13 / 11.14 mV
+     - 11.144 / 11.159 mV
+   * - range +15 / −15, slow_cold
+     - 10.70 / 10.70 mV
+     - 10.705 / 10.721 mV
+   * - range +15 / −15, fast_hot
+     - 12.65 / 12.65 mV
+     - 12.643 / 12.659 mV
+   * - delay at +15 / −15, tt, slow_cold, fast_hot
+     - 7.02 / 6.97, 8.40 / 8.34, 7.43 / 7.39 ns
+     - 7.02 / 6.97, 8.40 / 8.33, 7.43 / 7.39 ns
+
+The former decks were also run again outside CI on slicer samples 1 to 4, trim samples 1 and 2 and
+trim_range at tt. Their thresholds and shifts differ from the new decks' by 0.003 to 0.020 mV, and
+their delays by at most 0.004 ns. With the planted fault ``trim_drop_on_wrong_output`` applied,
+trim_range gives −2.58, −0.70 and −3.53 mV at tt, slow_cold and fast_hot (commit c7e77c2), the same
+worst as in the CI run of 0900145.
+
+The slicer's energy per decision is taken from the 5 mV steps since commit c7e77c2, and is 187.5 to
+194.5 fJ over the 30 samples. A decision next to the threshold regenerates slowly and draws up to
+about 300 fJ, so a mean over a ramp depends on its span. It was 234 to 239 fJ over the former
+±0.45 mV ramp on samples 1 to 4, and 261.5 to 282.8 fJ over the ±0.09 mV ramp of commit 2f34ae8.
 
 Wake-up after power-down
 ------------------------
