@@ -131,12 +131,12 @@ unit:
 loop-mismatch: rtl layout
 	signoff sim benches/mismatch.toml loop --corner tt --samples 3 -j 3 --out $(BUILD)/loop_mismatch
 
-# the search on the model over a draw of slicer offsets, at 2, 5 and 10 MHz and each corner
+# the search on the model over a draw of slicer offsets and a REF grid from 2 to 10 MHz, at each corner
 MODEL_CORNERS := tt,slow_cold,fast_hot
 MODEL_SEARCH := $(BUILD)/model_search
 
 model-search: rtl layout
-	signoff sim signoff/duitune.toml model trim_range --corner $(MODEL_CORNERS) -j 3 --out $(MODEL_SEARCH)/filter
+	signoff sim signoff/duitune.toml model --corner $(MODEL_CORNERS) -j 3 --out $(MODEL_SEARCH)/filter
 	signoff sim signoff/duitune.toml slicer --corner tt --samples 30 -j 3 --out $(MODEL_SEARCH)/slicer
 	python3 model/search.py $(MODEL_SEARCH) > $(MODEL_SEARCH)/search.txt || { cat $(MODEL_SEARCH)/search.txt; exit 1; }
 	cat $(MODEL_SEARCH)/search.txt

@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from duitune_model import Q_SETTINGS, SLICES, load, slices  # noqa: E402
+from duitune_model import Q_SETTINGS, SLICES, Slicer, from_record, load, slices  # noqa: E402
+from search import TONE_AMPLITUDE, lock_range, reference_grid  # noqa: E402
 from tuning_post import peak_frequency, read_grid  # noqa: E402
 
 # seven-bit codes: 8, 16 and 31 slices, then every unit on
@@ -36,11 +37,11 @@ OP_NODES = {
 SLICE_PINS = " ".join(f"t{n}" for n in range(1, SLICES + 1)) + " th tq"
 # sampling instant: a sine of node 1's tone that slides one turn against a 10 MHz REF
 SAMPLE_REF_HZ = 10e6
-SAMPLE_CYCLES = 240
+SAMPLE_CYCLES = 120
 SAMPLE_WARMUP = 8
 SAMPLE_FIRST_EDGE = 100.5e-9
 SAMPLE_READ_S = 45e-9
-TONE_AMPLITUDE = 0.03
+LOCK_LOW_HZ, LOCK_HIGH_HZ = 2e6, 10e6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -489,18 +490,35 @@ def main(folder):
     node1 = differential(loads[("node1",)], "v1p", "v1n")
     node2 = differential(loads[("node2",)], "v2p", "v2n")
 
+    described = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
+                               capture_output=True, text=True)
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
         "source": "model/bench.py: extracted gm_array, schematic cmfb, slicer and bias, at this corner",
+        "commit": described.stdout.strip() or "unknown",
         "gm1": {f"q{q}": arrays[f"gm1_q{q}"] for q in Q_SETTINGS},
         "gm2": {f"q{q}": arrays[f"gm2_q{q}"] for q in Q_SETTINGS},
         "gm3": arrays["gm3"], "gm4": arrays["gm4"],
         "node1": node1, "node2": node2,
         "noise_v": {str(q): v for q, v in noise.items()},
-        "sample_delay_s": 0.0,
         "operating_point": {str(q): values for q, values in op.items()},
         "transistor_f0_hz": {str(code): f for code, f in transistors.items()},
     }
+
+    # sampling instant, and the trim step from the offset that full-scale trim adds
+    code10, resistance, capacitance, amplitude = node1_source(from_record({**record, "sample_delay_s": 0.0}))
+    simulate(folder, "model_sampling", sampling_deck(resistance, capacitance, amplitude, (0, 15)))
+    vddd, vdd = float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_VDD"])
+    delay, seen, offset = sampling_instant(Path(folder) / "model_sampling_trim0.txt", vddd, vdd)
+    _, _, trimmed = sampling_instant(Path(folder) / "model_sampling_trim15.txt", vddd, vdd)
+    trim_step = (trimmed - offset) / 15
+    if not 0 < trim_step < amplitude / 15:
+        raise ValueError(f"trim step {trim_step * 1e3:.3f} mV from full-scale trim is not plausible")
+    record["sample_delay_s"] = delay
+    record["sampling"] = {"code": code10, "resistance_ohm": resistance, "capacitance_f": capacitance,
+                          "amplitude_v": amplitude, "tone_at_slicer_v": seen, "offset_v": offset,
+                          "trim_step_v": trim_step}
+
     path = Path(folder) / "model_params.json"
     path.write_text(json.dumps(record, indent=1))
     corner = load(path)
@@ -522,6 +540,31 @@ def main(folder):
     print(f"gu_us = {-corner.gm3.gu * 1e6:.4f}")
     print(f"c1_side_pf = {2 * corner.node_matrix(BIAS_CODE, 5)[0][0].c * 1e12:.4f}")
     print(f"c2_side_pf = {2 * corner.node_matrix(BIAS_CODE, 5)[0][3].c * 1e12:.4f}")
+
+    print(f"sample_code = {code10}")
+    print(f"sample_source_kohm = {resistance / 1e3:.3f}")
+    print(f"sample_source_pf = {capacitance * 1e12:.4f}")
+    print(f"sample_tone_mv = {seen * 1e3:.3f}")
+    print(f"slicer_offset_mv = {offset * 1e3:.4f}")
+    print(f"trim_step_mv = {trim_step * 1e3:.4f}")
+    print(f"sample_delay_ns = {delay * 1e9:.3f}")
+
+    # a part without mismatch over a grid that holds every code boundary from 2 to 10 MHz
+    slicer = Slicer(sigma_v=0.0, residual_sigma_v=0.0, trim_step_v=trim_step)
+    found = lock_range(corner, slicer, reference_grid(corner, LOCK_LOW_HZ, LOCK_HIGH_HZ))
+    worst = max(found, key=lambda item: abs(item[2]))
+    (Path(folder) / "model_lock_range.txt").write_text(
+        "ref_mhz code f0_mhz error_pct\n"
+        + "".join(f"{f / 1e6:.5f} {code} {corner.f0(code) / 1e6:.5f} {error:.3f}\n" for f, code, error in found))
+    print(f"lock_points = {len(found)}")
+    for f_ref, code, error in found:
+        if f_ref in (2e6, 5e6, 10e6):
+            print(f"lock_err_{f_ref / 1e6:.0f}mhz_pct = {error:.3f}")
+            print(f"lock_code_{f_ref / 1e6:.0f}mhz = {code}")
+    print(f"lock_worst_ref_mhz = {worst[0] / 1e6:.5f}")
+    print(f"lock_worst_code = {worst[1]}")
+    print(f"lock_worst_err_pct = {worst[2]:.3f}")
+    print(f"lock_range_pct = {abs(worst[2]):.3f}")
 
 
 if __name__ == "__main__":

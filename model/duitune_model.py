@@ -222,7 +222,10 @@ def array(record):
 
 def load(path):
     """A corner's parameters as the model bench writes them; a missing or garbled entry raises."""
-    record = json.loads(Path(path).read_text())
+    return from_record(json.loads(Path(path).read_text()))
+
+
+def from_record(record):
     return Corner(
         name=str(record["corner"]),
         gm1={q: array(record["gm1"][f"q{q}"]) for q in Q_SETTINGS},

@@ -2,11 +2,13 @@
 
 Each vote is the sign of the slicer input at REF's rising edge: the tone's part from the model,
 with the envelope still settling from the previous trial, plus the part's offset, the trim and
-the noise that .noise gives at the slicer input. The steps, settling waits, Q settings and repair
-follow the RTL.
+the noise that .noise gives at the slicer input. Each code step also decides once at REF's falling
+edge, where the tone is inverted and the offset is not, and a search whose steps at Q 5 never
+see the two disagree keeps the held code and trim.
 """
 
 import csv
+import json
 import math
 import random
 import re
@@ -18,6 +20,7 @@ from pathlib import Path
 from duitune_model import CODES, Q_SETTINGS, TOP_CODE, Slicer, load
 
 TRIM_CODE = 64
+RESET_CODE = 64
 TONE_AMPLITUDE = 0.03
 VOTES = 3
 # (probe bit, Q setting, settling wait) of the upper bits
@@ -70,11 +73,14 @@ class Tones:
         self.steady = lru_cache(maxsize=None)(self._steady)
         self.decay = lru_cache(maxsize=None)(self._decay)
 
-    def _steady(self, code, q, tone_on):
+    def _steady(self, code, q, tone_on, falling=False):
+        """Steady slicer input at REF's rising edge, or at its falling edge half a period later."""
         if not tone_on:
             return 0.0
         t = self.tone
-        return self.corner.edge_sample(code, q, self.f_ref, t.amplitude, t.phase, t.harmonics)
+        turn = math.pi if falling else 0.0
+        harmonics = tuple((order, relative, angle + order * turn) for order, relative, angle in t.harmonics)
+        return self.corner.edge_sample(code, q, self.f_ref, t.amplitude, t.phase + turn, harmonics)
 
     def _decay(self, code, q, cycles):
         return self.corner.settling(code, q, cycles, self.f_ref)
@@ -83,33 +89,45 @@ class Tones:
 class Part:
     """One filter and slicer: a corner's model with one drawn offset and its own noise."""
 
-    def __init__(self, corner, slicer, offset_v, f_ref, tone=Tone(), seed=1, tones=None):
+    def __init__(self, corner, slicer, offset_v, f_ref, tone=Tone(), seed=1, tones=None,
+                 held=RESET_CODE, held_trim=0):
         self.corner, self.slicer, self.offset_v = corner, slicer, offset_v
         self.tones = tones or Tones(corner, f_ref, tone)
         self.random = random.Random(seed)
-        self.previous = 0.0
+        self.held, self.held_trim = held, held_trim
+        self.previous = (0.0, 0.0)
         self.votes = 0
+        self.fall_lead = None
 
     def noise(self, q):
         table = self.corner.noise_v
         return table[q] if q in table else table[min(table, key=lambda s: abs(s - q))]
 
+    def level(self, steady, start, q, cycles, trim, code):
+        envelope = steady + (start - steady) * self.tones.decay(code, q, cycles)
+        return envelope + self.offset_v + self.slicer.trim_v(trim) + self.random.gauss(0, self.noise(q))
+
     def trial(self, code, q, wait, trim, tone_on, early=True):
         """Majority of the votes after the settling wait; True where the slicer reads high.
 
-        A code step (early) stops after two votes that agree, as the RTL does; the trim steps take three.
+        A code step (early) also decides once on REF's falling edge, 1.5 cycles before its first
+        vote, into fall_lead, and stops after two votes that agree; the trim steps take three votes.
         """
-        steady = self.tones.steady(code, q, tone_on)
-        start = self.previous
+        rising = self.tones.steady(code, q, tone_on)
+        start, fall_start = self.previous
+        if early:
+            falling = self.tones.steady(code, q, tone_on, True)
+            self.fall_lead = self.level(falling, fall_start, q, wait - 1.5, trim, code) > 0
+            self.previous = (rising, falling)
+        else:
+            self.previous = (rising, 0.0)
+
         votes = []
         for vote in range(VOTES):
-            envelope = steady + (start - steady) * self.tones.decay(code, q, wait + vote)
-            level = envelope + self.offset_v + self.slicer.trim_v(trim) + self.random.gauss(0, self.noise(q))
-            votes.append(level > 0)
+            votes.append(self.level(rising, start, q, wait + vote, trim, code) > 0)
             if early and len(votes) == 2 and votes[0] == votes[1]:
                 break
         self.votes += len(votes)
-        self.previous = steady
         return sum(votes) * 2 > len(votes)
 
     def trim_search(self):
@@ -131,21 +149,36 @@ class Part:
             if not self.trial(upper | bit, q, wait, trim, True):
                 upper |= bit
 
+        # a tone turns the falling edge's decision against the rising edges'; an offset does not
+        seen = False
+
+        def fine_trial(code):
+            nonlocal seen
+            lead = self.trial(code, FINE_Q, FINE_WAIT, short, True)
+            seen |= self.fall_lead != lead
+            return lead
+
         base = max(upper - WINDOW_BELOW, 0)
         fine = 0
         for probe in WINDOW_PROBES:
-            if not self.trial(base + (fine | probe), FINE_Q, FINE_WAIT, short, True):
+            if not fine_trial(base + (fine | probe)):
                 fine |= probe
         approx = base + fine
         if approx == TOP_CODE:
-            return Result(TOP_CODE, trim, True)
+            return self.result(TOP_CODE, trim, True, seen)
 
         # repair by one code at Q 5
         one_sided = approx == 0
         approx = max(approx, 1)
         trial = approx + (approx & 1)
-        lead = self.trial(trial, FINE_Q, FINE_WAIT, short, True)
-        return Result(trial - lead, trim, one_sided)
+        lead = fine_trial(trial)
+        return self.result(trial - lead, trim, one_sided, seen)
+
+    def result(self, code, trim, range_err, seen):
+        """The search's result, or the held code and trim with range_err where no tone was seen."""
+        if not seen:
+            return Result(self.held, self.held_trim, True)
+        return Result(code, trim, range_err)
 
 
 def zero_phase_code(corner, f_ref, q=5, tone=Tone()):
@@ -161,15 +194,42 @@ def f0_error_pct(corner, code, f_ref):
 
 def yield_share(corner, slicer, f_ref, parts, seed, trimmed=True, tone=Tone(), window_pct=12.0):
     """Share of parts whose final f0 lies within the window, and the worst error seen."""
+    inside = part_errors(corner, slicer, f_ref, parts, seed, trimmed, tone)
+    return sum(abs(error) <= window_pct for error in inside) / parts, max(abs(error) for error in inside)
+
+
+def part_errors(corner, slicer, f_ref, parts, seed, trimmed=True, tone=Tone()):
+    """f0 error in % of each part of the draw; part k has the same offset and noise at every reference."""
     draw = random.Random(seed)
     tones = Tones(corner, f_ref, tone)
-    inside, worst = 0, 0.0
+    errors = []
     for index in range(parts):
         part = Part(corner, slicer, draw.gauss(0, slicer.sigma_v), f_ref, seed=seed * 100003 + index, tones=tones)
-        error = f0_error_pct(corner, part.search(trimmed).code, f_ref)
-        inside += abs(error) <= window_pct
-        worst = max(worst, abs(error))
-    return inside / parts, worst
+        errors.append(f0_error_pct(corner, part.search(trimmed).code, f_ref))
+    return errors
+
+
+@dataclass
+class GridYield:
+    share: float
+    lowest_share: float
+    lowest_ref: float
+    worst_pct: float
+    worst_ref: float
+
+
+def grid_yield(corner, slicer, references, parts, seed, tone=Tone(), window_pct=12.0):
+    """Share of trimmed parts within the window at every reference, the lowest share at any one
+    reference, and the worst error, each with its reference."""
+    everywhere = [True] * parts
+    lowest, worst = (2.0, 0.0), (-1.0, 0.0)
+    for f_ref in references:
+        errors = part_errors(corner, slicer, f_ref, parts, seed, tone=tone)
+        inside = [abs(error) <= window_pct for error in errors]
+        everywhere = [a and b for a, b in zip(everywhere, inside)]
+        lowest = min(lowest, (sum(inside) / parts, f_ref))
+        worst = max(worst, max((abs(error), f_ref) for error in errors))
+    return GridYield(sum(everywhere) / parts, *lowest, *worst)
 
 
 def trim_residual_rms(corner, slicer, parts, seed):
@@ -183,20 +243,35 @@ def in_range(corner, f_ref):
     return corner.f0(1) <= f_ref <= corner.f0(TOP_CODE)
 
 
-def lock_error(corner, slicer, f_ref, tone, offset_v=0.0):
-    """f0 error of one trimmed part of the given offset, where the tone moves the result."""
-    part = Part(corner, slicer, offset_v, f_ref, tone, seed=1)
-    return f0_error_pct(corner, part.search().code, f_ref)
+def zero_sample_reference(corner, code, q=FINE_Q, tone=Tone()):
+    """The reference at which a code's trial at Q q samples zero, by bisection around its f0; None
+    where the sample keeps one sign."""
+    def sample(f_ref):
+        return corner.edge_sample(code, q, f_ref, tone.amplitude, tone.phase, tone.harmonics)
+
+    low, high = corner.f0(code, q) * 0.7, corner.f0(code, q) * 1.4
+    if not sample(low) > 0 > sample(high):
+        return None
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if sample(middle) > 0 else (low, middle)
+    return (low + high) / 2
 
 
-def reference_grid(corner, low=2e6, high=10e6, divisions=4):
+def reference_grid(corner, low=2e6, high=10e6, divisions=4, also=REFERENCES):
     """References from low to high that hold every code boundary: just below and above each code's
-    f0 and evenly between neighbouring codes."""
+    f0 and the reference where its trial at Q 5 samples zero, evenly between neighbouring codes'
+    f0, and the references in also."""
     f0 = [corner.f0(code) for code in CODES]
-    grid = {low, high}
+    grid = {low, high, *also}
     for below, above in zip(f0, f0[1:]):
         grid.update((below * (1 + 1e-4), above * (1 - 1e-4)))
         grid.update(below + (above - below) * k / divisions for k in range(1, divisions))
+    for code in CODES:
+        if low * 0.8 < corner.f0(code) < high * 1.25:
+            boundary = zero_sample_reference(corner, code)
+            if boundary:
+                grid.update((boundary * (1 - 1e-4), boundary * (1 + 1e-4)))
     return sorted(f for f in grid if low <= f <= high)
 
 
@@ -234,21 +309,31 @@ def offset_sigma(by_where):
 
 
 def load_runs(folder):
-    """Corners from the model bench's run folders, the trim step from trim_range, the offset from slicer."""
+    """Corners from the model bench's run folders, each with the trim step that bench measured, and
+    the offset sigma from the slicer bench's mismatch run."""
     folder = Path(folder)
-    corners = {}
+    corners, steps = {}, {}
     for path in sorted((folder / "filter/spec/model").glob("*/model_params.json")):
         corners[path.parent.name] = load(path)
+        steps[path.parent.name] = float(json.loads(path.read_text())["sampling"]["trim_step_v"])
     if "tt" not in corners:
         raise ValueError(f"{folder}: no model_params.json at tt under filter/spec/model")
-    ranges = read_values(folder / "filter/spec/values.csv", "trim_range")
     sigma_v, samples = offset_sigma(read_values(folder / "slicer/spec/values.csv", "slicer_offset"))
-    slicers = {}
-    for name in corners:
-        if name not in ranges:
-            raise ValueError(f"trim_range has no value at {name}")
-        slicers[name] = Slicer(sigma_v=sigma_v, residual_sigma_v=0.0, trim_step_v=min(ranges[name]) / 15 * 1e-3)
+    slicers = {name: Slicer(sigma_v=sigma_v, residual_sigma_v=0.0, trim_step_v=steps[name]) for name in corners}
     return corners, slicers, samples
+
+
+def phase_tolerance(worst_by_skew, window_pct=12.0):
+    """The widest run of skews around zero whose worst error stays within the window, or None."""
+    skews = sorted(worst_by_skew)
+    if worst_by_skew.get(0, window_pct + 1) > window_pct:
+        return None
+    low = high = skews.index(0)
+    while low > 0 and worst_by_skew[skews[low - 1]] <= window_pct:
+        low -= 1
+    while high < len(skews) - 1 and worst_by_skew[skews[high + 1]] <= window_pct:
+        high += 1
+    return skews[low], skews[high]
 
 
 def main(folder):
@@ -257,41 +342,68 @@ def main(folder):
 
     print("\nf0 (MHz) at every code, Q 5")
     print("code " + " ".join(f"{name:>10}" for name in corners))
-    for code in range(1, 32):
+    for code in CODES:
         print(f"{code:4d} " + " ".join(f"{c.f0(code) / 1e6:10.4f}" for c in corners.values()))
 
     print("\nQ at each setting, code nearest 5 MHz")
     for name, c in corners.items():
         code = c.code_nearest(5e6)
-        print(f"{name:>10} code {code:2d} " + " ".join(f"Q{q}={c.quality(code, q):.2f}" for q in Q_SETTINGS))
+        print(f"{name:>10} code {code:3d} " + " ".join(f"Q{q}={c.quality(code, q):.2f}" for q in Q_SETTINGS))
+
+    grids = {name: reference_grid(c) for name, c in corners.items()}
+    print(f"\nreference grid from 2 to 10 MHz: {', '.join(f'{name} {len(g)} references' for name, g in grids.items())}")
 
     print(f"\nsearch yield within +-12 %, {PARTS} parts, seed {SEED}")
     for name, c in corners.items():
         slicer = slicers[name]
         print(f"{name:>10} trim step {slicer.trim_step_v * 1e3:.3f} mV, residual rms after trim "
-              f"{trim_residual_rms(c, slicer, 200, SEED) * 1e3:.3f} mV")
+              f"{trim_residual_rms(c, slicer, 200, SEED) * 1e3:.3f} mV, sampling instant "
+              f"{c.sample_delay_s * 1e9:.2f} ns")
         for f_ref in REFERENCES:
-            note = "" if in_range(c, f_ref) else f"  outside this corner's range {c.f0(1) / 1e6:.2f} to {c.f0(31) / 1e6:.2f} MHz"
+            note = "" if in_range(c, f_ref) else (f"  outside this corner's range {c.f0(1) / 1e6:.2f} to "
+                                                  f"{c.f0(TOP_CODE) / 1e6:.2f} MHz")
             untrimmed = yield_share(c, slicer, f_ref, PARTS, SEED, trimmed=False)
             trimmed = yield_share(c, slicer, f_ref, PARTS, SEED, trimmed=True)
             print(f"{name:>10} {f_ref / 1e6:4.0f} MHz  untrimmed {untrimmed[0] * 100:6.2f} % (worst {untrimmed[1]:5.1f} %)"
                   f"  trimmed {trimmed[0] * 100:6.2f} % (worst {trimmed[1]:5.1f} %){note}")
+        over = grid_yield(c, slicer, grids[name], PARTS, SEED)
+        print(f"{name:>10} grid   trimmed {over.share * 100:6.2f} % within at every reference; lowest share "
+              f"{over.lowest_share * 100:.2f} % at {over.lowest_ref / 1e6:.4f} MHz; worst {over.worst_pct:.1f} % "
+              f"at {over.worst_ref / 1e6:.4f} MHz")
 
-    print("\nf0 error (%) against the tone's phase skew to REF, zero offset, trimmed, 5 MHz")
-    print("skew_deg " + " ".join(f"{name + ' sine':>14} {name + ' square':>14}" for name in corners))
+    print("\nworst f0 error (%) over the grid against the tone's phase skew to REF, zero offset, trimmed")
+    print("skew_deg " + " ".join(f"{name + ' sine':>16} {name + ' square':>16}" for name in corners))
+    worst = {}
+    square_misses = []
     for skew in SKEWS_DEG:
         phase = math.radians(skew)
         cells = []
         for name, c in corners.items():
-            for tone in (Tone(phase=phase), Tone.square(phase=phase)):
-                cells.append(f"{lock_error(c, slicers[name], 5e6, tone):14.2f}")
+            for shape, tone in (("sine", Tone(phase=phase)), ("square", Tone.square(phase=phase))):
+                found = lock_range(c, slicers[name], grids[name], tone=tone)
+                error = max(abs(e) for _, _, e in found)
+                worst.setdefault(shape, {})[skew] = max(worst[shape].get(skew, 0.0), error)
+                if shape == "square" and skew == 0:
+                    square_misses += [f_ref for f_ref, _, e in found if abs(e) > 12]
+                cells.append(f"{error:16.2f}")
         print(f"{skew:8d} " + " ".join(cells))
+    span = phase_tolerance(worst["sine"])
+    print("phase tolerance of the sine tone: " + ("none" if span is None else
+          f"{span[0]} to {span[1]} degrees within +-12 % at every corner and reference"))
+    print("square tone in phase with REF: " + ("within +-12 % at every corner and reference" if not square_misses else
+          f"within +-12 % at every corner above {max(square_misses) / 1e6:.3f} MHz"))
 
-    print(f"\nsearch yield within +-12 % against tone amplitude, trimmed, 5 MHz, {PARTS} parts")
-    for amplitude in AMPLITUDES:
-        shares = [yield_share(c, slicers[name], 5e6, PARTS, SEED, tone=Tone(amplitude))[0]
+    print(f"\nshare of trimmed parts within +-12 % at every reference of the grid against tone amplitude, {PARTS} parts")
+    lowest, unbroken = None, True
+    for amplitude in sorted(AMPLITUDES, reverse=True):
+        shares = [grid_yield(c, slicers[name], grids[name], PARTS, SEED, tone=Tone(amplitude)).share
                   for name, c in corners.items()]
         print(f"{amplitude * 2e3:5.0f} mVpp " + " ".join(f"{name} {s * 100:6.2f} %" for name, s in zip(corners, shares)))
+        unbroken = unbroken and min(shares) == 1.0
+        if unbroken:
+            lowest = amplitude
+    print("amplitude tolerance: " + ("none of the amplitudes" if lowest is None else
+          f"every part at every corner and reference from {lowest * 2e3:.0f} mVpp up"))
 
 
 if __name__ == "__main__":

@@ -47,7 +47,9 @@ class Scripted(search.Part):
 
     def trial(self, code, q, wait, trim, tone_on, early=True):
         self.trials.append((code, q, wait))
-        return self.decisions.pop(0)
+        lead = self.decisions.pop(0)
+        self.fall_lead = not lead
+        return lead
 
     def trim_search(self):
         return 0
@@ -78,6 +80,15 @@ def test_top_of_the_window_ends_at_the_top_code(corner):
     result = part.search()
     assert [code for code, _, _ in part.trials[3:8]] == [112, 120, 124, 126, 127]
     assert (result.code, result.range_err, len(part.trials)) == (127, True, 8)
+
+
+def test_a_search_without_its_tone_keeps_the_held_code(corner):
+    f_ref = (corner.f0(40) + corner.f0(41)) / 2
+    for offset in (3e-3, -3e-3):
+        quiet = search.Part(corner, slicer(), offset, f_ref, search.Tone(amplitude=0.0), held=97, held_trim=0b10010)
+        assert quiet.search() == search.Result(97, 0b10010, True)
+    heard = search.Part(corner, slicer(), 3e-3, f_ref, held=97).search()
+    assert (heard.code, heard.range_err) == (40, False)
 
 
 def test_code_steps_stop_after_two_votes_that_agree(corner):
