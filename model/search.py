@@ -276,12 +276,23 @@ def reference_grid(corner, low=2e6, high=10e6, divisions=4, also=REFERENCES):
 
 
 def lock_range(corner, slicer, references, seed=SEED, tone=Tone()):
-    """(reference, final code, f0 error in %) of a trimmed part without offset at each reference."""
-    found = []
-    for f_ref in references:
-        code = Part(corner, slicer, 0.0, f_ref, tone, seed=seed).search().code
-        found.append((f_ref, code, f0_error_pct(corner, code, f_ref)))
-    return found
+    """(reference, final code, f0 error in %) of a trimmed part without offset at each reference,
+    and on either side of each reference where its code changes, found by bisection to 1e-6."""
+    def code_at(f_ref):
+        return Part(corner, slicer, 0.0, f_ref, tone, seed=seed).search().code
+
+    codes = {f_ref: code_at(f_ref) for f_ref in references}
+    kept = set(references)
+    changes = [(below, above) for below, above in zip(references, references[1:]) if codes[below] != codes[above]]
+    while changes:
+        low, high = changes.pop()
+        if high / low - 1 <= 1e-6:
+            kept.update((low, high))
+            continue
+        middle = (low + high) / 2
+        codes[middle] = code_at(middle)
+        changes += [(f, g) for f, g in ((low, middle), (middle, high)) if codes[f] != codes[g]]
+    return [(f_ref, codes[f_ref], f0_error_pct(corner, codes[f_ref], f_ref)) for f_ref in sorted(kept)]
 
 
 def read_values(path, row):
@@ -350,7 +361,9 @@ def main(folder):
         code = c.code_nearest(5e6)
         print(f"{name:>10} code {code:3d} " + " ".join(f"Q{q}={c.quality(code, q):.2f}" for q in Q_SETTINGS))
 
-    grids = {name: reference_grid(c) for name, c in corners.items()}
+    # the grid holds the references on either side of each code change of a part without offset
+    grids = {name: [f_ref for f_ref, _, _ in lock_range(c, slicers[name], reference_grid(c))]
+             for name, c in corners.items()}
     print(f"\nreference grid from 2 to 10 MHz: {', '.join(f'{name} {len(g)} references' for name, g in grids.items())}")
 
     print(f"\nsearch yield within +-12 %, {PARTS} parts, seed {SEED}")

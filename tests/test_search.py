@@ -138,6 +138,9 @@ def test_lock_range_error_is_under_one_quarter_step(corner):
     for f_ref, code, error in found:
         assert corner.f0(code) <= f_ref * 1.003
         assert corner.f0(code + 1) > f_ref * 0.997
+    changes = [(below, above) for below, above in zip(found, found[1:]) if below[1] != above[1]]
+    assert len(changes) >= 20
+    assert all(above[0] / below[0] - 1 <= 1e-6 for below, above in changes)
 
 
 def test_yield_share_counts_parts_inside_the_window(corner):
