@@ -139,13 +139,17 @@ loop-mismatch: rtl layout
 	signoff sim benches/mismatch.toml loop --corner tt --samples 3 -j 3 --out $(BUILD)/loop_mismatch
 
 # the search on the model over a draw of slicer offsets and a REF grid from 2 to 10 MHz, at each corner
+# MODEL_RUN may name an earlier run of the model bench at these corners, which is then not repeated.
 MODEL_CORNERS := tt,slow_cold,fast_hot
 MODEL_SEARCH := $(BUILD)/model_search
+MODEL_RUN ?= $(MODEL_SEARCH)/filter
 
 model-search: rtl layout
-	signoff sim signoff/duitune.toml model --corner $(MODEL_CORNERS) -j 3 --out $(MODEL_SEARCH)/filter
-	signoff sim signoff/duitune.toml slicer --corner tt --samples 30 -j 3 --out $(MODEL_SEARCH)/slicer
-	python3 model/search.py $(MODEL_SEARCH) > $(MODEL_SEARCH)/search.txt || { cat $(MODEL_SEARCH)/search.txt; exit 1; }
+ifeq ($(MODEL_RUN),$(MODEL_SEARCH)/filter)
+	signoff sim signoff/duitune.toml model --corner $(MODEL_CORNERS) -j 2 --out $(MODEL_RUN)
+endif
+	signoff sim signoff/duitune.toml slicer --corner tt --samples 30 -j 2 --out $(MODEL_SEARCH)/slicer
+	python3 model/search.py $(MODEL_RUN) $(MODEL_SEARCH)/slicer > $(MODEL_SEARCH)/search.txt || { cat $(MODEL_SEARCH)/search.txt; exit 1; }
 	cat $(MODEL_SEARCH)/search.txt
 
 # the datasheet's curves, too long for CI, recorded in doc/curves.rst; at most two jobs at a time.

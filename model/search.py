@@ -12,6 +12,7 @@ import json
 import math
 import random
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from functools import lru_cache
@@ -319,19 +320,26 @@ def offset_sigma(by_where):
     raise ValueError(f"no sigma of the slicer offset among {list(by_where)}")
 
 
-def load_runs(folder):
-    """Corners from the model bench's run folders, each with the trim step that bench measured, and
+def load_runs(model_run, slicer_run):
+    """Corners from a model bench run, each with the trim step and commit that bench recorded, and
     the offset sigma from the slicer bench's mismatch run."""
-    folder = Path(folder)
-    corners, steps = {}, {}
-    for path in sorted((folder / "filter/spec/model").glob("*/model_params.json")):
+    corners, steps, commits = {}, {}, {}
+    for path in sorted((Path(model_run) / "spec/model").glob("*/model_params.json")):
+        record = json.loads(path.read_text())
         corners[path.parent.name] = load(path)
-        steps[path.parent.name] = float(json.loads(path.read_text())["sampling"]["trim_step_v"])
+        steps[path.parent.name] = float(record["sampling"]["trim_step_v"])
+        commits[path.parent.name] = str(record["commit"])
     if "tt" not in corners:
-        raise ValueError(f"{folder}: no model_params.json at tt under filter/spec/model")
-    sigma_v, samples = offset_sigma(read_values(folder / "slicer/spec/values.csv", "slicer_offset"))
+        raise ValueError(f"{model_run}: no model_params.json at tt under spec/model")
+    sigma_v, samples = offset_sigma(read_values(Path(slicer_run) / "spec/values.csv", "slicer_offset"))
     slicers = {name: Slicer(sigma_v=sigma_v, residual_sigma_v=0.0, trim_step_v=steps[name]) for name in corners}
-    return corners, slicers, samples
+    return corners, slicers, samples, commits
+
+
+def commit():
+    described = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
+                               cwd=Path(__file__).resolve().parent, capture_output=True, text=True)
+    return described.stdout.strip() or "unknown"
 
 
 def phase_tolerance(worst_by_skew, window_pct=12.0):
@@ -347,9 +355,12 @@ def phase_tolerance(worst_by_skew, window_pct=12.0):
     return skews[low], skews[high]
 
 
-def main(folder):
-    corners, slicers, samples = load_runs(folder)
-    print(f"slicer offset sigma {slicers['tt'].sigma_v * 1e3:.2f} mV from {samples} mismatch samples at tt")
+def main(model_run, slicer_run):
+    corners, slicers, samples, commits = load_runs(model_run, slicer_run)
+    print(f"search at commit {commit()} on the model bench run {model_run} ("
+          + ", ".join(f"{name} commit {described}" for name, described in commits.items()) + ")")
+    print(f"slicer offset sigma {slicers['tt'].sigma_v * 1e3:.2f} mV from {samples} mismatch samples at tt "
+          f"in {slicer_run}")
 
     print("\nf0 (MHz) at every code, Q 5")
     print("code " + " ".join(f"{name:>10}" for name in corners))
@@ -420,8 +431,10 @@ def main(folder):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 model/search.py MODEL_RUN SLICER_RUN")
     try:
-        main(sys.argv[1])
+        main(sys.argv[1], sys.argv[2])
     except (OSError, ValueError, KeyError, IndexError) as error:
         print(f"Error: model search: {error}")
         sys.exit(1)
