@@ -397,7 +397,7 @@ def main(model_run, slicer_run):
 
     print("\nworst f0 error (%) over the grid against the tone's phase skew to REF, zero offset, trimmed")
     print("skew_deg " + " ".join(f"{name + ' sine':>16} {name + ' square':>16}" for name in corners))
-    worst = {}
+    worst = {"sine": {}, "square": {}}
     square_misses = []
     for skew in SKEWS_DEG:
         phase = math.radians(skew)
@@ -406,7 +406,7 @@ def main(model_run, slicer_run):
             for shape, tone in (("sine", Tone(phase=phase)), ("square", Tone.square(phase=phase))):
                 found = lock_range(c, slicers[name], grids[name], tone=tone)
                 error = max(abs(e) for _, _, e in found)
-                worst.setdefault(shape, {})[skew] = max(worst[shape].get(skew, 0.0), error)
+                worst[shape][skew] = max(worst[shape].get(skew, 0.0), error)
                 if shape == "square" and skew == 0:
                     square_misses += [f_ref for f_ref, _, e in found if abs(e) > 12]
                 cells.append(f"{error:16.2f}")
