@@ -151,8 +151,9 @@ Search tone
 
 The search tone is applied at INP/INN while ``tone`` is high. It is a differential sine at REF's
 frequency, rising through zero at REF's rising edge, from 5 kΩ a side. The model's search
-(``make model-search``, model chapter, run on the first release's unit and not run again on the
-second release's) sets its tolerances at 5 MHz:
+(``make model-search``, model chapter, on the model bench run of commit a6bdffc with the slicer's
+measured sampling instant) sets its tolerances over a grid of references from 2 to 10 MHz that
+holds every code boundary:
 
 .. list-table::
    :header-rows: 1
@@ -161,14 +162,15 @@ second release's) sets its tolerances at 5 MHz:
      - Value
      - Basis
    * - Amplitude
-     - 60 mVpp nominal; 30 mVpp or more for every one of 400 trimmed parts within ±12 % at every
-       corner; 10 mVpp gives 70.75 % at fast_hot
+     - 60 mVpp nominal, at which every one of 400 trimmed parts ends within ±12 % at every
+       corner and reference; 30 mVpp gives 91 % at fast_hot
      - model
    * - Phase to REF
-     - −25° to +30° (sine), −25° to +25° (square of the same fundamental), positive leading REF
-     - model, zero offset, without the slicer's sampling delay
-   * - Harmonics
-     - a square tone (odd harmonics 1/n) moves the result by at most one code within −25° to +25°
+     - −35° to +10° (sine), positive leading REF, for a trimmed part without offset
+     - model
+   * - Shape
+     - a sine; a square tone of the same fundamental in phase with REF misses ±12 % below
+       2.122 MHz (202 % at fast_hot)
      - model
 
 The transistor loop (``loop`` bench) uses the 60 mVpp sine at zero phase.

@@ -281,10 +281,10 @@ release plans and that is not in the design.
      - the IP locks only near 5 MHz
      - The unit is resized so that f0 at the top code (31 slices with the half and quarter slices)
        is at least 11 MHz small-signal at slow_cold. gm_array carries a half and a quarter slice,
-       switched by TH and TQ. The seven-bit search is not built yet.
+       switched by TH and TQ, and the search takes seven bits.
      - ``tuning`` bench at every corner (project row range_top); rows half_slice and
-       quarter_slice of ``signoff/gm_array.toml``. The model's row lock_range and
-       ``make loop-range`` are not built yet.
+       quarter_slice of ``signoff/gm_array.toml``; the model's row lock_range at every corner
+       (model chapter). ``make loop-range`` has no recorded run yet.
    * - DR25
      - REF stopped in power-down. The ``en`` synchroniser is clocked by REF alone, so a search
        stopped mid-way stays busy through the power-down with its trial code on the T lines and
@@ -358,8 +358,9 @@ release plans and that is not in the design.
      - a valid reference flagged out of range
      - The unit is resized so that f0 at the top code, with the half and quarter slices, is at
        least 11 MHz small-signal at slow_cold.
-     - ``tuning`` bench at every corner (project row range_top). The model's row lock_range and
-       ``make loop-range`` at 10 MHz are not built yet.
+     - ``tuning`` bench at every corner (project row range_top); the model's row lock_range,
+       which places the sampling instant measured on the slicer (model chapter). ``make
+       loop-range`` at 10 MHz has no recorded run yet.
    * - DR33
      - A Q line that subtracts a replica's output-conductance current. The replica's offset current
        is about as large as its go signal, so a 1σ part at tt gives Q = 3.7 or 7.8 at the Q = 5
@@ -375,8 +376,12 @@ release plans and that is not in the design.
        5 ns sampling instant the search ends at −6.4 %, and with the tone 15° late at tt and
        5.9 MHz at +18.8 %.
      - breaks ±12 % between the checked references
-     - Not built yet.
-     - Not built yet.
+     - The steps at Q = 5 search five bits again from 16 codes below the upper bits' result, so they
+       reach a lock up to 16 codes below the code that the upper bits found and up
+       to their next trial above it.
+     - the model's row lock_range over a grid that holds every code boundary, with the sampling
+       instant measured on the slicer, and the tone's phase tolerance from ``make model-search``
+       (model chapter); ``tests/test_search.py``
    * - DR35
      - The ready count survives a power-down in which REF stops at once. On wake-up a start is taken
        at the third REF edge, and the trim sign is voted while the bias and common-mode loops

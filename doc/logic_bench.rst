@@ -46,7 +46,9 @@ is cleared by rst_n & en, and an event simulator never sees a clear that is low 
 
 The parameter file is named once, by ``LOGIC_PARAMS`` in the Makefile, and is now
 ``tests/cases/model_tt.json``, the typical corner's filter parameters with the slicer record under
-``slicer`` (sigma_v = 2.47 mV, residual_sigma_v = 0.44 mV, trim_step_v = 0.742 mV). The eight parts
+``slicer`` (sigma_v = 2.47 mV, residual_sigma_v = 0.43 mV, trim_step_v = 0.7355 mV) and the
+slicer's sampling instant 2.92 ns after REF's rising edge, written by ``model/snapshot.py`` from
+the model bench run of the model chapter. The eight parts
 have these offsets:
 
 .. list-table::
@@ -92,7 +94,7 @@ case holds and the bracketing code on that side has a tone sample within the par
 offset after trim, plus three noise sigmas at Q = 5, of zero. That code can then read either way,
 and the logic cannot know the zero-phase code more closely than the trim leaves it. Every search
 must also leave the residual offset, offset plus ``trim_v(trim)``, within one trim step plus three
-noise sigmas at Q = 1 (0.742 + 0.308 mV).
+noise sigmas at Q = 1 (0.7355 + 0.308 mV).
 
 Monitors run through every test and fail it when an output is unknown at a REF edge, when
 ``therm`` is not the thermometer code of ``code``, when ``qsel`` is not a one-hot Q setting, and
@@ -164,15 +166,17 @@ Cases
 Results
 -------
 
-``make -s logic`` on commit e334c19 printed ``failures = 0``, so the logic_bench row is met. Of the
-225 cases, 217 pass and 8 are listed misses, and the reset test passes. ``build/logic/misses.txt``
+``make -s logic`` on commit 365526e printed ``failures = 0``, so the logic_bench row is met. Of the
+225 cases, 206 pass and 19 are listed misses, and the reset test passes. ``build/logic/misses.txt``
 lists every case that did not pass, and the bench prints the same lines.
 
-Every miss is a lock one code (a quarter slice) low at 4, 7 or 10 MHz on parts 6, 7 and 8, whose
-offsets are positive. The steps at Q = 5 run one trim step short of the trim found (design review,
-DR23), which leaves up to 1.4 mV of offset the way the untrimmed slicer read, so the code just
-above the reference reads lead and the lock ends one code lower. A quarter slice is 1.2 to 3.1 % of
-f0 over these references, so each of these parts still ends well within ±12 %.
+Every miss is a lock one code (a quarter slice) low at 6 MHz on parts 6 and 8, whose offsets are
+positive: code 48 (−2.5 %) where codes 49 and 50 are accepted. Seventeen of the misses are the same
+search of part 8 in start_across_ref_edge, once for each start position. The steps at Q = 5 run one
+trim step short of the trim found (design review, DR23), which leaves up to 1.4 mV of offset the way
+the untrimmed slicer read, so the code just above the reference reads lead and the lock ends one
+code lower. With the previous snapshot, which had no sampling instant (commit e334c19), the 8
+misses were the same kind at 4, 7 and 10 MHz on parts 6, 7 and 8.
 
 Planted faults
 --------------

@@ -105,10 +105,12 @@ machine is faster. Each is the time of its tt run, or of the first sample.
      - 12 s
    * - model
      - ``model/bench.py``: the core's operating point at the five Q settings and its AC peak at
-       codes 8, 16 and 31, .noise, the extracted array's two-port at codes 0 and 31 and the node
-       loads, then the Python model's f0 at the same codes and its Q (model chapter)
-     - model_f0, q10 (stretch)
-     - 11 min
+       codes 32, 64, 124 and 127, .noise, the extracted array's two-port at code 0, 31 slices and
+       the half and quarter slices alone, the node loads and the slicer's sampling instant, then the
+       Python model's f0 at the same codes, its Q and the search's lock range (model chapter)
+     - model_f0, q10 (stretch), lock_range
+     - 11 min in the CI run of 0900145, 14 to 18 min a corner with the sampling instant and lock
+       range (run ``build/model3`` of the model chapter, outside CI)
    * - array (``signoff/gm_array.toml``)
      - The drawn array alone, extracted, inputs and outputs at VCM, tails from diodes at 333 nA a
        unit: transconductance at codes 1 and 8 to 31, port capacitance at codes 1 and 31, and the

@@ -104,9 +104,10 @@ environment in `build/venv`, made with `python3 -m venv`, so the system's Python
 `make loop` draws the layout first, as does every target that runs a filter bench.
 
 `make logic` runs the cocotb bench around the model and the reset test (about 10 s).
-`make model-search` runs the model bench and trim_range at the three corners and the slicer on 30
-mismatch samples (about 40 minutes), then the search over the offset draw; its results are in
-`doc/model.rst`.
+`make model-search` runs the model bench at the three corners (about 30 minutes at two jobs) and
+the slicer on 30 mismatch samples (about 46 minutes), then the search over the offset draw (about
+17 minutes). With `MODEL_RUN=build/NAME` it takes an earlier model bench run at those corners
+instead of the first step. Its results are in `doc/model.rst`.
 
 `make loop` takes about 30 minutes. `make flow` takes the logic through OpenROAD's stock flow to a
 routed layout in `build/flow` in about 3 minutes and prints its worst slacks and violation count.
