@@ -3,13 +3,12 @@ Datasheet
 
 Duitune is a tunable, fully differential Gm-C bandpass filter for the IF of a duty-cycled low-IF
 receiver, on IHP SG13G2 at 1.2 V. One second-order section of four switched transconductor arrays
-sets its centre frequency from 0.49 to 15.15 MHz at tt in 31 equal steps (12.0 MHz at code 31 at
-slow_cold), with a Q of 1, 2, 3, 5 or 10. Each array also has a half and a quarter slice for a
-finer search, held off by the present five-bit search. An on-chip search trims the phase
-slicer's offset, then finds the code whose centre frequency matches a reference clock (REF)
-against a search tone, and holds it through power-down, so the filter wakes in under 2 µs with no
-retune. At tt the filter with its logic draws at most 87 µW at any code during a search (86.6 µW
-at code 1, Q = 1) and under 1 µA in power-down.
+sets its centre frequency with a seven-bit code in steps of a quarter slice, from 0.49 MHz at one
+slice to 15.48 MHz at 31.75 slices at tt (12.24 MHz at slow_cold), with a Q of 1, 2, 3, 5 or 10.
+An on-chip search trims the phase slicer's offset, then finds the code whose centre
+frequency matches a reference clock (REF) against a search tone, and holds it through power-down,
+so the filter wakes in under 2 µs with no retune. At tt the filter with its logic draws at most 87 µW at any code during a search (86.6 µW
+with one slice on, Q = 1) and under 1 µA in power-down.
 
 Every figure below names its source: the model, the schematic, or the extracted layout (the four
 transconductor arrays are simulated as drawn and extracted in every filter bench; the bias, CMFB
@@ -139,8 +138,8 @@ Operating conditions
    * - Temperature
      - 0 to 85 °C
    * - REF
-     - 0.6 to 10 MHz (code 1 gives 0.39 to 0.60 MHz over the corners, CI run of 0900145), 50 %
-       duty
+     - 2 to 10 MHz at every corner, 50 % duty (lock error table below). Codes 1 to 127 span
+       0.164 to 12.25 MHz at every corner, but a search outside 2 to 10 MHz is not characterised
    * - Input source
      - 5 kΩ a side (the benches' source), common mode VDDA/2
    * - Output load
@@ -205,6 +204,11 @@ arrays as drawn and extracted and its other blocks as schematics.
      - 0.76 µs worst
      - extracted
      - ``loop``, every corner, CI run of 0900145
+   * - lock_range (own)
+     - ≤ 12 %
+     - 6.64 % worst (fast_hot, 2.356 MHz)
+     - model
+     - ``model``, every corner, model bench run ``build/model3`` (commit a6bdffc), outside CI
    * - tune_low_tt
      - ≤ 2 MHz
      - 0.487 MHz
@@ -364,54 +368,88 @@ is within the −6 dB target.
 Centre frequency against code
 -----------------------------
 
-f0 at Q 5 from the tuning bench, extracted (CI run of 0900145). The top code is 31 slices with the
-half and quarter slices on; the five-bit search reaches code 31 and holds those two off.
+f0 at Q 5 from the tuning bench, extracted (CI run of 0900145). code[6:2] sets the number of whole
+slices, code[1] the half slice and code[0] the quarter slice, so f0 is close to code/4 times the
+one-slice f0. The top code, 127, is 31 slices with the half and quarter slices on.
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
+   * - Code (slices)
      - tt (MHz)
      - slow_cold (MHz)
      - fast_hot (MHz)
-   * - 1
+   * - 4 (1)
      - 0.487
      - 0.386
      - 0.599
-   * - 8
+   * - 32 (8)
      - 3.897
      - 3.086
      - 4.742
-   * - 16
+   * - 64 (16)
      - 7.804
      - 6.176
      - 9.495
-   * - 31
+   * - 124 (31)
      - 15.152
      - 11.983
      - 18.445
-   * - top
+   * - 127 (31.75)
      - 15.482
      - 12.239
      - 18.861
 
-A 10 MHz reference lies within every corner's range. At 2 MHz a slice is 19 to 30 % of f0, and
-the search keeps the highest code that lags, so a five-bit search can end up to one such step
-below the reference; no search at 2 MHz was run on this unit. The half and quarter slices are
-drawn for the seven-bit search, which is not built yet.
+Every corner covers REF from 2 to 10 MHz. Code 1 (a quarter slice) gives 0.093 MHz at slow_cold
+to 0.164 MHz at fast_hot, and code 127 gives 12.25 to 18.87 MHz (model, model bench run
+``build/model3`` of commit a6bdffc, model chapter).
 
-Search yield
-------------
+Lock error against REF and corner
+---------------------------------
 
-This section is the first release's (its unit at 150 nA, ``make model-search`` on commit
-b57f965); it has not been run again on the second release's unit. Share of 400 parts of a
-fixed-seed offset draw (σ = 2.47 mV) whose f0 after the trimmed search lies within ±12 % of the
-reference, from the model (model chapter): 100 % at 5 and 10 MHz at
-every corner where the reference is in range, and at 2 MHz 48.50 % at tt, 100 % at slow_cold and
-at fast_hot. The search keeps the highest code that lags, so its error lies between minus one
-code step and zero; at 2 MHz a step is 16 to 22 % of f0, and at tt 2 MHz lies 0.9 % below
-f0(6), where the offset that the steps at Q 5 keep to flag a missing tone decides (design review,
-DR22 and DR23).
+The lock error is f0 after a search against REF, in percent of REF. The model's search of a part
+without mismatch is the project's row lock_range, taken over a grid of references from 2 to 10 MHz
+with a reference on either side of every code change (model bench run ``build/model3``). The share
+of 400 trimmed parts of a fixed-seed offset draw (σ = 2.47 mV) is from ``make model-search`` on the
+same run (commit 8043358). The transistor loop at 2 and 10 MHz is ``make loop-range`` on commit
+6103281, outside CI. At 5 MHz the ``loop`` bench at tt ran outside CI on a tree equal to commit
+e334c19; the other corners' figures at 5 MHz are the search_f0 row of the performance table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst lock error, no mismatch (model, limit 12 %)
+     - Parts within ±12 % at every reference (model)
+     - Worst over 400 parts (model)
+     - Loop at 2 MHz
+     - Loop at 5 MHz
+     - Loop at 10 MHz
+   * - tt
+     - 6.10 % (2.431 MHz, code 19)
+     - 100 %
+     - 6.3 %
+     - −2.63 % (code 16)
+     - −0.13 % (code 41)
+     - −0.21 % (code 82)
+   * - slow_cold
+     - 5.43 % (2.315 MHz, code 23)
+     - 100 %
+     - 5.6 %
+     - −3.10 % (code 20)
+     - search_f0 row
+     - +1.10 % (code 104)
+   * - fast_hot
+     - 6.64 % (2.356 MHz, code 15)
+     - 100 %
+     - 7.3 %
+     - −3.58 % (code 13)
+     - search_f0 row
+     - −0.92 % (code 67)
+
+The largest errors lie between 2 and 2.5 MHz, where one code step is 4 to 7 % of f0. The design
+target is 8 %. Each loop result lies within one code of the model's search of a part without mismatch
+at the same reference (verification chapter).
 
 Typical performance
 -------------------
@@ -474,8 +512,25 @@ Wake-up and power-down
 Wake-up from EN to gain within 1 dB and output common mode within 10 mV is 0.76 µs worst after
 the loop's 0.6 µs power-down, and 1.75 µs worst at fast_hot after 20 µs (``loop`` and ``wake``,
 CI run of 0900145). At ff and 85 °C the N-tail leakage lets VCM sink during a long power-down,
-which sets that margin. Power-down current is 0.45 µA at tt and 0.86 µA at 85 °C with REF
-running (``power``, same run).
+which sets that margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power-down current
+     - tt, 27 °C
+     - tt, 85 °C
+   * - REF running at 5 MHz, 0.6 µs after EN falls
+     - 0.457 µA
+     - 0.916 µA
+   * - REF stopped, 0.6 µs after its last edge
+     - 0.119 µA
+     - 0.536 µA
+
+With REF running, most of the current is VDDD's (0.398 µA at 27 °C), which falls to 0.063 µA
+when REF stops. Both columns are from ``signoff sim signoff/duitune.toml power
+--corner tt`` on commit 6103281, outside CI. The readings are taken while the capacitors still
+feed the leakage, and power-down current at 10 MHz REF is not measured yet (design review, DR29).
 
 Layout
 ------

@@ -124,7 +124,11 @@ no static current.
 Search
 ------
 
-A search first trims the slicer. With code 16 applied whatever code is held, Q = 1 and ``tone``
+The code has seven bits. code[6:2] sets the number of whole slices through the thermometer
+decoder (T1 to T31), code[1] drives TH and code[0] TQ, so one code step is a quarter slice and f0
+is close to code/4 times the one-slice f0.
+
+A search first trims the slicer. With code 64 applied whatever code is held, Q = 1 and ``tone``
 low, the driving stage holds INP/INN at their common mode, so node 1 carries the slicer's and
 the Gm3 array's offset. After 3 REF cycles the sign is taken, then each magnitude bit from 3 down
 to 0 is tried and kept while the decision still equals the sign, each from the majority of 3
@@ -140,32 +144,50 @@ REF.
    * - Step
      - Trial
      - Q
-   * - bit 4
-     - 16
+     - Wait (REF cycles)
+   * - bit 6
+     - 64
      - 1
-   * - bits 3, 2
+     - 3
+   * - bits 5, 4
      - code with the bit set
      - 2
-   * - bits 1, 0
-     - code with the bit set
+     - 4
+   * - five bits from the base, 4 down to 0
+     - base + bits with the bit set; base is the upper bits' result less 16, at least 0
      - 5
-   * - last step
+     - 8
+   * - repair
      - c if c[0] is 0, else c + 1
      - 5
+     - 8
 
-Each step applies its trial, waits 3, 4 or 8 REF cycles at Q = 1, 2 or 5 and takes the majority
-of three decisions at rising edges. Within the wait it also takes one decision at a falling edge,
-1.5 to 6.5 cycles after the trial was applied. A trial bit is kept where the output lags. In the
-last step the code steps down by one if c leads and up by one if c + 1 lags. The code never goes
-below 1. range_err is set when all five bit decisions agree, and when no step at Q = 5 gave a
-falling-edge decision opposite to its rising-edge majority, because a tone inverts the sample half
-a period later and a DC residual does not. The steps at Q = 5 run with the trim one step short of
-the one found, so the slicer reads as it did untrimmed by at least a step (0.74 mV at tt), about
-four noise sigmas. With no tone every such decision then reads the same way. The step moves the
-lock by about a tenth of a code near lock, and the upper bits keep the full trim because their
-trials at Q = 1 and 2 can see under 2 mV. The longest search takes 75 REF cycles (15.0 µs at 5 MHz).
-Afterwards the code and trim are held with Q from q_code, also through power-down. If en falls
-during a search, the old code and trim come back.
+Each step applies its trial, waits its settling and takes decisions at rising edges. A code step
+ends as soon as its first two decisions agree, because the third cannot change the majority. The
+upper bits' lock at Q = 1 and 2 can lie several quarter slices from the lock at Q = 5, because a
+net phase at the slicer moves the lock by tan φ/(2Q), so the five steps at Q = 5 search again over
+a window from 16 codes below the upper bits' result. Within the wait each code step also takes one
+decision at a falling edge, 1.5 cycles before its first rising-edge decision. A trial bit is kept
+where the output lags. In the repair step the code steps down by one if c leads and up by one if
+c + 1 lags. The code never goes below 1.
+
+range_err is set when the five bits at Q = 5 end at 0 or at the top code (a reference outside the
+range), and when no step at Q = 5 gave a falling-edge decision opposite to its rising-edge
+majority, because a tone inverts the sample half a period later and a DC residual does not. A
+search that saw no tone keeps the held code and trim. The steps at Q = 5 run with the trim one
+step short of the one found, so the slicer reads as it did untrimmed by at least a step (0.74 mV
+at tt), about four noise sigmas. With no tone every such decision then reads the same way. The
+step moves the lock by about a tenth of a slice near lock, and the upper bits keep the full trim
+because their trials at Q = 1 and 2 can see under 2 mV. The longest search in the directed test
+takes 105 REF cycles (21 µs at 5 MHz). Afterwards the code and trim are held with Q from q_code,
+also through power-down.
+
+en and start each pass two REF flip-flops. The en flip-flops are cleared at once while en is low,
+whether REF runs or not, and the cleared en stops the logic's clock through a kit clock gate
+and clears the running search and its ready count. While en is low the outputs carry the held
+code and trim with ``tone`` and ``busy`` low, and REF may stop. A start is taken at the 20th REF
+rising edge after en rises at the earliest, which covers the longest wake-up at 10 MHz, and a start
+held high starts one search.
 
 .. list-table:: Logic ports
    :header-rows: 1
@@ -178,22 +200,25 @@ during a search, the old code and trim come back.
      - REF, also the phase detector's clock
    * - rst_n
      - in
-     - asynchronous reset, code 16
+     - asynchronous reset, code 64 and trim 0
    * - start
      - in
-     - a rising edge starts a search, taken 8 cycles or more after en rises
+     - a rising edge starts a search, through two REF flip-flops, taken at the 20th REF rising
+       edge after en rises at the earliest
    * - en
      - in
-     - enable, synchronised; low stops the clock with the code held
+     - enable, through two REF flip-flops cleared at once while it is low; low stops the clock
+       with the code held, and REF may stop
    * - q_code[2:0]
      - in
      - Q after a search: 0 to 4 select Q = 1, 2, 3, 5, 10; 5 to 7 select Q = 1
    * - dec
      - in
      - slicer decision
-   * - therm[30:0], qsel[4:0]
+   * - therm[30:0], th, tq, qsel[4:0]
      - out
-     - slice enables T1 to T31, Q select
+     - slice enables T1 to T31 from code[6:2], half slice (code[1]), quarter slice (code[0]), Q
+       select
    * - trim[4:0]
      - out
      - slicer trim, sign in trim[4]
@@ -204,7 +229,7 @@ during a search, the old code and trim come back.
    * - sen, sfall
      - out
      - slicer clock enables at REF's rising and falling edges
-   * - busy, done, range_err, code[4:0]
+   * - busy, done, range_err, code[6:0]
      - out
      - search state and result
 
@@ -225,6 +250,8 @@ during a search, the old code and trim come back.
      - enable, high for on
    * - T1 to T31
      - slice enables, thermometer code
+   * - TH, TQ
+     - half and quarter slice enables
    * - QSEL1, QSEL2, QSEL3, QSEL5, QSEL10
      - one-hot Q select
    * - SEN, SFALL

@@ -281,10 +281,12 @@ release plans and that is not in the design.
      - the IP locks only near 5 MHz
      - The unit is resized so that f0 at the top code (31 slices with the half and quarter slices)
        is at least 11 MHz small-signal at slow_cold. gm_array carries a half and a quarter slice,
-       switched by TH and TQ, and the search takes seven bits.
+       switched by TH and TQ. The search is seven bits wide (code[6:2] whole slices, code[1]
+       the half slice, code[0] the quarter slice), so its step is a quarter slice.
      - ``tuning`` bench at every corner (project row range_top); rows half_slice and
-       quarter_slice of ``signoff/gm_array.toml``; the model's row lock_range at every corner
-       (model chapter). ``make loop-range`` has no recorded run yet.
+       quarter_slice of ``signoff/gm_array.toml``; the ``model`` bench's row lock_range at every
+       corner; ``make loop-range`` on transistors at 2 and 10 MHz and three corners (results in the
+       verification chapter).
    * - DR25
      - REF stopped in power-down. The ``en`` synchroniser is clocked by REF alone, so a search
        stopped mid-way stays busy through the power-down with its trial code on the T lines and
@@ -358,9 +360,9 @@ release plans and that is not in the design.
      - a valid reference flagged out of range
      - The unit is resized so that f0 at the top code, with the half and quarter slices, is at
        least 11 MHz small-signal at slow_cold.
-     - ``tuning`` bench at every corner (project row range_top); the model's row lock_range,
-       which places the sampling instant measured on the slicer (model chapter). ``make
-       loop-range`` at 10 MHz has no recorded run yet.
+     - ``tuning`` bench at every corner (project row range_top); the model's row lock_range at
+       slow_cold, whose grid ends at 10 MHz and which places the sampling instant measured on the
+       slicer (model chapter); ``make loop-range`` at 10 MHz and slow_cold (verification chapter).
    * - DR33
      - A Q line that subtracts a replica's output-conductance current. The replica's offset current
        is about as large as its go signal, so a 1σ part at tt gives Q = 3.7 or 7.8 at the Q = 5
@@ -376,12 +378,12 @@ release plans and that is not in the design.
        5 ns sampling instant the search ends at −6.4 %, and with the tone 15° late at tt and
        5.9 MHz at +18.8 %.
      - breaks ±12 % between the checked references
-     - The steps at Q = 5 search five bits again from 16 codes below the upper bits' result, so they
-       reach a lock up to 16 codes below the code that the upper bits found and up
-       to their next trial above it.
-     - the model's row lock_range over a grid that holds every code boundary, with the sampling
-       instant measured on the slicer, and the tone's phase tolerance from ``make model-search``
-       (model chapter); ``tests/test_search.py``
+     - The steps at Q = 5 search five bits again from 16 codes below the upper bits' result, then
+       repair by one code, so they reach a lock up to 16 codes below the code that the upper bits
+       found and up to their next trial above it.
+     - The model's row lock_range over a grid that holds every code boundary, with the sampling
+       instant measured on the slicer, and the tone's phase and amplitude tolerance from
+       ``make model-search`` (model chapter); ``tests/test_search.py``
    * - DR35
      - The ready count survives a power-down in which REF stops at once. On wake-up a start is taken
        at the third REF edge, and the trim sign is voted while the bias and common-mode loops
@@ -397,6 +399,10 @@ release plans and that is not in the design.
        22.7 to about 29 µs, about 36 minutes a corner at tt, on a CI run already at 71 to 81
        minutes.
      - longer CI, nearer the time limit of a run
-     - The whole ``.ci/run`` time is recorded. The shorter loop deck and benches are not built yet.
-     - The whole ``.ci/run`` time, recorded in the verification chapter: 89 minutes 40 seconds in
-       the CI run of 0900145.
+     - The loop deck holds start high, so the search begins at the ready edge, and its timeline
+       follows from the longest search. A step ends as soon as its first two votes agree. The
+       slicer, trim and trim_range benches find the threshold by successive approximation from
+       operating points before a short fine ramp. The deck still runs about 30 µs at 5 MHz
+       (pending row target_loop_deck_25us).
+     - Each bench's wall time and the whole ``.ci/run`` time, recorded in the verification
+       chapter. The CI run of 0900145, before these changes, took 89 minutes 40 seconds.

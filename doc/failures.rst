@@ -79,7 +79,12 @@ Slicer bench too slow and too fragile
    One slow ramp over ±30 mV at fine resolution would take over 10 minutes, so the bench narrows
    its ramps in three passes. Some mismatch samples stopped with a time step too small next to the
    clock source, whatever drove it. ``rshunt=1e10`` with ``chgtol=1e-16`` in the deck cured every
-   recorded case, at about twice the run time, and moves no offset.
+   recorded case, at about twice the run time, and moves no offset. At 5.0 minutes a sample in
+   CI the 30 samples were among the longest jobs, so the slicer, trim and trim_range benches now
+   find the threshold by successive approximation from operating points and then run a fine ramp
+   of ±0.09 mV only (40, 36 and 72 s a sample, runs of c7e77c2 and 2f34ae8). That ramp keeps every
+   decision near the threshold, where regeneration is slow, and raised the energy per decision
+   that it read from about 237 to 272 fJ, so the energy is now read from the 5 mV delay steps.
 
 Trim step spread with units on the input nodes
    Minimum gates switched onto the StrongARM's input nodes alone gave a step of 0.42 mV at

@@ -28,9 +28,11 @@ trim_range times are from later runs outside CI, given below the table.
      - Rows
      - Wall time at tt
    * - loop
-     - Power-on, then a search against a 5 MHz reference, the logic in d_cosim. The 60 mVpp sine
-       tone follows the logic's ``tone`` output, so the trim runs with the input at its common
-       mode. After the search, a ring-down at Q = 5 timed once below 5 mV, with its DC level
+     - Power-on with start held high, so that the search begins at the ready edge (the 20th REF
+       rising edge after EN), against a 5 MHz reference, the logic in d_cosim. The deck's timeline
+       follows from the longest search, 130 REF cycles from EN to done, so the deck runs 30.4 µs.
+       The 60 mVpp sine tone follows the logic's ``tone`` output, so the trim runs with the input
+       at its common mode. After the search, a ring-down at Q = 5 timed once below 5 mV, with its DC level
        removed, and corrected to ω0. Power-down with Q = 2 selected, then wake-up with the tone on.
      - lock_tt, search_f0, wakeup
      - 36 min
@@ -43,7 +45,8 @@ trim_range times are from later runs outside CI, given below the table.
      - 21 min
    * - power
      - Both supplies, with the logic as its synthesised kit cells on transistors running a search,
-       at codes 1, 16 and 31 and Q = 1 and 10, then EN low with REF running
+       at 1, 16 and 31 slices and Q = 1 and 10, then EN low with REF running, and last with REF
+       stopped (window 8, 10.05 to 10.65 µs)
      - power, pd_current, pd_current_hot
      - 20 min
    * - trim
@@ -80,8 +83,8 @@ trim_range times are from later runs outside CI, given below the table.
      - cmfb_stability
      - 5.3 min
    * - tone2m
-     - Bit 4's trial (code 16, Q = 1) against a 2 MHz reference and its sine tone, slicer input at
-       REF's rising edges
+     - Bit 6's trial (code 64, 16 slices, Q = 1) against a 2 MHz reference and its sine tone,
+       slicer input at REF's rising edges
      - first_decision_2mhz (own)
      - 5.0 min
    * - trim_range
@@ -518,6 +521,88 @@ mended script of commit d56eda2; f0 and Q are unchanged by it.
 Every search finished at 18.1 µs with range_err low, and the ring-down was timed on each sample
 with its DC level removed. The project row lock_mismatch in ``benches/mismatch.toml`` holds all
 three samples to ±12 %, and was met.
+
+Loop at the ends of the REF range
+---------------------------------
+
+``make loop-range`` ran the whole loop (``benches/loop_2m.sp`` and ``benches/loop_10m.sp``, the
+same circuit as the loop deck, extracted arrays) at 2 and 10 MHz at the three corners, outside CI
+on commit 6103281. Beside each result is the model's search of a part without mismatch at the
+same reference (``model/search.py`` on the corner's model bench record, model bench run ``build/model3`` of commit a6bdffc, model chapter).
+
+.. list-table::
+   :header-rows: 1
+
+   * - REF (MHz)
+     - Corner
+     - Code found
+     - f0 (MHz)
+     - f0 error (±12 %)
+     - Q of the ring-down (setting 5)
+     - Wake-up (µs)
+     - Model's code
+     - Model's f0 error
+   * - 2
+     - tt
+     - 16
+     - 1.948
+     - −2.63 %
+     - 5.28
+     - 0.94
+     - 16
+     - −2.60 %
+   * - 2
+     - slow_cold
+     - 20
+     - 1.938
+     - −3.10 %
+     - 5.76
+     - 0.94
+     - 20
+     - −3.57 %
+   * - 2
+     - fast_hot
+     - 13
+     - 1.929
+     - −3.58 %
+     - 3.83
+     - 0.94
+     - 13
+     - −3.36 %
+   * - 10
+     - tt
+     - 82
+     - 9.979
+     - −0.21 %
+     - 6.42
+     - 0.27
+     - 82
+     - −0.22 %
+   * - 10
+     - slow_cold
+     - 104
+     - 10.110
+     - +1.10 %
+     - 7.19
+     - 0.17
+     - 103
+     - −0.76 %
+   * - 10
+     - fast_hot
+     - 67
+     - 9.908
+     - −0.92 %
+     - 5.49
+     - 0.63
+     - 67
+     - −0.82 %
+
+Every search ended with range_err low, at 59.75 µs at 2 MHz and 12.45 µs at 10 MHz, and every
+result lies within ±12 %. The model finds the same code in five of the six runs and one code
+lower (a quarter slice) at 10 MHz and slow_cold. The ring-down's Q is printed for information and
+no row judges it; its lowest value, 3.83 at 2 MHz and fast_hot, was not looked into further. The
+longest of these runs, loop_2m at slow_cold, took about 50
+minutes with four runs sharing the machine.
 
 Measurement code
 ----------------

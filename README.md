@@ -86,7 +86,7 @@ The figures below come from one run: `.ci/run` in a fresh clone of commit 090014
 | first_decision_2mhz (own row) | ≥ 7.5 mV | 5.54 mV at fast_hot, 6.66 mV at tt, 8.20 mV at slow_cold | `tone2m`, each corner | missed, pending |
 | search_directed (own row) | 0 failures | 0 | `rtl`, directed Icarus test of the RTL | met |
 
-The second release's unit runs its tails at 333 nA and reaches 12.24 MHz at the top code at slow_cold, so a 10 MHz reference is within range at every corner; the search still takes five bits and holds the half and quarter slices off, so at 2 MHz a slice is 19 to 30 % of f0 (0.39 to 0.60 MHz a slice over the corners). Q at the Q 5 and Q 10 settings still spreads over the corners (4.69 to 6.17 and 8.55 to 13.72, `tuning`), against the design target of ±10 %.
+The second release's unit runs its tails at 333 nA and reaches 12.24 MHz at the top code at slow_cold, so a 10 MHz reference is within range at every corner. The seven-bit search steps a quarter slice. The model's search of a part without mismatch ends within 6.64 % of every reference from 2 to 10 MHz at every corner (row lock_range, model bench run `build/model3` of commit a6bdffc, outside CI), and the transistor loop at 2 and 10 MHz ends within −3.58 to +1.10 % at the three corners (`make loop-range` on commit 6103281, outside CI; `doc/verification.rst`). Q at the Q 5 and Q 10 settings still spreads over the corners (4.69 to 6.17 and 8.55 to 13.72, `tuning`), against the design target of ±10 %.
 
 The Q at each setting, the directed test's misses, the crossings and the loop on mismatch samples are in `doc/verification.rst`, the faults found in the plan and their cover in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
 
