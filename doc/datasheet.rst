@@ -12,12 +12,12 @@ with one slice on, Q = 1) and under 1 µA in power-down.
 
 Every figure below names its source: the model, the schematic, or the extracted layout (the four
 transconductor arrays are simulated as drawn and extracted in every filter bench; the bias, CMFB
-and slicer are schematics with estimated wire loads). "CI run of 0900145" is ``.ci/run`` on that
-commit in a fresh clone with an empty HOME, which exited 0 after 89 minutes 40 seconds: SIGNOFF OPEN
-for the filter (every row met but first_decision_2mhz; that row and the planted fault
-``gyrator_tails_on_q_line``, which leaves the filter without a resonance at slow_cold so that the
-model bench gives no value there, are listed in ``signoff/pending``) and SIGNOFF PASS for the
-drawn array. "CI run of bf1452c" is the first release's. Other runs are named where they are
+and slicer are schematics with estimated wire loads). "CI run of 891ef37" is ``.ci/run`` on that
+commit in a fresh clone with an empty HOME, which exited 0 after 63 minutes 46 seconds: SIGNOFF
+OPEN for the filter (every row met but first_decision_2mhz; that row and the planted fault
+``gyrator_tails_on_q_line``, with which the model bench gives no value at slow_cold and fast_hot,
+are listed in ``signoff/pending``) and SIGNOFF PASS for the drawn array. "CI run of 0900145" is
+the previous run of the second release, and "CI run of bf1452c" is the first release's. Other runs are named where they are
 used.
 
 Block diagram
@@ -191,173 +191,174 @@ arrays as drawn and extracted and its other blocks as schematics.
      - Run
    * - lock_tt
      - ±12 %
-     - −2.79 % (code 10, 4.861 MHz)
+     - −0.13 % (code 41, 4.994 MHz)
      - extracted
-     - ``loop``, tt, CI run of 0900145
+     - ``loop``, tt, CI run of 891ef37
    * - search_f0
      - ±12 %
-     - −4.85 % (fast_hot, code 8) to +1.25 % (slow_cold, code 13)
+     - −0.13 % (tt, code 41) to +0.90 % (slow_cold, code 52), +0.08 % at fast_hot (code 34)
      - extracted
-     - ``loop``, every corner, CI run of 0900145
+     - ``loop``, every corner, CI run of 891ef37
    * - wakeup
      - ≤ 2 µs
-     - 0.76 µs worst
+     - 0.75 µs worst
      - extracted
-     - ``loop``, every corner, CI run of 0900145
+     - ``loop``, every corner, CI run of 891ef37
    * - lock_range (own)
      - ≤ 12 %
      - 6.64 % worst (fast_hot, 2.356 MHz)
      - model
-     - ``model``, every corner, model bench run ``build/model3`` (commit a6bdffc), outside CI
+     - ``model``, every corner, CI run of 891ef37
    * - tune_low_tt
      - ≤ 2 MHz
      - 0.487 MHz
      - extracted
-     - ``tuning``, CI run of 0900145
+     - ``tuning``, CI run of 891ef37
    * - tune_high_tt
      - ≥ 10 MHz
      - 15.15 MHz
      - extracted
-     - ``tuning``, CI run of 0900145
+     - ``tuning``, CI run of 891ef37
    * - tuning_linearity
      - ≤ 3 %
      - 0.24 % worst
      - extracted
-     - ``tuning``, every corner, CI run of 0900145
+     - ``tuning``, every corner, CI run of 891ef37
    * - range_top (own)
      - ≥ 11 MHz
      - 12.24 MHz worst (slow_cold)
      - extracted
-     - ``tuning``, every corner, CI run of 0900145
+     - ``tuning``, every corner, CI run of 891ef37
    * - slicer_offset
      - σ ≤ 10 mV
      - σ = 2.47 mV before trim
      - schematic
-     - ``slicer``, 30 samples at tt, CI run of 0900145
+     - ``slicer``, 30 samples at tt, CI run of 891ef37
    * - thd
      - ≤ −35 dB
      - −67.8 dB worst
      - extracted
-     - ``thd``, 30 mVpp, Q 2, every corner, CI run of 0900145
+     - ``thd``, 30 mVpp, Q 2, every corner, CI run of 891ef37
    * - noise
      - ≤ 400 µVrms
      - 143.7 µVrms, estimated from .noise
      - extracted
-     - ``noise``, tt, CI run of 0900145
+     - ``noise``, tt, CI run of 891ef37
    * - power
      - ≤ 150 µW
-     - 86.6 µW worst over code
+     - 89.5 µW worst over code
      - extracted
-     - ``power``, tt, CI run of 0900145
+     - ``power``, tt, CI run of 891ef37
    * - pd_current
      - ≤ 1 µA
-     - 0.45 µA
+     - 0.46 µA
      - extracted
-     - ``power``, tt, CI run of 0900145
+     - ``power``, tt, CI run of 891ef37
    * - pd_current_hot (stretch)
      - ≤ 1 µA
-     - 0.86 µA at 85 °C
+     - 0.92 µA at 85 °C
      - extracted
-     - ``power``, CI run of 0900145
+     - ``power``, CI run of 891ef37
    * - cmfb_stability
      - ≥ 45°
      - 59.5° worst
      - schematic
-     - ``cmfb``, every corner, CI run of 0900145
+     - ``cmfb``, every corner, CI run of 891ef37
    * - bias_startup
      - ≤ 1 µs
      - 0.46 µs worst
      - schematic
-     - ``bias``, every corner, CI run of 0900145
+     - ``bias``, every corner, CI run of 891ef37
    * - gm_linearity
      - ≤ 3 %
      - 8.8e-4 % worst
      - extracted
-     - ``array`` in ``signoff/gm_array.toml``, CI run of 0900145
+     - ``array`` in ``signoff/gm_array.toml``, CI run of 891ef37
    * - half_slice, quarter_slice (own)
      - 1.5 to 2.5, 0.5 to 1.5 quarter slices
      - 1.72 to 1.81, 0.96 to 1.03 (extracted)
      - extracted
-     - ``array`` in ``signoff/gm_array.toml``, every corner, CI run of 0900145
+     - ``array`` in ``signoff/gm_array.toml``, every corner, CI run of 891ef37
    * - model_f0
      - ≤ 2 %
-     - 0.031 % worst
+     - 0.07 % worst
      - model against extracted
-     - ``model``, every corner, CI run of 0900145
+     - ``model``, every corner, CI run of 891ef37
    * - q10 (stretch)
      - 8 to 12
-     - 12.02 tt, 14.10 slow_cold (missed), 8.20 fast_hot
+     - 12.24 tt (missed), 14.10 slow_cold (missed), 8.51 fast_hot
      - model
-     - ``model``, CI run of 0900145
+     - ``model``, CI run of 891ef37
    * - logic_bench
      - 0 failures
-     - 0, with 11 listed misses of 178 cases (logic bench chapter)
+     - 0, with 19 listed misses of 225 cases (logic bench chapter)
      - RTL with the model
-     - ``logic``, CI run of 0900145
+     - ``logic``, CI run of 891ef37
    * - flow_setup, flow_hold
      - ≥ 0 ns
-     - 25.08 ns, 0.122 ns
+     - 25.08 ns, 0.119 ns
      - routed layout
-     - ``flow``, CI run of 0900145
+     - ``flow``, CI run of 891ef37
    * - flow_violations
      - 0
      - 0
      - routed layout
-     - ``flow``, CI run of 0900145
+     - ``flow``, CI run of 891ef37
    * - trim_residual (own)
      - 3σ ≤ 1.5 mV
-     - 1.28 mV
+     - 1.27 mV
      - schematic
-     - ``trim``, 30 samples at tt, CI run of 0900145
+     - ``trim``, 30 samples at tt, CI run of 891ef37
    * - trim_range (own)
      - ≥ 10 mV
-     - 10.70 mV worst (slow_cold)
+     - 10.71 mV worst (slow_cold)
      - schematic
-     - ``trim_range``, CI run of 0900145
+     - ``trim_range``, CI run of 891ef37
    * - wake_after_pd (own)
      - ≤ 2 µs
      - 1.75 µs worst (fast_hot, after 20 µs)
      - extracted
-     - ``wake``, CI run of 0900145
+     - ``wake``, CI run of 891ef37
    * - first_decision_2mhz (own)
      - ≥ 7.5 mV
      - 5.54 mV at fast_hot, 6.66 at tt, 8.20 at slow_cold: missed
      - extracted
-     - ``tone2m``, CI run of 0900145
+     - ``tone2m``, CI run of 891ef37
    * - search_directed (own)
      - 0 failures
      - 0
      - RTL
-     - ``rtl``, CI run of 0900145
+     - ``rtl``, CI run of 891ef37
 
 Q at each setting
 -----------------
 
-Q at the code nearest 5 MHz. The tuning bench fits it on the extracted filter, and the model bench
-gives it from the model's own response, both in the CI run of 0900145.
+Q near 5 MHz. The tuning bench fits it on the extracted filter at the whole-slice count nearest
+5 MHz, and the model bench gives it from the model's own response at the seven-bit code nearest
+5 MHz, both in the CI run of 891ef37.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code
+     - Slices (model code)
      - Q settings 1 / 2 / 3 / 5 / 10, extracted
      - model
      - Centre gain, extracted
    * - tt
-     - 10
+     - 10 (41)
      - 1.12 / 2.13 / 3.21 / 5.64 / 11.98
-     - 1.12 / 2.12 / 3.20 / 5.64 / 12.02
+     - 1.12 / 2.13 / 3.23 / 5.70 / 12.24
      - 0.96 / 0.95 / 0.95 / 0.92 / 0.86
    * - slow_cold
-     - 12 (model 13)
+     - 12 (52)
      - 1.15 / 2.22 / 3.41 / 6.17 / 13.72
      - 1.13 / 2.21 / 3.42 / 6.23 / 14.10
      - 0.97 / 0.97 / 0.96 / 0.95 / 0.91
    * - fast_hot
-     - 9 (model 8)
+     - 9 (34)
      - 1.07 / 1.97 / 2.87 / 4.69 / 8.55
-     - 1.09 / 1.96 / 2.83 / 4.58 / 8.20
+     - 1.09 / 1.98 / 2.87 / 4.69 / 8.51
      - 0.93 / 0.91 / 0.88 / 0.82 / 0.69
 
 The Q line's current is fixed while the loss on node 1 grows from slow_cold to fast_hot, so the
@@ -368,7 +369,7 @@ is within the −6 dB target.
 Centre frequency against code
 -----------------------------
 
-f0 at Q 5 from the tuning bench, extracted (CI run of 0900145). code[6:2] sets the number of whole
+f0 at Q 5 from the tuning bench, extracted (CI run of 891ef37). code[6:2] sets the number of whole
 slices, code[1] the half slice and code[0] the quarter slice, so f0 is close to code/4 times the
 one-slice f0. The top code, 127, is 31 slices with the half and quarter slices on.
 
@@ -412,8 +413,7 @@ without mismatch is the project's row lock_range, taken over a grid of reference
 with a reference on either side of every code change (model bench run ``build/model3``). The share
 of 400 trimmed parts of a fixed-seed offset draw (σ = 2.47 mV) is from ``make model-search`` on the
 same run (commit 8043358). The transistor loop at 2 and 10 MHz is ``make loop-range`` on commit
-6103281, outside CI. At 5 MHz the ``loop`` bench at tt ran outside CI on a tree equal to commit
-e334c19; the other corners' figures at 5 MHz are the search_f0 row of the performance table.
+6103281, outside CI, and at 5 MHz the ``loop`` bench in the CI run of 891ef37.
 
 .. list-table::
    :header-rows: 1
@@ -437,14 +437,14 @@ e334c19; the other corners' figures at 5 MHz are the search_f0 row of the perfor
      - 100 %
      - 5.6 %
      - −3.10 % (code 20)
-     - search_f0 row
+     - +0.90 % (code 52)
      - +1.10 % (code 104)
    * - fast_hot
      - 6.64 % (2.356 MHz, code 15)
      - 100 %
      - 7.3 %
      - −3.58 % (code 13)
-     - search_f0 row
+     - +0.08 % (code 34)
      - −0.92 % (code 67)
 
 The largest errors lie between 2 and 2.5 MHz, where one code step is 4 to 7 % of f0. The design
@@ -489,7 +489,7 @@ bench:
      - 7.7 µW, 6.5 µW
      - ``ds_logic_power``, commit 0bfaf03
    * - Whole filter during a search, codes 1, 16 and 31
-     - 30.8 to 50.7 µW (first release; 51.6 to 86.6 µW in the CI run of 0900145)
+     - 30.8 to 50.7 µW (first release; 53.6 to 89.5 µW in the CI run of 891ef37)
      - ``power``, CI run of bf1452c
 
 The ds_power figures leave the search logic out (curves chapter); the ds_logic_power row is the
@@ -509,9 +509,9 @@ held, so holding costs nearly what searching does; with EN low the clock stops a
 Wake-up and power-down
 ----------------------
 
-Wake-up from EN to gain within 1 dB and output common mode within 10 mV is 0.76 µs worst after
+Wake-up from EN to gain within 1 dB and output common mode within 10 mV is 0.75 µs worst after
 the loop's 0.6 µs power-down, and 1.75 µs worst at fast_hot after 20 µs (``loop`` and ``wake``,
-CI run of 0900145). At ff and 85 °C the N-tail leakage lets VCM sink during a long power-down,
+CI run of 891ef37). At ff and 85 °C the N-tail leakage lets VCM sink during a long power-down,
 which sets that margin.
 
 .. list-table::
@@ -528,8 +528,8 @@ which sets that margin.
      - 0.536 µA
 
 With REF running, most of the current is VDDD's (0.398 µA at 27 °C), which falls to 0.063 µA
-when REF stops. Both columns are from ``signoff sim signoff/duitune.toml power
---corner tt`` on commit 6103281, outside CI. The readings are taken while the capacitors still
+when REF stops. Both columns are from the ``power`` bench in the CI run of 891ef37, which gave the
+same figures as a run of it on commit 6103281 outside CI. The readings are taken while the capacitors still
 feed the leakage, and power-down current at 10 MHz REF is not measured yet (design review, DR29).
 
 Layout

@@ -169,8 +169,8 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
        VGS and with it VDS, and refitted the Q diodes. The second release goes to W/L = 1/8 at
        L = 2 µm (DR33). The Q line that tracks the loss is later work.
      - ``tuning`` bench: Q at each setting at the 5 MHz code at every corner (verification
-       chapter); ``model`` bench: q10 (stretch) 12.02 at tt, 14.10 at slow_cold (missed) and 8.20
-       at fast_hot in the CI run of 0900145 (first release: 6.45 at fast_hot, missed there).
+       chapter); ``model`` bench: q10 (stretch) 12.24 at tt (missed), 14.10 at slow_cold (missed)
+       and 8.51 at fast_hot in the CI run of 891ef37 (first release: 6.45 at fast_hot, missed there).
    * - DR14
      - The trimmed search ends after the loop deck stopped its tone, so its last votes would see
        no tone.
@@ -201,8 +201,8 @@ decision taken as the sign of A·y/(1+y²) plus a static offset (A = 26 mV, y = 
      - ``.ci/run`` took 42 minutes on eight cores because the power deck started after the loops.
      - misses the 30-minute aim
      - Benches are listed longest first, and the search is shorter.
-     - The whole ``.ci/run`` time, recorded in the verification chapter: 89 minutes 40 seconds in
-       the CI run of 0900145.
+     - The whole ``.ci/run`` time, recorded in the verification chapter: 63 minutes 46 seconds in
+       the CI run of 891ef37.
    * - DR18
      - Trimming at the held code: after a search that ended at code 1, the next trim sees one
        slice's offset and every later search can collapse again until reset.
@@ -405,4 +405,7 @@ release plans and that is not in the design.
        operating points before a short fine ramp. The deck still runs about 30 µs at 5 MHz
        (pending row target_loop_deck_25us).
      - Each bench's wall time and the whole ``.ci/run`` time, recorded in the verification
-       chapter. The CI run of 0900145, before these changes, took 89 minutes 40 seconds.
+       chapter: 63 minutes 46 seconds in the CI run of 891ef37, against 89 minutes 40 seconds in
+       the CI run of 0900145 before these changes; the loop deck takes 37 minutes a corner and the
+       slicer and trim benches 32 and 28 s a sample. The 30-minute aim is missed (pending row
+       target_ci_30min).

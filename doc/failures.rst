@@ -331,4 +331,7 @@ Planted gyrator fault leaves no resonance at slow_cold
    f0 error to give at that corner. At tt and fast_hot the fault moves model_f0 to 61.6 and
    54.5 % against at most 2 % (``signoff sim signoff/duitune.toml model --corner tt,fast_hot`` on
    commit 019c8be with the patch applied, outside CI). The fault stays planted and is listed in
-   ``signoff/pending``.
+   ``signoff/pending``. In the CI run of 891ef37, where the model bench also measures the slicer's
+   sampling instant and the lock range, the faulty bench stopped at fast_hot as well, with the
+   peak at 0.30 MHz on the edge of its frequency grid after the sampling step, and gave 62.1 % at
+   tt. Which of the bench's sweeps gave that peak at fast_hot was not looked into.

@@ -14,10 +14,9 @@ holds the drawn array alone to DRC, LVS and its own row.
 Benches
 -------
 
-Bench wall times are from the CI run of 0900145, where the benches of both configurations shared
-the machine's eight cores (and, for its first 17 minutes, two model runs outside CI), so an idle
-machine is faster. Each is the time of its tt run, or of the first sample. The slicer, trim and
-trim_range times are from later runs outside CI, given below the table.
+Bench wall times are from the CI run of 891ef37, where the benches of both configurations shared
+the machine's eight cores, so an idle machine is faster. Each is the time of its tt run, or the
+mean of a sample, read from the run folders' file times.
 
 .. list-table::
    :header-rows: 1
@@ -32,97 +31,97 @@ trim_range times are from later runs outside CI, given below the table.
        rising edge after EN), against a 5 MHz reference, the logic in d_cosim. The deck's timeline
        follows from the longest search, 130 REF cycles from EN to done, so the deck runs 30.4 µs.
        The 60 mVpp sine tone follows the logic's ``tone`` output, so the trim runs with the input
-       at its common mode. After the search, a ring-down at Q = 5 timed once below 5 mV, with its DC level
-       removed, and corrected to ω0. Power-down with Q = 2 selected, then wake-up with the tone on.
+       at its common mode. After the search, a ring-down at Q = 5 timed once below 5 mV, with its
+       DC level removed, and corrected to ω0. Power-down with Q = 2 selected, then wake-up with the
+       tone on.
      - lock_tt, search_f0, wakeup
-     - 36 min
+     - 37 min
    * - tuning
      - AC at codes 1 and 8 to 31 and at the top code (31 slices with the half and quarter
        slices), Q = 5, f0 at the peak of \|BP/IN\| by a parabola through the largest point of a
        fine grid; then Q and centre gain at each of the five settings at the 5 MHz code, Q fitted
        to the points between 30 % and 80 % of the peak
      - tune_low_tt, tune_high_tt, tuning_linearity, range_top (own)
-     - 21 min
+     - 15 min
    * - power
      - Both supplies, with the logic as its synthesised kit cells on transistors running a search,
        at 1, 16 and 31 slices and Q = 1 and 10, then EN low with REF running, and last with REF
        stopped (window 8, 10.05 to 10.65 µs)
      - power, pd_current, pd_current_hot
-     - 20 min
+     - 24 min
    * - trim
      - The slicer alone at zero input runs the logic's trim search (sign, then magnitude bits 3 to
        0, majority of three) from the control section, then the threshold left is found over
        ±8 mV
      - trim_residual (own, 30 samples)
-     - 36 s a sample
+     - 28 s a sample
    * - slicer
      - The slicer alone at zero trim with its clock gate and load, threshold found over ±32 mV,
        then 5 mV steps, two decisions ahead of each, for the decision delay and the energy per
        decision
      - slicer_offset (30 samples)
-     - 40 s a sample
+     - 32 s a sample
    * - wake
      - Fixed 5 MHz code found by AC, Q = 2, the 60 mVpp tone, wake-up after 0.6 µs and after
        20 µs of power-down
      - wake_after_pd (own)
-     - 3.9 min
+     - 2.9 min
    * - flow
      - ``flow/flow.sh``: the logic through the stock OpenROAD flow to a routed layout, timed at
        the slow and fast corners, then ``benches/flow_post.py`` reads its slacks and violations
        (physical flow chapter)
      - flow_setup, flow_hold, flow_violations
-     - 3.2 min
+     - 5.5 min
    * - thd
      - Finds the 5 MHz code by AC, then a 30 mVpp differential 5 MHz tone at Q = 2 and ten periods
        of spectrum
      - thd
-     - 7.2 min
+     - 5.8 min
    * - cmfb
      - Loop gain of both common-mode loops by voltage and current injection at the CMFB output,
        and each node's closed-loop common-mode resistance, at codes 1 and 31
      - cmfb_stability
-     - 5.3 min
+     - 4.5 min
    * - tone2m
      - Bit 6's trial (code 64, 16 slices, Q = 1) against a 2 MHz reference and its sine tone,
        slicer input at REF's rising edges
      - first_decision_2mhz (own)
-     - 5.0 min
+     - 4.4 min
    * - trim_range
      - The slicer's threshold at trim 0, +15 and −15, each found over ±32 mV, and the decision
        delay at full-scale trim of each sign
      - trim_range (own)
-     - 72 s
+     - 1.0 min
    * - noise
      - .noise from 1 to 20 MHz at the 5 MHz code and Q = 2, without KLU
      - noise
-     - 3.0 min
+     - 2.8 min
    * - bias
      - EN step and a 10 µs VDDA ramp, each line loaded by its tails, to the last line within 1 %
      - bias_startup
-     - 17 s
+     - 13 s
    * - rtl
      - The directed Icarus test of the search logic
      - search_directed (own)
-     - 8 s
+     - 17 s
    * - logic
      - The cocotb bench of the search logic against the Python model, and the reset test (see the
        logic bench chapter)
      - logic_bench
-     - 12 s
+     - 10 s
    * - model
      - ``model/bench.py``: the core's operating point at the five Q settings and its AC peak at
        codes 32, 64, 124 and 127, .noise, the extracted array's two-port at code 0, 31 slices and
        the half and quarter slices alone, the node loads and the slicer's sampling instant, then the
        Python model's f0 at the same codes, its Q and the search's lock range (model chapter)
      - model_f0, q10 (stretch), lock_range
-     - 11 min in the CI run of 0900145, 14 to 18 min a corner with the sampling instant and lock
-       range (run ``build/model3`` of the model chapter, outside CI)
+     - 16 min
    * - array (``signoff/gm_array.toml``)
      - The drawn array alone, extracted, inputs and outputs at VCM, tails from diodes at 333 nA a
        unit: transconductance at codes 1 and 8 to 31, port capacitance at codes 1 and 31, and the
        half and quarter slices' transconductance in quarter slices
      - gm_linearity, half_slice and quarter_slice (own)
-     - 63 s, all corners
+     - 42 s, all corners
 
 The slicer, trim and trim_range benches find a threshold in two steps. A successive
 approximation first brackets it within 31 µV. Each trial is a short transient from the operating
@@ -142,7 +141,12 @@ in on the threshold from ±30 mV, took 5.0 and 2.7 minutes a sample and 7.5 minu
 run of 0900145, and 3.1 and 2.4 minutes a sample and 6.5 minutes when run again beside the new
 ones.
 
-``.ci/run`` in a fresh clone of commit 0900145 with an empty HOME took 89 minutes 40 seconds on the eight cores and exited 0 (SIGNOFF OPEN for the filter, SIGNOFF PASS for the array), most of them for the three loop decks, the tuning and power benches and the 30 samples each of the slicer and trim benches. The first release's CI run of bf1452c took 71 minutes; the second release's tuning bench adds the top code, and two model runs outside CI shared the machine for the first 17 minutes.
+``.ci/run`` in a fresh clone of commit 891ef37 with an empty HOME took 63 minutes 46 seconds on
+the eight cores and exited 0 (SIGNOFF OPEN for the filter, SIGNOFF PASS for the array). The
+filter's spec check took 43 minutes, most of it the three loop decks, which run together, and
+its faults check 19 minutes. The CI run of 0900145, before the loop deck started its search at
+the ready edge and before the shorter slicer and trim benches, took 89 minutes 40 seconds. The
+aim of 30 minutes is missed and listed in ``signoff/pending`` (target_ci_30min).
 
 Design targets missed
 ---------------------
@@ -179,8 +183,9 @@ row of the specification rests on them.
        core, 0.5 µA drawn each way at tt)
      - VDUM moves about ±49 mV for ±0.5 µA of dummy current imbalance
    * - ``.ci/run`` within 30 minutes
-     - 89 minutes 40 seconds (CI run of commit 0900145)
-     - the 30-sample slicer and trim rows and the three loop runs set the CPU time
+     - 63 minutes 46 seconds (CI run of commit 891ef37)
+     - the three loop runs (37 minutes each, in parallel) and the faults check (19 minutes, most
+       of it the model bench with the planted gyrator fault) set the time
 
 Unit sizing and Q at each setting
 ---------------------------------
@@ -367,7 +372,7 @@ Wake-up after power-down
 The ``wake`` bench holds the code nearest 5 MHz, found by AC, and Q = 2 with no search, and times
 the wake-up after 0.6 µs and after 20 µs of power-down. Before VDUM was held at VCM, entering
 power-down lifted node 1 by about 90 mV at tt; the lift is now about 3 mV. In the CI run of
-0900145 (the first release's CI run of bf1452c gave 0.45, 0.25 and 1.95 µs after 20 µs):
+891ef37, the same as in that of 0900145 except for the loop at fast_hot (0.76 µs there; the first release's CI run of bf1452c gave 0.45, 0.25 and 1.95 µs after 20 µs):
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +392,7 @@ power-down lifted node 1 by about 90 mV at tt; the lift is now about 3 mV. In th
    * - fast_hot
      - 0.75
      - 1.75
-     - 0.76
+     - 0.75
 
 The project row wake_after_pd holds the worst of both to the wakeup limit of 2 µs. It is met with a margin of 0.25 µs at fast_hot, where VCM sinks during the long power-down (failures chapter).
 
@@ -618,11 +623,12 @@ Model, logic and flow
 
 The model bench, the logic bench and the flow are described in their own chapters (model, logic
 bench, flow). Their figures in those chapters come from runs outside the CI run above, each named
-there. In the CI run of 0900145 the faults check caught ``trim_drop_on_wrong_output`` (trim_range,
-−3.53 mV worst against at least 10 mV) and ``trim_sign_inverted`` (logic_bench, 6 failed tests).
-It did not count ``gyrator_tails_on_q_line``: the model bench gave no value at slow_cold, where
-the faulty filter has no resonance, although at tt and fast_hot the fault moves model_f0 to 61.6
-and 54.5 % (failures chapter); it is listed in ``signoff/pending``. ``signoff/gm_array.toml``
+there. In the CI run of 891ef37 the faults check caught ``trim_drop_on_wrong_output`` (trim_range),
+``trim_sign_inverted`` and ``tone_less_search_overwrites`` (logic_bench). It did not count
+``gyrator_tails_on_q_line``: with the fault the model bench gave model_f0 = 62.1 % at tt, but at
+slow_cold, where the faulty filter has no resonance, and at fast_hot it stopped with the peak at
+the edge of its frequency grid and gave no value (failures chapter); it is listed in
+``signoff/pending``. ``signoff/gm_array.toml``
 caught both of its layout faults by LVS: ``dummy_drain_on_outp`` (port OUTP gains the dummies'
 drains that belong to VDUM) and ``quarter_tail_full`` (the quarter slice's tail drawn as a single
 unit tail).

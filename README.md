@@ -55,13 +55,13 @@ admittances, the node loads and the core's operating point, all simulated at the
 
 ## Results
 
-The figures below come from one run: `.ci/run` in a fresh clone of commit 0900145 with an empty HOME, which took 89 minutes 40 seconds on this machine's eight cores and exited 0. `signoff/gm_array.toml` ended SIGNOFF PASS. `signoff/duitune.toml` ended SIGNOFF OPEN: 23 of 24 rows met, the one missed row (first_decision_2mhz) on `signoff/pending`; two of its three planted faults were caught, and the third, `gyrator_tails_on_q_line`, is listed on `signoff/pending` because at slow_cold the faulty filter has no resonance and the model bench gives no value there. Both of the array configuration's faults were caught. The four transconductor arrays and the next stage are simulated as drawn and extracted (capacitance only); the other blocks are schematics with estimated wire loads.
+The figures below come from one run: `.ci/run` in a fresh clone of commit 891ef37 with an empty HOME, which took 63 minutes 46 seconds on this machine's eight cores and exited 0. `signoff/gm_array.toml` ended SIGNOFF PASS. `signoff/duitune.toml` ended SIGNOFF OPEN: 24 of 25 rows met, the one missed row (first_decision_2mhz) on `signoff/pending`; three of its four planted faults were caught, and the fourth, `gyrator_tails_on_q_line`, is listed on `signoff/pending` because with it the model bench gives no value at slow_cold, where the faulty filter has no resonance, and at fast_hot. Both of the array configuration's faults were caught. The four transconductor arrays and the next stage are simulated as drawn and extracted (capacitance only); the other blocks are schematics with estimated wire loads.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| lock_tt | ±12 % | −2.79 % (code 10, f0 4.861 MHz) | `loop`, tt | met |
-| search_f0 | ±12 % | −4.85 % (fast_hot, code 8) to +1.25 % (slow_cold, code 13) | `loop`, each corner | met |
-| wakeup | ≤ 2 µs | 0.76 µs worst (fast_hot) | `loop`, each corner | met |
+| lock_tt | ±12 % | −0.13 % (code 41, f0 4.994 MHz) | `loop`, tt | met |
+| search_f0 | ±12 % | −0.13 % (tt, code 41) to +0.90 % (slow_cold, code 52); +0.08 % at fast_hot (code 34) | `loop`, each corner | met |
+| wakeup | ≤ 2 µs | 0.75 µs worst (fast_hot) | `loop`, each corner | met |
 | tune_low_tt | ≤ 2 MHz | 0.487 MHz | `tuning`, tt | met |
 | tune_high_tt | ≥ 10 MHz | 15.15 MHz | `tuning`, tt | met |
 | tuning_linearity | ≤ 3 % | 0.24 % worst (fast_hot) | `tuning`, each corner | met |
@@ -69,24 +69,25 @@ The figures below come from one run: `.ci/run` in a fresh clone of commit 090014
 | slicer_offset | σ ≤ 10 mV | σ = 2.47 mV before trim | `slicer`, 30 mismatch samples at tt | met |
 | thd | ≤ −35 dB | −67.8 dB worst (fast_hot) | `thd`, each corner | met |
 | noise | ≤ 400 µVrms | 143.7 µVrms | `noise`, tt, estimated from .noise | met |
-| power | ≤ 150 µW | 86.6 µW worst (code 1, Q 1) | `power`, tt | met |
-| pd_current | ≤ 1 µA | 0.45 µA | `power`, tt | met |
+| power | ≤ 150 µW | 89.5 µW worst (one slice, Q 1) | `power`, tt | met |
+| pd_current | ≤ 1 µA | 0.46 µA (0.12 µA with REF stopped) | `power`, tt | met |
 | cmfb_stability | ≥ 45° | 59.5° worst (fast_hot) | `cmfb`, each corner | met |
 | bias_startup | ≤ 1 µs | 0.46 µs worst (slow_cold) | `bias`, each corner | met |
 | gm_linearity | ≤ 3 % | 8.8e-4 % worst | `array` (`signoff/gm_array.toml`), drawn and extracted, each corner | met |
 | half_slice, quarter_slice (own rows) | 1.5 to 2.5, 0.5 to 1.5 quarter slices | 1.72 to 1.81, 0.96 to 1.03 (extracted) | `array` (`signoff/gm_array.toml`), each corner | met |
-| model_f0 | ≤ 2 % | 0.031 % worst (slow_cold) | `model`, each corner | met |
-| q10 (stretch) | 8 to 12 | 12.02 tt, 14.10 slow_cold, 8.20 fast_hot | `model`, each corner | missed at slow_cold |
-| logic_bench | 0 | 0 failed, 11 listed misses of 178 cases | `logic`, cocotb and the reset test | met |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 25.08 ns, 0.122 ns, 0 | `flow`, slow and fast corners in one run | met |
-| pd_current_hot (stretch) | ≤ 1 µA at 85 °C | 0.86 µA | `power`, tt at 85 °C | met |
-| trim_residual (own row) | 3σ ≤ 1.5 mV | 1.28 mV | `trim`, 30 mismatch samples at tt | met |
-| trim_range (own row) | ≥ 10 mV | 10.70 mV worst (slow_cold) | `trim_range`, each corner | met |
+| model_f0 | ≤ 2 % | 0.07 % worst (slow_cold) | `model`, each corner | met |
+| lock_range (own row) | ≤ 12 % | 6.64 % worst (fast_hot), 6.10 % tt, 5.43 % slow_cold | `model`, each corner, search of a part without mismatch over REF from 2 to 10 MHz | met |
+| q10 (stretch) | 8 to 12 | 12.24 tt, 14.10 slow_cold, 8.51 fast_hot | `model`, each corner | missed at tt and slow_cold |
+| logic_bench | 0 | 0 failed, 19 listed misses of 225 cases | `logic`, cocotb and the reset test | met |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 25.08 ns, 0.119 ns, 0 | `flow`, slow and fast corners in one run | met |
+| pd_current_hot (stretch) | ≤ 1 µA at 85 °C | 0.92 µA (0.54 µA with REF stopped) | `power`, tt at 85 °C | met |
+| trim_residual (own row) | 3σ ≤ 1.5 mV | 1.27 mV | `trim`, 30 mismatch samples at tt | met |
+| trim_range (own row) | ≥ 10 mV | 10.71 mV worst (slow_cold) | `trim_range`, each corner | met |
 | wake_after_pd (own row) | ≤ 2 µs | 1.75 µs worst (fast_hot, after 20 µs) | `wake`, each corner | met |
 | first_decision_2mhz (own row) | ≥ 7.5 mV | 5.54 mV at fast_hot, 6.66 mV at tt, 8.20 mV at slow_cold | `tone2m`, each corner | missed, pending |
 | search_directed (own row) | 0 failures | 0 | `rtl`, directed Icarus test of the RTL | met |
 
-The second release's unit runs its tails at 333 nA and reaches 12.24 MHz at the top code at slow_cold, so a 10 MHz reference is within range at every corner. The seven-bit search steps a quarter slice. The model's search of a part without mismatch ends within 6.64 % of every reference from 2 to 10 MHz at every corner (row lock_range, model bench run `build/model3` of commit a6bdffc, outside CI), and the transistor loop at 2 and 10 MHz ends within −3.58 to +1.10 % at the three corners (`make loop-range` on commit 6103281, outside CI; `doc/verification.rst`). Q at the Q 5 and Q 10 settings still spreads over the corners (4.69 to 6.17 and 8.55 to 13.72, `tuning`), against the design target of ±10 %.
+The second release's unit runs its tails at 333 nA and reaches 12.24 MHz at the top code at slow_cold, so a 10 MHz reference is within range at every corner. The seven-bit search steps a quarter slice. The model's search of a part without mismatch ends within 6.64 % of every reference from 2 to 10 MHz at every corner (row lock_range, in the CI run above), and the transistor loop at 2 and 10 MHz ends within −3.58 to +1.10 % at the three corners (`make loop-range` on commit 6103281, outside CI; `doc/verification.rst`). Q at the Q 5 and Q 10 settings still spreads over the corners (4.69 to 6.17 and 8.55 to 13.72, `tuning`), against the design target of ±10 %.
 
 The Q at each setting, the directed test's misses, the crossings and the loop on mismatch samples are in `doc/verification.rst`, the faults found in the plan and their cover in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
 
@@ -109,7 +110,7 @@ the slicer on 30 mismatch samples (about 46 minutes), then the search over the o
 17 minutes). With `MODEL_RUN=build/NAME` it takes an earlier model bench run at those corners
 instead of the first step. Its results are in `doc/model.rst`.
 
-`make loop` takes about 30 minutes. `make flow` takes the logic through OpenROAD's stock flow to a
+`make loop` takes about 35 minutes. `make loop-range` runs the same loop at 2 and 10 MHz at the three corners outside CI (about 50 minutes with four jobs). `make flow` takes the logic through OpenROAD's stock flow to a
 routed layout in `build/flow` in about 3 minutes and prints its worst slacks and violation count.
 `make layout` draws gm_array into `build/layout/gm_array.gds`, which every filter bench simulates as
 extracted. `make crossings` and `make loop-mismatch` run the crossing corners and the loop on three
