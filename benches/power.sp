@@ -13,7 +13,7 @@ vdda vdda 0 pwl(0 0 0.5u {vdd})
 vddd vddd 0 pwl(0 0 0.5u {vddd})
 vddb vddb 0 pwl(0 0 0.5u {vddd})
 
-* 5 mhz reference through 200 ohm and 50 ff of wire; it runs for 1.15 us of power-down and then
+* 5 mhz reference through 200 ohm and 50 ff of wire; it runs for 1.2 us of power-down and then
 * stops low, between edges. A kit buffer as its driver made the time step collapse on the buffer's
 * inner node at ref edges.
 vrefp refpulse 0 pulse(0 {vddd} 100n 1n 1n 99n 200n)

@@ -330,8 +330,11 @@ release plans and that is not in the design.
        still feed the leakage. At 10 MHz the synchroniser's switching doubles. The power bench's
        search window ends inside the trim phase, so it holds no code steps and no tone.
      - pd_current_hot missed at the datasheet's REF range
-     - Not built yet.
-     - Not built yet.
+     - Partly built. REF may stop in power-down (DR25), and the power bench reads the current with
+       REF stopped, 0.6 µs after its last edge. Reading at 10 MHz REF, after the droop settles,
+       and a search window that holds code steps are not built yet.
+     - ``power`` bench, window 8 (pd_stopped_ua, 0.119 µA at tt and 0.536 µA at 85 °C in the CI
+       run of 891ef37), printed but judged by no row yet. The rest is not covered yet.
    * - DR30
      - A fresh clone used as a new user would. ``make loop`` does not build the layout that every
        filter bench extracts, and ``make test`` fails where ``python3`` is the distribution's own,
