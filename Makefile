@@ -97,9 +97,14 @@ loop: rtl layout
 	signoff sim signoff/duitune.toml loop --corner tt
 
 # the transconductor array, drawn with the kit's PCells
+# The kit's PCell library writes each preprocessed PCell module into TMPDIR under a fixed name and
+# deletes it once loaded, so two klayout runs that share TMPDIR delete each other's file (the
+# faults check builds its copies of the project side by side): each build tree gets its own TMPDIR.
+KLAYOUT := mkdir -p $(BUILD)/tmp && TMPDIR=$(abspath $(BUILD))/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
 layout:
 	@mkdir -p $(BUILD)/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gm_array.py
+	$(KLAYOUT) layout/gm_array.py
 
 layout-png: layout
 	klayout -zz -r layout/plot.py

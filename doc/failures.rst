@@ -335,3 +335,12 @@ Planted gyrator fault leaves no resonance at slow_cold
    sampling instant and the lock range, the faulty bench stopped at fast_hot as well, with the
    peak at 0.30 MHz on the edge of its frequency grid after the sampling step, and gave 62.1 % at
    tt. Which of the bench's sweeps gave that peak at fast_hot was not looked into.
+
+Layout builds of the faults check delete each other's PCell module
+   The CI run of 8698fb9 failed: the gm_array faults check builds its two planted copies with
+   ``make layout`` side by side, and one build stopped with ``FileNotFoundError:
+   /tmp/bondpad_code_pre.py``. The kit's PCell library writes each preprocessed PCell module into
+   the temporary folder under a fixed name and deletes it once loaded, so two klayout runs that
+   share that folder can delete each other's file. Every klayout run of the Makefile now has its
+   own TMPDIR under its build tree. The earlier CI run of 891ef37 passed with the same race left
+   open.
