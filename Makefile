@@ -102,12 +102,17 @@ loop: rtl layout
 # faults check builds its copies of the project side by side): each build tree gets its own TMPDIR.
 KLAYOUT := mkdir -p $(BUILD)/tmp && TMPDIR=$(abspath $(BUILD))/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-layout:
+# every drawn block, each also built alone by make layout-CELL
+LAYOUTS := gm_array
+
+layout: $(LAYOUTS:%=layout-%)
+
+layout-%:
 	@mkdir -p $(BUILD)/layout
-	$(KLAYOUT) layout/gm_array.py
+	$(KLAYOUT) layout/$*.py
 
 layout-png: layout
-	klayout -zz -r layout/plot.py
+	for cell in $(LAYOUTS); do klayout -zz -rd cell=$$cell -r layout/plot.py || exit 1; done
 
 # runs too long for CI, recorded in doc/verification.rst
 CROSSINGS := ss_cold,ff_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,sf,fs
