@@ -121,12 +121,20 @@ xvcm_bot_sw vcm_bot EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ series switch
 xvcm_comp VDDA VCM cap_cmim w=14.8u l=14.8u $ 0.33 pf, equal to the divider's own load on vcm
 
 * vcm keeper, power-down only
-* two equal pmos diodes, each in its own well, split the supply in half
-* whatever the process and temperature
+* class ab: a four-diode string puts keep_n a vgs above mid-supply and keep_p a vsg below it, and
+* two followers eight times its size hold vcm there, so the tails' leakage through the held
+* nodes (about 0.5 ua at fast_hot) is sourced with a small droop, while the quiescent current
+* stays below the 46 na of a plain two-diode divider at tt
 xkeep_top_sw keep_top EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ on in power-down
-xkeep_top VCM VCM keep_top VDDA sg13_lv_pmos w=0.15u l=12u $ about 40 na at 0.6 v
-xkeep_bot keep_bot keep_bot VCM VCM sg13_lv_pmos w=0.15u l=12u $ same device, well on its source
+xkeep_pd keep_n keep_n keep_top VDDA sg13_lv_pmos w=0.15u l=16u $ 4 na string at tt
+xkeep_nd keep_n keep_n keep_mid VSS sg13_lv_nmos w=0.5u l=16u $ wider than the bottom diode for its body effect
+xkeep_pm keep_p keep_p keep_mid keep_mid sg13_lv_pmos w=0.15u l=16u $ well on its source, like its follower
+xkeep_nb keep_p keep_p keep_bot VSS sg13_lv_nmos w=0.15u l=16u
 xkeep_bot_sw keep_bot en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ on in power-down
+xkeep_src_sw src_top EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u $ follower drains open while running
+xkeep_src src_top keep_n VCM VSS sg13_lv_nmos w=4u l=16u $ 8 x xkeep_nd, sources the leakage
+xkeep_snk snk_bot keep_p VCM VCM sg13_lv_pmos w=1.2u l=16u $ 8 x xkeep_pm
+xkeep_snk_sw snk_bot en_b VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * dummy drain pair
 xdum_top_sw dum_top en_b VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u $ series switch
