@@ -127,12 +127,12 @@ xvcm_comp VDDA VCM cap_cmim w=14.8u l=14.8u $ 0.33 pf, equal to the divider's ow
 * stays below the 46 na of a plain two-diode divider at tt
 xkeep_top_sw keep_top EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ on in power-down
 xkeep_pd keep_n keep_n keep_top VDDA sg13_lv_pmos w=0.15u l=16u $ 4 na string at tt
-xkeep_nd keep_n keep_n keep_mid VSS sg13_lv_nmos w=0.5u l=16u $ wider than the bottom diode for its body effect
+xkeep_nd keep_n keep_n keep_mid VSS sg13_lv_nmos w=0.8u l=16u $ wider than the bottom diode for its body effect, so vcm sits at mid-supply at tt
 xkeep_pm keep_p keep_p keep_mid keep_mid sg13_lv_pmos w=0.15u l=16u $ well on its source, like its follower
 xkeep_nb keep_p keep_p keep_bot VSS sg13_lv_nmos w=0.15u l=16u
 xkeep_bot_sw keep_bot en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ on in power-down
 xkeep_src_sw src_top EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u $ follower drains open while running
-xkeep_src src_top keep_n VCM VSS sg13_lv_nmos w=4u l=16u $ 8 x xkeep_nd, sources the leakage
+xkeep_src src_top keep_n VCM VSS sg13_lv_nmos w=6.4u l=16u $ 8 x xkeep_nd, sources the leakage
 xkeep_snk snk_bot keep_p VCM VCM sg13_lv_pmos w=1.2u l=16u $ 8 x xkeep_pm
 xkeep_snk_sw snk_bot en_b VSS VSS sg13_lv_nmos w=1u l=0.13u
 

@@ -1,4 +1,4 @@
-* duitune wake: fixed 5 mhz code, q 2, wake-up after 0.6 us and 20 us of power-down
+* duitune wake: fixed 5 mhz code, q 2, wake-up from the power-down floor and after 20 us of power-down
 .include analog/duitune_biquad.spice
 .include analog/duitune_core.spice
 .include benches/next_stage.spice
@@ -10,8 +10,10 @@
 + v(xcore.vbn)=0.26 v(xcore.vbn_q)=0.18 v(xcore.vbp_q)=0.86 v(xcore.vbn_cmfb)=0.26
 + v(xcore.vbp_cm1)=0.75 v(xcore.vbp_cm2)=0.75
 .param code=31 vpp=0.06 fref=5e6
-* power-down from 0.8 to 1.4 us and from 4.0 to 24.0 us; the tone pauses in the long one
-.param tpd1=0.8u twake1=1.4u tpd2=4.0u twake2=24.0u
+* The transient starts in power-down, from its operating point, which is the floor that a power-down
+* of any length reaches, and wakes at 0.2 us. A second power-down runs from 5.2 to 25.2 us with the
+* tone paused. Each wake-up is followed by 5 us, so its settled level is read well after it.
+.param twake1=0.2u tpd2=5.2u twake2=25.2u
 
 * supplies
 vdda vdda 0 {vdd}
@@ -28,7 +30,8 @@ rinp inpa inp 5k
 rinn inna inn 5k
 
 * control pins through kit cells
-vens ens 0 pwl(0 {vddd} {tpd1} {vddd} {tpd1+1n} 0 {twake1} 0 {twake1+1n} {vddd}
+* the dc value keeps the ac search for the code out of power-down
+vens ens 0 dc {vddd} pwl(0 0 {twake1} 0 {twake1+1n} {vddd}
 + {tpd2} {vddd} {tpd2+1n} 0 {twake2} 0 {twake2+1n} {vddd})
 xcontrol ens en qsel1 qsel2 qsel3 qsel5 qsel10 ref sen sfall trim4 trim3 trim2 trim1 trim0
 + vddd 0 control_drivers q=2 level={vddd}
@@ -65,8 +68,8 @@ echo "code = $code5"
 
 alterparam code=$code5
 reset
-tran 20n 26.6u
-linearize bpp bpn en
+* raw time points, at most 20 ns apart; the post reads each peak between them
+tran 20n 30.2u
 let bp = v(bpp)-v(bpn)
 let cm = (v(bpp)+v(bpn))/2
 wrdata wake_wave.txt bp cm v(en)
