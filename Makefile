@@ -8,8 +8,8 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl synth flow test-rtl test logic loop layout layout-png crossings crossing-trim loop-mismatch loop-range model-search vdum unit clean
-.PHONY: curves curves-datasheet curves-power curves-logic-power curves-tuning curves-loop plots
+.PHONY: all rtl synth flow test-rtl test logic loop layout layout-png results crossings crossing-trim loop-mismatch loop-range model-search vdum unit clean
+.PHONY: curves curves-datasheet curves-power curves-logic-power curves-tuning curves-loop curves-wake plots
 
 all: rtl synth
 
@@ -111,6 +111,10 @@ layout-%:
 	@mkdir -p $(BUILD)/layout
 	$(KLAYOUT) layout/$*.py
 
+# the results table of the README and the datasheet, from the reports of the last whole .ci/run
+results:
+	python3 doc/results_table.py
+
 layout-png: layout
 	for cell in $(LAYOUTS); do klayout -zz -rd cell=$$cell -r layout/plot.py || exit 1; done
 
@@ -167,7 +171,7 @@ endif
 CURVES := $(BUILD)/curves
 COMMIT := git describe --always --dirty --abbrev=7
 
-curves: curves-datasheet curves-power curves-logic-power curves-tuning curves-loop
+curves: curves-datasheet curves-power curves-logic-power curves-tuning curves-loop curves-wake
 .NOTPARALLEL: curves
 
 curves-datasheet: layout
@@ -201,10 +205,15 @@ curves-loop: rtl layout
 	signoff sim signoff/duitune.toml loop --corner tt --out $(CURVES)/loop && \
 	echo $$commit > $(CURVES)/loop/commit
 
+curves-wake: layout
+	commit=$$($(COMMIT)) && \
+	signoff sim signoff/duitune.toml wake --corner fast_hot --out $(CURVES)/wake && \
+	echo $$commit > $(CURVES)/wake/commit
+
 # PNGs in doc/ from the curves' run folders
 plots: $(VENV)/ready
 	$(PIP) $(MATPLOTLIB)
-	$(PYTHON) doc/plots.py $(CURVES)
+	$(PYTHON) doc/plots.py $(CURVES) $(PLOTS)
 
 # signoff keeps its run folders in build/ too, so only these are removed
 clean:

@@ -323,8 +323,17 @@ release plans and that is not in the design.
        length. The wake bench reads the waveform on a 20 ns grid, which does not establish that
        margin.
      - wakeup held by 2.5 % at best, on a coarse reading
-     - Not built yet.
-     - Not built yet.
+     - The VCM keeper is class AB (bias cell): a four-diode string sets two followers' gates a VGS
+       above and a VSG below mid-supply, and the followers source the tails' leakage (0.52 µA at
+       fast_hot) with a small droop, at 43 nA quiescent at tt against the 46 nA of the plain
+       divider. Node 1's floor in power-down is 0.571 V at fast_hot against 0.184 V before. The
+       wake bench starts from the operating point in power-down, which is the floor that a
+       power-down of any length reaches, and also wakes after 20 µs. It reads each peak between
+       the waveform's own time points and its settled level over three periods at least 1 µs after
+       the reported time.
+     - ``wake`` bench at every corner (project row wake_after_pd): cm_floor_v and floor_gap_mv
+       show the floor and how close the 20 µs case comes to it. Unit tests of the peak reading and
+       of a settled level read too soon (``tests/test_wake_post.py``).
    * - DR29
      - Power-down current is measured at 5 MHz REF, 0.6 µs into power-down, while the capacitors
        still feed the leakage. At 10 MHz the synchroniser's switching doubles. The power bench's

@@ -344,3 +344,14 @@ Layout builds of the faults check delete each other's PCell module
    share that folder can delete each other's file. Every klayout run of the Makefile now has its
    own TMPDIR under its build tree. The earlier CI run of 891ef37 passed with the same race left
    open.
+
+VCM sinks in a long power-down at fast_hot
+   Each N tail is off in power-down, with its gate on VSS, but at ff and 85 °C the 132 tails of the
+   four arrays still leak 0.52 µA out of the held nodes at mid-supply (operating point with EN low
+   and VCM forced to VDDA/2), against the 46 nA that the two-diode keeper could give. Node 1's
+   common mode sank to a floor of 0.184 V (operating point with EN low), and wake-up from it took
+   1.95 µs. The keeper is now class AB: a string of four diodes sets one follower's gate a VGS
+   above mid-supply and the other's a VSG below it, and the followers, eight times the string's
+   devices, draw 43 nA at tt together with the string but source the leakage with a droop of a
+   few tens of millivolts. The floor is 0.571 V at fast_hot, 0.597 V at tt and 0.570 V at
+   slow_cold, and wake-up from it takes 1.06 µs at fast_hot (commit 3cc92f4, outside CI).

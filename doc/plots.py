@@ -14,6 +14,7 @@ import ds_thd_post  # noqa: E402
 import loop_post  # noqa: E402
 import power_post  # noqa: E402
 import tuning_post  # noqa: E402
+import wake_post  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 BITS = ("c4", "c3", "c2", "c1", "c0")
@@ -188,16 +189,46 @@ def plot_search(curves, out):
     save(fig, out / "curve_search.png")
 
 
-def main(curves):
+def plot_wake(curves, out):
+    wave = loop_post.read_wave(curves / "wake" / "spec" / "wake" / "fast_hot" / "wake_wave.txt", wake_post.COLUMNS)
+    times = [t * 1e6 for t in wave["time"]]
+    fig, (common, output) = figure("Wake-up from the power-down floor and after 20 µs, fast_hot", source_line(curves, "wake"), rows=2)
+    common.plot(times, [v * 1e3 for v in wave["cm"]], linewidth=0.8, label="node 1 common mode")
+    common.axhline(wave["cm"][0] * 1e3, color="0.4", linestyle="--", linewidth=0.8, label="floor (operating point with EN low)")
+    common.set_ylabel("common mode (mV)")
+    common.legend(fontsize=8, loc="lower right")
+    output.plot(times, [v * 1e3 for v in wave["bp"]], linewidth=0.4)
+    output.set_ylabel("BPP-BPN (mV)")
+    output.set_xlabel("time (µs)")
+
+    # power-down spans, the first from the start
+    ups = loop_post.edges(wave["time"], wave["en"], LOGIC_HIGH_V, rising=True)
+    downs = loop_post.edges(wave["time"], wave["en"], LOGIC_HIGH_V, rising=False)
+    if len(ups) != 2 or len(downs) != 1:
+        raise ValueError("the wake wave lacks its two wake-ups")
+    for axis in (common, output):
+        axis.axvspan(0, ups[0] * 1e6, color="0.9")
+        axis.axvspan(downs[0] * 1e6, ups[1] * 1e6, color="0.9")
+        axis.grid(True, color="0.9")
+    save(fig, out / "curve_wake.png")
+
+
+PLOTS = {"f0": plot_f0, "q": plot_q, "thd": plot_thd, "noise": plot_noise, "power": plot_power,
+         "search": plot_search, "wake": plot_wake}
+
+
+def main(curves, names=()):
     curves = Path(curves)
     out = ROOT / "doc"
-    for plot in (plot_f0, plot_q, plot_thd, plot_noise, plot_power, plot_search):
-        plot(curves, out)
+    for name in names or PLOTS:
+        if name not in PLOTS:
+            raise ValueError(f"no plot named {name}")
+        PLOTS[name](curves, out)
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "curves")
+        main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "curves", sys.argv[2:])
     except (OSError, ValueError, KeyError) as error:
         print(f"Error: plots: {error}")
         sys.exit(1)

@@ -1,0 +1,98 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+import results_table  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "results"
+
+
+@pytest.fixture
+def demo(monkeypatch):
+    monkeypatch.chdir(CASE)
+    return results_table.collect([Path("signoff/demo.toml")], Path("reports"))
+
+
+def test_rows_from_a_report(demo):
+    rows, verdicts = demo
+    assert verdicts == [("demo", "SIGNOFF OPEN", "spec 1 of 2, faults 1 of 1")]
+    by_row = {row[1]: row for row in rows}
+    assert by_row["gain"][2:] == ("≥ 20 dB", "23.1 dB at slow; 3 values from 23.1 to 26.4",
+                                  "extracted (amp), schematic (ref)", "gain", "met")
+    assert by_row["band"][2] == "1 to 2 MHz"
+    assert by_row["band"][3] == "2.31 MHz at fast; 3 values from 1.5 to 2.31, 1 outside"
+    assert by_row["band"][4:] == ("model", "model", "missed, pending")
+    assert by_row["hot (stretch)"][2:] == ("≥ 25 dB", "23.1 dB at slow; 3 values from 23.1 to 26.4, 2 outside",
+                                           "extracted (amp), schematic (ref)", "gain", "missed")
+    assert len(rows) == 3
+
+
+def test_tables_carry_the_commit_and_every_row(demo):
+    rows, verdicts = demo
+    rst = results_table.rst_table(rows, verdicts, "abc1234")
+    markdown = results_table.markdown_table(rows, verdicts, "abc1234")
+    for table in (rst, markdown):
+        assert "commit abc1234" in table
+        assert "SIGNOFF OPEN" in table
+        for row in rows:
+            assert row[3] in table
+    assert markdown.startswith(results_table.BEGIN) and markdown.endswith(results_table.END)
+
+
+def test_readme_block_replaced(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n\n{results_table.BEGIN}\nold\n{results_table.END}\n\nafter\n")
+    results_table.write_readme(f"{results_table.BEGIN}\nnew\n{results_table.END}", readme)
+    assert readme.read_text() == f"# x\n\n{results_table.BEGIN}\nnew\n{results_table.END}\n\nafter\n"
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# x\n")
+    with pytest.raises(ValueError, match="markers"):
+        results_table.write_readme("table", readme)
+
+
+def test_partial_run_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    for name in ("demo.toml", "demo.limits.toml"):
+        (tmp_path / "signoff" / name).write_text((CASE / "signoff" / name).read_text())
+    report = json.loads((CASE / "reports/demo/report.json").read_text())
+    report["verdict"], report["not_run"] = "PARTIAL", ["faults"]
+    (tmp_path / "reports/demo").mkdir(parents=True)
+    (tmp_path / "reports/demo/report.json").write_text(json.dumps(report))
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ValueError, match="partial run"):
+        results_table.collect([Path("signoff/demo.toml")], Path("reports"))
+
+
+def test_changed_input_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    for name in ("demo.toml", "demo.limits.toml"):
+        (tmp_path / "signoff" / name).write_text((CASE / "signoff" / name).read_text())
+    (tmp_path / "amp.spice").write_text("changed\n")
+    report = json.loads((CASE / "reports/demo/report.json").read_text())
+    report["inputs"] = {"amp.spice": "0" * 64}
+    (tmp_path / "reports/demo").mkdir(parents=True)
+    (tmp_path / "reports/demo/report.json").write_text(json.dumps(report))
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ValueError, match="differs"):
+        results_table.collect([Path("signoff/demo.toml")], Path("reports"))
+
+
+def test_missing_report_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    for name in ("demo.toml", "demo.limits.toml"):
+        (tmp_path / "signoff" / name).write_text((CASE / "signoff" / name).read_text())
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(OSError):
+        results_table.collect([Path("signoff/demo.toml")], Path("reports"))
+
+
+@pytest.mark.parametrize("text", ["no value", "2.1 dB at slow", "2.1 dB (about 3) at slow"])
+def test_unparsed_item_fails(text):
+    with pytest.raises((ValueError, KeyError)):
+        results_table.split_item(text)
