@@ -164,14 +164,12 @@ def device(kind, width, length, drain, gate, source, fingers=1, body="VDDA"):
     return Strip(kind, width / fingers, length, gate, columns, body)
 
 
-def mirror(kind, finger, gate, source, units, dummies=True):
-    """Units of two fingers around a drain column, sources shared, in the order given."""
-    columns = [source]
+def mirror(kind, finger, gate, source, units):
+    """Units of two fingers around a drain column in the order given, sources shared, a dummy finger at each end."""
+    columns = [source, source]
     for drain in units:
         columns += [drain, source]
-    if dummies:
-        columns = [source] + columns + [source]
-    return Strip(kind, finger[0], finger[1], gate, columns)
+    return Strip(kind, finger[0], finger[1], gate, columns + [source])
 
 
 def diode(kind, finger, drain, gate, source, fingers, chunk):
