@@ -355,3 +355,21 @@ VCM sinks in a long power-down at fast_hot
    devices, draw 43 nA at tt together with the string but source the leakage with a droop of a
    few tens of millivolts. The floor is 0.571 V at fast_hot, 0.597 V at tt and 0.570 V at
    slow_cold, and wake-up from it takes 1.06 µs at fast_hot (commit 3cc92f4, outside CI).
+
+Enable track beside VCM in the first bias layout
+   The first placement of the bias cell sorted each row's channel tracks by name, which put the EN
+   track beside VCM in three rows (40 fF of coupling) and VCM beside VBP_Q and VDDA on the trunks.
+   The enable edges then held VCM about 24 mV high through power-down, and the extracted start-up
+   at tt read 0.89 µs against the 1 µs limit. VCM and VDUM now run between the VDDA and VSS tracks,
+   and with pgate, ngate, kick and degen take the top tracks of each channel, which no riser
+   crosses. The Q line's cascode and its switch moved into the core row. Start-up at tt is 0.40 µs
+   from EN and 0.57 µs on a supply ramp (``signoff run signoff/bias.toml`` on commit 7d80a8a).
+
+A drawn block's configuration with undrawn neighbours
+   The CMFB bench simulates both amplifiers inside the filter, so it also needs the bias cell and
+   the slicer. Listed as cells without a layout in ``signoff/cmfb.toml`` they failed the row,
+   because in a configuration of kind analog a row fails when a cell of its bench has no
+   layout, and given through
+   ``spice.include`` they lost the kit cells that they use. ``benches/cmfb.sp`` now includes
+   their schematics itself; a configuration that lists them as cells simulates its own copies
+   instead.
