@@ -103,7 +103,7 @@ loop: rtl layout
 KLAYOUT := mkdir -p $(BUILD)/tmp && TMPDIR=$(abspath $(BUILD))/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 # every drawn block, each also built alone by make layout-CELL
-LAYOUTS := gm_array cmfb bias
+LAYOUTS := gm_array cmfb bias slicer
 
 layout: $(LAYOUTS:%=layout-%)
 
