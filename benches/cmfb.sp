@@ -3,10 +3,6 @@
 .include benches/next_stage.spice
 .include benches/code_lines.spice
 .include benches/control_drivers.spice
-* the bias cell and the slicer as schematics, for a configuration that has no layout of them;
-* one that lists them as cells simulates its own
-.include analog/bias.spice
-.include analog/slicer.spice
 * gmin stepping converges from these guesses; the floating sources of unused pairs need rshunt
 .option rshunt=1e12 klu noopiter
 .nodeset v(bpp)=0.6 v(bpn)=0.6 v(n2p)=0.6 v(n2n)=0.6 v(vcm)=0.6 v(vdum)=0.6

@@ -370,6 +370,21 @@ A drawn block's configuration with undrawn neighbours
    the slicer. Listed as cells without a layout in ``signoff/cmfb.toml`` they failed the row,
    because in a configuration of kind analog a row fails when a cell of its bench has no
    layout, and given through
-   ``spice.include`` they lost the kit cells that they use. ``benches/cmfb.sp`` now includes
-   their schematics itself; a configuration that lists them as cells simulates its own copies
-   instead.
+   ``spice.include`` they lost the kit cells that they use. Until they were drawn the deck
+   included their schematics itself. Now ``signoff/cmfb.toml`` lists both with their layouts, so
+   the CMFB bench runs on every block extracted.
+
+Systematic slicer offset from the track order
+   The first slicer layout ran its core tracks sn, sp, on, op, CLK, so the clock track lay beside
+   op alone. That put 1.20 fF from CLK on op against 0.43 fF on on, and sp and sn had unequal
+   neighbours as well. The mean offset over 30 mismatch samples at tt was +6.7 mV (a build that was
+   not committed). The tracks now run CLK, on, sn, sp, op, CLK, so each node has its mirror's
+   neighbours, with one riser for the INN drains on the axis. The offset with no mismatch fell to
+   +2.25 mV, and the mean over the samples is +2.41 mV (``signoff run signoff/slicer.toml`` on
+   commit 39e2500), mostly because sp has two risers against sn's one. The trim cancels it, and
+   the trim search reached code 13 of 15 at tt.
+
+A layout script that exits without a layout
+   ``klayout -zz -r`` exits 0 after ``raise SystemExit(...)`` and writes no GDS, so a failed
+   slicer build looked like a good one. The script raises RuntimeError instead, and ``make
+   layout-slicer`` then fails.
