@@ -46,32 +46,33 @@ xgdropn0 dropn0 addn0 VDDA VSS sg13g2_inv_1
 * a set bit also adds units to the opposite input node: that shift runs against the latch
 * shift and grows faster from cold to hot, and the difference holds the step within 10 % from
 * slow_cold to tt, where the latch units alone lose 19 %
-* latch units of 0.15/0.285 um and input units of 0.15/0.205 um give about 0.8 mV a step at tt
+* latch units of 0.15/0.41 um and input units of 0.15/0.205 um give about 0.8 mV a step at tt with
+* the drawn slicer's wiring, about 18 ff on op and on, which dilutes the latch units' shift
 * m sets the binary weights: units of one bit share a mismatch draw, which moves a step by far
 * less than the residual
-xuaddp3 addp3 op addp3 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=8
-xudropp3 dropp3 on dropp3 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=8
+xuaddp3 addp3 op addp3 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=8
+xudropp3 dropp3 on dropp3 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=8
 xuinp3 addp3 sn addp3 VSS sg13_lv_nmos w=0.15u l=0.205u ng=1 m=8
-xuaddp2 addp2 op addp2 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=4
-xudropp2 dropp2 on dropp2 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=4
+xuaddp2 addp2 op addp2 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=4
+xudropp2 dropp2 on dropp2 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=4
 xuinp2 addp2 sn addp2 VSS sg13_lv_nmos w=0.15u l=0.205u ng=1 m=4
-xuaddp1 addp1 op addp1 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=2
-xudropp1 dropp1 on dropp1 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=2
+xuaddp1 addp1 op addp1 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=2
+xudropp1 dropp1 on dropp1 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=2
 xuinp1 addp1 sn addp1 VSS sg13_lv_nmos w=0.15u l=0.205u ng=1 m=2
-xuaddp0 addp0 op addp0 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=1
-xudropp0 dropp0 on dropp0 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=1
+xuaddp0 addp0 op addp0 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=1
+xudropp0 dropp0 on dropp0 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=1
 xuinp0 addp0 sn addp0 VSS sg13_lv_nmos w=0.15u l=0.205u ng=1 m=1
-xuaddn3 addn3 on addn3 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=8
-xudropn3 dropn3 op dropn3 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=8
+xuaddn3 addn3 on addn3 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=8
+xudropn3 dropn3 op dropn3 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=8
 xuinn3 addn3 sp addn3 VSS sg13_lv_nmos w=0.15u l=0.205u ng=1 m=8
-xuaddn2 addn2 on addn2 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=4
-xudropn2 dropn2 op dropn2 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=4
+xuaddn2 addn2 on addn2 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=4
+xudropn2 dropn2 op dropn2 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=4
 xuinn2 addn2 sp addn2 VSS sg13_lv_nmos w=0.15u l=0.205u ng=1 m=4
-xuaddn1 addn1 on addn1 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=2
-xudropn1 dropn1 op dropn1 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=2
+xuaddn1 addn1 on addn1 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=2
+xudropn1 dropn1 op dropn1 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=2
 xuinn1 addn1 sp addn1 VSS sg13_lv_nmos w=0.15u l=0.205u ng=1 m=2
-xuaddn0 addn0 on addn0 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=1
-xudropn0 dropn0 op dropn0 VSS sg13_lv_nmos w=0.15u l=0.285u ng=1 m=1
+xuaddn0 addn0 on addn0 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=1
+xudropn0 dropn0 op dropn0 VSS sg13_lv_nmos w=0.15u l=0.41u ng=1 m=1
 xuinn0 addn0 sp addn0 VSS sg13_lv_nmos w=0.15u l=0.205u ng=1 m=1
 
 * output buffers

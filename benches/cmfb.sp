@@ -3,6 +3,9 @@
 .include benches/next_stage.spice
 .include benches/code_lines.spice
 .include benches/control_drivers.spice
+* the bias cell as a schematic for a configuration that does not list it; one that lists it
+* simulates its own
+.include analog/bias.spice
 * gmin stepping converges from these guesses; the floating sources of unused pairs need rshunt
 .option rshunt=1e12 klu noopiter
 .nodeset v(bpp)=0.6 v(bpn)=0.6 v(n2p)=0.6 v(n2n)=0.6 v(vcm)=0.6 v(vdum)=0.6

@@ -388,3 +388,30 @@ A layout script that exits without a layout
    ``klayout -zz -r`` exits 0 after ``raise SystemExit(...)`` and writes no GDS, so a failed
    slicer build looked like a good one. The script raises RuntimeError instead, and ``make
    layout-slicer`` then fails.
+
+Power deck stopped at REF edges with a second reference pulse
+   The power deck reads power-down current with REF at 10 MHz. Run with a second pulse source at
+   10 MHz whose edges fell on the 5 MHz pulse's edges, it stopped with a time step too small at a
+   REF edge 1.3 to 2.9 µs into the run, at 27 and 85 °C, long before that pulse was switched in;
+   the same deck with the 5 MHz pulse alone ran through (4 µs test runs on the tree of
+   882c499). Breakpoints of the two sources that coincide but for rounding, which leave the
+   simulator a step of about 1e-21 s, are the likely cause; it was not traced further. The 10 MHz pulse now runs 25 ns late, and the search itself runs at
+   5 MHz, because a deck with REF at 10 MHz throughout also stopped at REF edges at reltol 1e-3.
+
+Trim range lost to the slicer's wiring
+   With the slicer drawn, about 18 fF of wiring on each latch output diluted the latch-side trim
+   units' shift, and the input-side units, which pull the other way, kept theirs, so the trim
+   step fell from about 0.8 to 0.41 mV at tt and the trim range to 5.58 mV at slow_cold against
+   the trim_range row's 10 mV. The latch units are now 0.41 µm long in place of 0.285 µm: the
+   range is 11.04 mV at slow_cold and the step 0.84 mV at tt (``trim_range`` bench, every corner,
+   outside CI). At 0.43 µm the trim residual's 3 sigma was 1.507 mV against 1.5 mV, and at 0.5 µm
+   the step was 1.03 mV. The trim units' gate pads stay 0.34 µm from the device for every length,
+   because at 0.22 µm their Metal1 bar came within 0.18 µm of the source and drain columns.
+
+Extracted bias cell breaks the filter's operating point
+   With the drawn bias extracted, the operating point of the wake and cmfb decks at tt did not
+   converge: gmin and source stepping failed, and the transient operating point stopped at an
+   internal node of one of the bias's rppd segments. The keeper's string, which floated between
+   open switches while the filter runs, was one singular node; its nodes are now pulled to the
+   rails while running, which did not cure the rest. The filter's configuration simulates the
+   bias as a schematic, and ``signoff/pending`` lists it.

@@ -8,7 +8,7 @@ INPUT = (2.0, 1.5)
 LATCH_N = (1.0, 1.0)
 LATCH_P = (1.0, 0.5)
 PRECHARGE = (0.5, 0.13)
-UNIT_LATCH = (0.15, 0.285)
+UNIT_LATCH = (0.15, 0.41)
 UNIT_INPUT = (0.15, 0.205)
 
 OUTPUT = "build/layout/slicer.gds"
@@ -139,11 +139,12 @@ class Placed:
                 rect(METAL1, column - 0.08, self.bottom, column + 0.08, self.top)
 
 
-def gate_contact(placed, above):
+def gate_contact(placed, above, far=False):
     """Poly pad, contact and Metal1 pad past one end of the gate; returns the pad's centre."""
     left, right = placed.gate
-    # a short gate is widened to a pad, kept further out so the pad clears the source and drain columns
-    offset = 0.22 if right - left >= 0.3 else 0.34
+    # a short gate is widened to a pad, kept further out so the pad clears the source and drain
+    # columns; far keeps it there for every length, where a Metal1 bar joins the pads
+    offset = 0.22 if right - left >= 0.3 and not far else 0.34
     y = snap(placed.top + offset if above else placed.bottom - offset)
     x = snap(placed.centre)
     pad = max(right - left, 0.3) / 2
@@ -341,7 +342,7 @@ for side in (1, -1):
         for bit in bits:
             units = [Placed("nmos", size, x + index * pitch, y, side=side) for index in range(2 ** bit)]
             columns = sorted({column for unit in units for column in (unit.source, unit.drain)})
-            pads += [gate_contact(unit, above=True) for unit in units]
+            pads += [gate_contact(unit, above=True, far=True) for unit in units]
             y_bar = y - 0.45
             for column in columns:
                 wire(column, y_bar, y + 0.3)
