@@ -177,158 +177,12 @@ The transistor loop (``loop`` bench) uses the 60 mVpp sine at zero phase.
 Performance
 -----------
 
-Rows of the specification and the project's own rows. "Extracted" means the filter with its
-arrays as drawn and extracted and its other blocks as schematics.
+Rows of the specification and the project's own rows, from the sign-off reports of one whole CI
+run. "Extracted" means the filter with its arrays, CMFB amplifier and slicer drawn and extracted
+and its bias as a schematic, or a drawn block alone in its own configuration; "model" and "RTL"
+name the Python model and the search logic's RTL.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 14 24 14 28
-
-   * - Row
-     - Limit
-     - Figure
-     - Source
-     - Run
-   * - lock_tt
-     - ±12 %
-     - −0.13 % (code 41, 4.994 MHz)
-     - extracted
-     - ``loop``, tt, CI run of 891ef37
-   * - search_f0
-     - ±12 %
-     - −0.13 % (tt, code 41) to +0.90 % (slow_cold, code 52), +0.08 % at fast_hot (code 34)
-     - extracted
-     - ``loop``, every corner, CI run of 891ef37
-   * - wakeup
-     - ≤ 2 µs
-     - 0.75 µs worst
-     - extracted
-     - ``loop``, every corner, CI run of 891ef37
-   * - lock_range (own)
-     - ≤ 12 %
-     - 6.64 % worst (fast_hot, 2.356 MHz)
-     - model
-     - ``model``, every corner, CI run of 891ef37
-   * - tune_low_tt
-     - ≤ 2 MHz
-     - 0.487 MHz
-     - extracted
-     - ``tuning``, CI run of 891ef37
-   * - tune_high_tt
-     - ≥ 10 MHz
-     - 15.15 MHz
-     - extracted
-     - ``tuning``, CI run of 891ef37
-   * - tuning_linearity
-     - ≤ 3 %
-     - 0.24 % worst
-     - extracted
-     - ``tuning``, every corner, CI run of 891ef37
-   * - range_top (own)
-     - ≥ 11 MHz
-     - 12.24 MHz worst (slow_cold)
-     - extracted
-     - ``tuning``, every corner, CI run of 891ef37
-   * - slicer_offset
-     - σ ≤ 10 mV
-     - σ = 2.47 mV before trim
-     - schematic
-     - ``slicer``, 30 samples at tt, CI run of 891ef37
-   * - thd
-     - ≤ −35 dB
-     - −67.8 dB worst
-     - extracted
-     - ``thd``, 30 mVpp, Q 2, every corner, CI run of 891ef37
-   * - noise
-     - ≤ 400 µVrms
-     - 143.7 µVrms, estimated from .noise
-     - extracted
-     - ``noise``, tt, CI run of 891ef37
-   * - power
-     - ≤ 150 µW
-     - 89.5 µW worst over code
-     - extracted
-     - ``power``, tt, CI run of 891ef37
-   * - pd_current
-     - ≤ 1 µA
-     - 0.46 µA
-     - extracted
-     - ``power``, tt, CI run of 891ef37
-   * - pd_current_hot (stretch)
-     - ≤ 1 µA
-     - 0.92 µA at 85 °C
-     - extracted
-     - ``power``, CI run of 891ef37
-   * - cmfb_stability
-     - ≥ 45°
-     - 59.5° worst
-     - schematic
-     - ``cmfb``, every corner, CI run of 891ef37
-   * - bias_startup
-     - ≤ 1 µs
-     - 0.46 µs worst
-     - schematic
-     - ``bias``, every corner, CI run of 891ef37
-   * - gm_linearity
-     - ≤ 3 %
-     - 8.8e-4 % worst
-     - extracted
-     - ``array`` in ``signoff/gm_array.toml``, CI run of 891ef37
-   * - half_slice, quarter_slice (own)
-     - 1.5 to 2.5, 0.5 to 1.5 quarter slices
-     - 1.72 to 1.81, 0.96 to 1.03 (extracted)
-     - extracted
-     - ``array`` in ``signoff/gm_array.toml``, every corner, CI run of 891ef37
-   * - model_f0
-     - ≤ 2 %
-     - 0.07 % worst
-     - model against extracted
-     - ``model``, every corner, CI run of 891ef37
-   * - q10 (stretch)
-     - 8 to 12
-     - 12.24 tt (missed), 14.10 slow_cold (missed), 8.51 fast_hot
-     - model
-     - ``model``, CI run of 891ef37
-   * - logic_bench
-     - 0 failures
-     - 0, with 19 listed misses of 225 cases (logic bench chapter)
-     - RTL with the model
-     - ``logic``, CI run of 891ef37
-   * - flow_setup, flow_hold
-     - ≥ 0 ns
-     - 25.08 ns, 0.119 ns
-     - routed layout
-     - ``flow``, CI run of 891ef37
-   * - flow_violations
-     - 0
-     - 0
-     - routed layout
-     - ``flow``, CI run of 891ef37
-   * - trim_residual (own)
-     - 3σ ≤ 1.5 mV
-     - 1.27 mV
-     - schematic
-     - ``trim``, 30 samples at tt, CI run of 891ef37
-   * - trim_range (own)
-     - ≥ 10 mV
-     - 10.71 mV worst (slow_cold)
-     - schematic
-     - ``trim_range``, CI run of 891ef37
-   * - wake_after_pd (own)
-     - ≤ 2 µs
-     - 1.75 µs worst (fast_hot, after 20 µs)
-     - extracted
-     - ``wake``, CI run of 891ef37
-   * - first_decision_2mhz (own)
-     - ≥ 7.5 mV
-     - 5.54 mV at fast_hot, 6.66 at tt, 8.20 at slow_cold: missed
-     - extracted
-     - ``tone2m``, CI run of 891ef37
-   * - search_directed (own)
-     - 0 failures
-     - 0
-     - RTL
-     - ``rtl``, CI run of 891ef37
+.. include:: results.rst
 
 Q at each setting
 -----------------
@@ -541,3 +395,49 @@ routed by the stock OpenROAD flow (519 cells with buffers, 6552 µm² of cells, 
 
 .. image:: gm_array_layout.png
    :width: 100%
+
+The bias, the CMFB amplifier and the slicer are drawn by short klayout.db scripts from the kit's
+PCells (``layout/bias.py``, ``layout/cmfb.py``, ``layout/slicer.py``). Each has its own
+configuration of kind analog (``signoff/bias.toml``, ``signoff/cmfb.toml``,
+``signoff/slicer.toml``) that holds it to DRC, LVS and its locked row on the extracted layout, with
+one planted layout fault that LVS must catch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Block
+     - Size
+     - Matching and placement
+   * - bias
+     - 172.3 × 191.5 µm
+     - Rows of PCells, one group a row, with Metal2 risers to Metal3 channel tracks and Metal2
+       trunks. The PMOS mirror off pgate is one diffusion of 46 two-finger units with the core
+       diode and its 1:1 mirror at the centre and the line sources interleaved symmetrically
+       about them, a dummy finger at each end. The NMOS core diode sits at the centre of its
+       strip, and the degenerated device is split into two strips either side of it, so the two
+       are common-centroid. Every rppd resistor is drawn in equal segments (the VCM divider two
+       sets of 50 segments of 57.6 µm, the core resistor 10 of 58 µm) with a dummy segment at
+       each end of a set. VCM and VDUM run between the supply tracks, away from EN.
+   * - cmfb
+     - 31.66 × 12.16 µm
+     - The four input devices, two 1 µm by 1 µm fingers each, lie in one row as
+       a1 a2 b2 b1 b1 b2 a2 a1, so they share one centroid. The tails and the diode loads are
+       interdigitated A B B A, and every row ends in a dummy finger of its own size. OUTN's track
+       runs as far as OUTP's.
+   * - slicer
+     - 44.32 × 42.43 µm
+     - One half and its mirror image about the vertical axis. The input pair is common-centroid
+       (A B B A, two 2 µm by 1.5 µm fingers a device) with a dummy at each end, the latch and
+       precharge devices are mirrored pairs, and the core tracks run CLK, on, sn, sp, op, CLK so
+       that each node has its mirror's neighbours. The 90 trim units stand in three mirrored rows
+       a side. The select gates, output buffers and SR latch are one row of kit cells.
+
+.. image:: bias_layout.png
+   :width: 70%
+
+.. image:: cmfb_layout.png
+   :width: 70%
+
+.. image:: slicer_layout.png
+   :width: 70%

@@ -25,16 +25,16 @@ B. Venkataramani), Sections 2 and 3.
             [bias] VBN, VBN_Q, VBP_Q, VBN_CMFB, VCM, VDUM, EN, start-up
 ```
 
-| Block | Netlist | Function |
-|---|---|---|
-| gm_unit | `analog/gm_unit.spice` | double CMOS pair with its dummy and steering switches, 333 nA tails; half and quarter slices with three and six unit tails in series |
-| gm_array | `analog/gm_array.spice` | 31 units, a half and a quarter slice and two end dummies in common-centroid order |
-| duitune_biquad | `analog/duitune_biquad.spice` | four arrays, 1 pF cap_cmim a side of each node, power-down hold gates |
-| cmfb | `analog/cmfb.spice` | differential-difference common-mode amplifier driving a P-tail line |
-| bias | `analog/bias.spice` | constant-gm cell on rppd, Q-scaled line, VCM, VDUM, start-up, power-down |
-| slicer | `analog/slicer.spice` | StrongARM comparator with an SR latch and a 5-bit offset trim |
-| duitune_core | `analog/duitune_core.spice` | the analog top level |
-| duitune_ctrl | `rtl/duitune_ctrl.sv` | search logic with the kit clock gate, and `rtl/duitune_therm.sv` |
+| Block | Netlist | Layout | Function |
+|---|---|---|---|
+| gm_unit | `analog/gm_unit.spice` | in gm_array | double CMOS pair with its dummy and steering switches, 333 nA tails; half and quarter slices with three and six unit tails in series |
+| gm_array | `analog/gm_array.spice` | `layout/gm_array.py` | 31 units, a half and a quarter slice and two end dummies in common-centroid order |
+| duitune_biquad | `analog/duitune_biquad.spice` | not drawn | four arrays, 1 pF cap_cmim a side of each node, power-down hold gates |
+| cmfb | `analog/cmfb.spice` | `layout/cmfb.py` | differential-difference common-mode amplifier driving a P-tail line |
+| bias | `analog/bias.spice` | `layout/bias.py` | constant-gm cell on rppd, Q-scaled line, VCM with its class AB keeper for power-down, VDUM, start-up |
+| slicer | `analog/slicer.spice` | `layout/slicer.py` | StrongARM comparator with an SR latch and a 5-bit offset trim |
+| duitune_core | `analog/duitune_core.spice` | not drawn | the analog top level |
+| duitune_ctrl | `rtl/duitune_ctrl.sv` | OpenROAD flow | search logic with the kit clock gate, and `rtl/duitune_therm.sv` |
 
 A search first trims the slicer at code 64 (16 slices) with the input held at its common mode,
 then asks for the search tone, a 60 mVpp differential sine in phase with REF, at INP/INN. The code
@@ -55,39 +55,18 @@ admittances, the node loads and the core's operating point, all simulated at the
 
 ## Results
 
-The figures below come from one run: `.ci/run` in a fresh clone of commit 891ef37 with an empty HOME, which took 63 minutes 46 seconds on this machine's eight cores and exited 0. `signoff/gm_array.toml` ended SIGNOFF PASS. `signoff/duitune.toml` ended SIGNOFF OPEN: 24 of 25 rows met, the one missed row (first_decision_2mhz) on `signoff/pending`; three of its four planted faults were caught, and the fourth, `gyrator_tails_on_q_line`, is listed on `signoff/pending` because with it the model bench gives no value at slow_cold, where the faulty filter has no resonance, and at fast_hot. Both of the array configuration's faults were caught. The four transconductor arrays and the next stage are simulated as drawn and extracted (capacitance only); the other blocks are schematics with estimated wire loads.
+The table below is written by `doc/results_table.py` (`make results`) from the sign-off reports of
+one whole `.ci/run`, and carries that run's commit; the datasheet includes the same table. Source
+says what each bench simulated: the model, the RTL, or the transistors with the drawn blocks
+extracted (capacitance only) and the others as schematics. The arrays, the CMFB amplifier and the
+slicer are drawn, and the filter's benches simulate them extracted. The bias is drawn and passes
+its own configuration extracted, but the filter's benches simulate it as a schematic, because the
+filter's operating point with it extracted does not converge at tt (`signoff/pending`).
 
-| Row | Limit | Figure | Bench | Status |
-|---|---|---|---|---|
-| lock_tt | ±12 % | −0.13 % (code 41, f0 4.994 MHz) | `loop`, tt | met |
-| search_f0 | ±12 % | −0.13 % (tt, code 41) to +0.90 % (slow_cold, code 52); +0.08 % at fast_hot (code 34) | `loop`, each corner | met |
-| wakeup | ≤ 2 µs | 0.75 µs worst (fast_hot) | `loop`, each corner | met |
-| tune_low_tt | ≤ 2 MHz | 0.487 MHz | `tuning`, tt | met |
-| tune_high_tt | ≥ 10 MHz | 15.15 MHz | `tuning`, tt | met |
-| tuning_linearity | ≤ 3 % | 0.24 % worst (fast_hot) | `tuning`, each corner | met |
-| range_top (own row) | ≥ 11 MHz | 12.24 MHz worst (slow_cold), 15.48 at tt | `tuning`, each corner, top code with the half and quarter slices | met |
-| slicer_offset | σ ≤ 10 mV | σ = 2.47 mV before trim | `slicer`, 30 mismatch samples at tt | met |
-| thd | ≤ −35 dB | −67.8 dB worst (fast_hot) | `thd`, each corner | met |
-| noise | ≤ 400 µVrms | 143.7 µVrms | `noise`, tt, estimated from .noise | met |
-| power | ≤ 150 µW | 89.5 µW worst (one slice, Q 1) | `power`, tt | met |
-| pd_current | ≤ 1 µA | 0.46 µA (0.12 µA with REF stopped) | `power`, tt | met |
-| cmfb_stability | ≥ 45° | 59.5° worst (fast_hot) | `cmfb`, each corner | met |
-| bias_startup | ≤ 1 µs | 0.46 µs worst (slow_cold) | `bias`, each corner | met |
-| gm_linearity | ≤ 3 % | 8.8e-4 % worst | `array` (`signoff/gm_array.toml`), drawn and extracted, each corner | met |
-| half_slice, quarter_slice (own rows) | 1.5 to 2.5, 0.5 to 1.5 quarter slices | 1.72 to 1.81, 0.96 to 1.03 (extracted) | `array` (`signoff/gm_array.toml`), each corner | met |
-| model_f0 | ≤ 2 % | 0.07 % worst (slow_cold) | `model`, each corner | met |
-| lock_range (own row) | ≤ 12 % | 6.64 % worst (fast_hot), 6.10 % tt, 5.43 % slow_cold | `model`, each corner, search of a part without mismatch over REF from 2 to 10 MHz | met |
-| q10 (stretch) | 8 to 12 | 12.24 tt, 14.10 slow_cold, 8.51 fast_hot | `model`, each corner | missed at tt and slow_cold |
-| logic_bench | 0 | 0 failed, 19 listed misses of 225 cases | `logic`, cocotb and the reset test | met |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 25.08 ns, 0.119 ns, 0 | `flow`, slow and fast corners in one run | met |
-| pd_current_hot (stretch) | ≤ 1 µA at 85 °C | 0.92 µA (0.54 µA with REF stopped) | `power`, tt at 85 °C | met |
-| trim_residual (own row) | 3σ ≤ 1.5 mV | 1.27 mV | `trim`, 30 mismatch samples at tt | met |
-| trim_range (own row) | ≥ 10 mV | 10.71 mV worst (slow_cold) | `trim_range`, each corner | met |
-| wake_after_pd (own row) | ≤ 2 µs | 1.75 µs worst (fast_hot, after 20 µs) | `wake`, each corner | met |
-| first_decision_2mhz (own row) | ≥ 7.5 mV | 5.54 mV at fast_hot, 6.66 mV at tt, 8.20 mV at slow_cold | `tone2m`, each corner | missed, pending |
-| search_directed (own row) | 0 failures | 0 | `rtl`, directed Icarus test of the RTL | met |
+<!-- results table: written by doc/results_table.py, do not edit -->
+<!-- end of results table -->
 
-The second release's unit runs its tails at 333 nA and reaches 12.24 MHz at the top code at slow_cold, so a 10 MHz reference is within range at every corner. The seven-bit search steps a quarter slice. The model's search of a part without mismatch ends within 6.64 % of every reference from 2 to 10 MHz at every corner (row lock_range, in the CI run above), and the transistor loop at 2 and 10 MHz ends within −3.58 to +1.10 % at the three corners (`make loop-range` on commit 6103281, outside CI; `doc/verification.rst`). Q at the Q 5 and Q 10 settings still spreads over the corners (4.69 to 6.17 and 8.55 to 13.72, `tuning`), against the design target of ±10 %.
+The second release's unit runs its tails at 333 nA and reaches 12.24 MHz at the top code at slow_cold, so a 10 MHz reference is within range at every corner. The seven-bit search steps a quarter slice. The model's search of a part without mismatch ends within 6.64 % of every reference from 2 to 10 MHz at every corner (row lock_range, CI run of 891ef37), and the transistor loop at 2 and 10 MHz ends within −3.58 to +1.10 % at the three corners (`make loop-range` on commit 6103281, outside CI; `doc/verification.rst`). Q at the Q 5 and Q 10 settings still spreads over the corners (4.69 to 6.17 and 8.55 to 13.72, `tuning`), against the design target of ±10 %.
 
 The Q at each setting, the directed test's misses, the crossings and the loop on mismatch samples are in `doc/verification.rst`, the faults found in the plan and their cover in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
 
@@ -112,8 +91,8 @@ instead of the first step. Its results are in `doc/model.rst`.
 
 `make loop` takes about 35 minutes. `make loop-range` runs the same loop at 2 and 10 MHz at the three corners outside CI (about 50 minutes with four jobs). `make flow` takes the logic through OpenROAD's stock flow to a
 routed layout in `build/flow` in about 3 minutes and prints its worst slacks and violation count.
-`make layout` draws gm_array into `build/layout/gm_array.gds`, which every filter bench simulates as
-extracted. `make crossings` and `make loop-mismatch` run the crossing corners and the loop on three
+`make layout` draws gm_array, the CMFB amplifier, the bias and the slicer into `build/layout/`
+(`make layout-CELL` one of them, `make layout-png` their pictures in `doc/`). `make crossings` and `make loop-mismatch` run the crossing corners and the loop on three
 mismatch samples, which are too long for CI. `make crossing-trim` runs trim_range at the
 sf_wcs_cold_low crossing (sf, wcs passives, 1.14 V, 0 °C), and `make vdum` prints VDUM's source
 impedance at tt from the bias cell alone, each into its own folder in `build/` with the commit it
@@ -125,8 +104,9 @@ then runs `signoff run` whole on each configuration in `signoff/` and prints `si
 
 The project needs the sign-off command `signoff` (installed on the design machine, see
 `signoff help`). It judges every row of the locked limits in `signoff/duitune.limits.toml`
-through the configuration `signoff/duitune.toml`, and the drawn array's row, DRC and LVS through
-`signoff/gm_array.toml`. Only a run whose last line is SIGNOFF PASS is
+through the configuration `signoff/duitune.toml`, and each drawn block's own row, DRC and LVS
+through `signoff/gm_array.toml`, `signoff/bias.toml`, `signoff/cmfb.toml` and
+`signoff/slicer.toml`, each with one planted layout fault. Only a run whose last line is SIGNOFF PASS is
 signed off. Until then the open items stand in `signoff/pending`, each with its reason, and the
 verdict is SIGNOFF OPEN at best.
 
