@@ -6,10 +6,38 @@ which includes the locked limits. Its leaf cells are gm_array (with gm_unit), cm
 slicer. The decks include ``analog/duitune_biquad.spice`` and ``analog/duitune_core.spice``, and the
 logic enters either through d_cosim (Icarus) or as its Yosys netlist on the kit's cells. Every
 full-filter bench loads BPP/BPN with one more gm_array as the next stage and drives the control
-pins through kit cells. gm_array is drawn (``layout/gm_array.py``), so every filter bench simulates
-the four arrays and the next stage as extracted by the sign-off command (capacitance only). The
-other blocks are schematics with estimated wire loads. ``signoff/gm_array.toml``, of kind analog,
-holds the drawn array alone to DRC, LVS and its own row.
+pins through kit cells. gm_array, the CMFB amplifier and the slicer are drawn
+(``layout/gm_array.py``, ``layout/cmfb.py``, ``layout/slicer.py``), so every filter bench simulates
+the four arrays, the next stage, both CMFB amplifiers and the slicer as extracted by the sign-off
+command (capacitance only). The bias is drawn as well (``layout/bias.py``), but the filter's
+benches simulate it as a schematic, because with it extracted the operating point of the wake and
+cmfb decks at tt did not converge (failures chapter, ``signoff/pending``). The biquad's
+capacitors, hold gates and wiring are schematics with estimated wire loads. Each drawn block has
+its own configuration of kind analog, which holds it alone to DRC, LVS and its own locked row on
+the extracted layout, with one planted layout fault that LVS must catch:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Configuration
+     - Row
+     - Bench and planted fault
+   * - ``signoff/gm_array.toml``
+     - gm_linearity, half_slice, quarter_slice
+     - ``array``; ``dummy_drain_on_outp``, ``quarter_tail_full``
+   * - ``signoff/bias.toml``
+     - bias_startup
+     - ``bias`` (the bias alone with its line loads); ``bias_mirror_unit_swapped`` (one mirror
+       unit moved from the VBN_CMFB line's source to the VBN line's)
+   * - ``signoff/cmfb.toml``
+     - cmfb_stability
+     - ``cmfb`` (both loops in the filter, arrays and slicer extracted, bias a schematic);
+       ``cmfb_tail_fingers_miscounted`` (a tail finger of one pair drawn in the other's column)
+   * - ``signoff/slicer.toml``
+     - slicer_offset, 30 mismatch samples
+     - ``slicer``; ``slicer_input_units_on_output`` (the input trim units' gates on the latch
+       outputs)
 
 Benches
 -------
