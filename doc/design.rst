@@ -100,7 +100,11 @@ QSEL:
      - 124
 
 The counts include the arrays' output conductance, which is not scaled by the Q line. VCM is
-VDDA/2 from an rppd divider, with a keeper of about 40 nA that holds it in power-down. VDUM is a
+VDDA/2 from an rppd divider. In power-down a class AB keeper holds it: a string of four diodes sets
+one follower's gate a VGS above mid-supply and the other's a VSG below it, and the followers,
+eight times the string's devices, source the N tails' leakage through the held nodes (0.52 µA at
+fast_hot) with a droop of a few tens of millivolts, at 43 nA quiescent at tt. While the filter
+runs, the string's nodes are pulled to the rails, so both followers are off. VDUM is a
 self-biased complementary diode pair. In power-down, series switches open every branch before a
 line is pulled to its off rail, and transmission gates hold the four integrating nodes and VDUM
 at VCM. VDUM must not go to a rail, because the dummy pairs' channels would then turn on or off
