@@ -131,15 +131,10 @@ xkeep_nd keep_n keep_n keep_mid VSS sg13_lv_nmos w=0.8u l=16u $ wider than the b
 xkeep_pm keep_p keep_p keep_mid keep_mid sg13_lv_pmos w=0.15u l=16u $ well on its source, like its follower
 xkeep_nb keep_p keep_p keep_bot VSS sg13_lv_nmos w=0.15u l=16u
 xkeep_bot_sw keep_bot en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ on in power-down
-xkeep_src VDDA keep_n VCM VSS sg13_lv_nmos w=6.4u l=16u $ 8 x xkeep_nd, sources the leakage
-xkeep_snk VSS keep_p VCM VCM sg13_lv_pmos w=1.2u l=16u $ 8 x xkeep_pm
-
-* while running the followers' gates are pulled past their sources, and keep_mid goes up with
-* keep_p so that xkeep_pm's drain never forward-biases its well; a string left floating between
-* open switches made the operating point singular
-xkeep_n_off keep_n en_d VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xkeep_p_off keep_p en_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-xkeep_mid_off keep_mid en_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+xkeep_src_sw src_top EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u $ follower drains open while running
+xkeep_src src_top keep_n VCM VSS sg13_lv_nmos w=6.4u l=16u $ 8 x xkeep_nd, sources the leakage
+xkeep_snk snk_bot keep_p VCM VCM sg13_lv_pmos w=1.2u l=16u $ 8 x xkeep_pm
+xkeep_snk_sw snk_bot en_b VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * dummy drain pair
 xdum_top_sw dum_top en_b VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u $ series switch

@@ -104,7 +104,7 @@ VDDA/2 from an rppd divider. In power-down a class AB keeper holds it: a string 
 one follower's gate a VGS above mid-supply and the other's a VSG below it, and the followers,
 eight times the string's devices, source the N tails' leakage through the held nodes (0.52 µA at
 fast_hot) with a droop of a few tens of millivolts, at 43 nA quiescent at tt. While the filter
-runs, the string's nodes are pulled to the rails, so both followers are off. VDUM is a
+runs, the string and the followers' drains are switched open. VDUM is a
 self-biased complementary diode pair. In power-down, series switches open every branch before a
 line is pulled to its off rail, and transmission gates hold the four integrating nodes and VDUM
 at VCM. VDUM must not go to a rail, because the dummy pairs' channels would then turn on or off

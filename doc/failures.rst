@@ -411,7 +411,11 @@ Trim range lost to the slicer's wiring
 Extracted bias cell breaks the filter's operating point
    With the drawn bias extracted, the operating point of the wake and cmfb decks at tt did not
    converge: gmin and source stepping failed, and the transient operating point stopped at an
-   internal node of one of the bias's rppd segments. The keeper's string, which floated between
-   open switches while the filter runs, was one singular node; its nodes are now pulled to the
-   rails while running, which did not cure the rest. The filter's configuration simulates the
+   internal node of one of the bias's rppd segments or at the keeper's string, which floats
+   between open switches while the filter runs. Pulling the string's nodes to the rails while
+   running did not cure it, and the followers' gates, pulled from about 0.9 V to VSS as EN rose,
+   dumped their channel charge onto VCM, which slowed the bias's start-up from EN to 1.29 µs at tt
+   (``.ci/run`` on commit 0ccc365, stopped after the bias configuration), so the pulls were taken
+   out again. Nodesets at the
+   bias lines' operating points did not cure it either. The filter's configuration simulates the
    bias as a schematic, and ``signoff/pending`` lists it.
