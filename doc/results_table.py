@@ -63,11 +63,20 @@ def split_item(text):
     return figure, limit_text(match["limit"], unit), reason
 
 
+INCLUDED_BLOCK = re.compile(r"^\.include\s+analog/(\w+)\.spice\s*$", re.MULTILINE)
+
+
 def source(bench, config):
     if bench in COMMAND_SOURCES:
         return COMMAND_SOURCES[bench]
     drawn = [cell["name"] for cell in config["cell"] if cell.get("layout")]
     schematic = [cell["name"] for cell in config["cell"] if not cell.get("layout")]
+    # a block that the deck includes itself, and the configuration does not list, is a schematic
+    decks = [entry["deck"] for entry in config["bench"] if entry["name"] == bench and "deck" in entry]
+    for deck in decks:
+        for name in INCLUDED_BLOCK.findall(Path(deck).read_text()):
+            if name not in drawn + schematic and Path(f"layout/{name}.py").exists():
+                schematic.append(name)
     if not schematic:
         return "extracted"
     return f"extracted ({', '.join(drawn)}), schematic ({', '.join(schematic)})"

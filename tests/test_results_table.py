@@ -96,3 +96,14 @@ def test_missing_report_fails(tmp_path, monkeypatch):
 def test_unparsed_item_fails(text):
     with pytest.raises((ValueError, KeyError)):
         results_table.split_item(text)
+
+
+def test_block_included_by_the_deck_is_a_schematic(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "layout" / "bias.py").write_text("")
+    (tmp_path / "benches" / "gain.sp").write_text("* deck\n.include analog/bias.spice\n.end\n")
+    monkeypatch.chdir(tmp_path)
+    config = {"cell": [{"name": "amp", "layout": "amp.gds"}], "bench": [{"name": "gain", "deck": "benches/gain.sp"}]}
+    assert results_table.source("gain", config) == "extracted (amp), schematic (bias)"
