@@ -10,15 +10,14 @@ frequency matches a reference clock (REF) against a search tone, and holds it th
 so the filter wakes in under 2 µs with no retune. At tt the filter with its logic draws at most 87 µW at any code during a search (86.6 µW
 with one slice on, Q = 1) and under 1 µA in power-down.
 
-Every figure below names its source: the model, the schematic, or the extracted layout (the four
-transconductor arrays are simulated as drawn and extracted in every filter bench; the bias, CMFB
-and slicer are schematics with estimated wire loads). "CI run of 891ef37" is ``.ci/run`` on that
-commit in a fresh clone with an empty HOME, which exited 0 after 63 minutes 46 seconds: SIGNOFF
-OPEN for the filter (every row met but first_decision_2mhz; that row and the planted fault
-``gyrator_tails_on_q_line``, with which the model bench gives no value at slow_cold and fast_hot,
-are listed in ``signoff/pending``) and SIGNOFF PASS for the drawn array. "CI run of 0900145" is
-the previous run of the second release, and "CI run of bf1452c" is the first release's. Other runs are named where they are
-used.
+Every figure below names its source: the model, a schematic, or the extracted layout. In every
+filter bench the four transconductor arrays, the next stage, both CMFB amplifiers and the slicer
+are simulated as drawn and extracted; the bias is drawn and signed off alone, but the filter's
+benches simulate it as a schematic (``signoff/pending``). "CI run of 60cded7" is ``.ci/run`` on
+that commit in a fresh clone with an empty HOME (verification chapter), and its sign-off reports
+give the performance table. "CI run of 891ef37" is the previous run of the second release, with
+the bias, CMFB and slicer as schematics, and "CI run of bf1452c" is the first release's. Other
+runs are named where they are used.
 
 Block diagram
 -------------
