@@ -362,28 +362,22 @@ held, so holding costs nearly what searching does; with EN low the clock stops a
 Wake-up and power-down
 ----------------------
 
-Wake-up from EN to gain within 1 dB and output common mode within 10 mV is 0.75 µs worst after
-the loop's 0.6 µs power-down, and 1.75 µs worst at fast_hot after 20 µs (``loop`` and ``wake``,
-CI run of 891ef37). At ff and 85 °C the N-tail leakage lets VCM sink during a long power-down,
-which sets that margin.
+In power-down the four integrating nodes and VDUM are held at VCM, which the bias's class AB
+keeper holds near mid-supply. The floor that a power-down of any length reaches is the operating
+point with EN low: node 1's common mode there is 0.571 V at fast_hot against 0.629 V running,
+0.597 V at tt and 0.570 V at slow_cold (``wake`` bench on commit 3cc92f4 at fast_hot and on the
+same keeper at tt and slow_cold, outside CI, with the CMFB and slicer as schematics). Wake-up from
+EN to gain within 1 dB and output common mode within 10 mV, read from the floor and after 20 µs of
+power-down, was 1.06 µs at fast_hot, 0.56 µs at tt and 0.57 µs at slow_cold in those runs. The
+wakeup and wake_after_pd rows of the performance table give the CI run of 60cded7, where the CMFB
+and slicer are extracted. With the bias extracted as well, wake-up at fast_hot read 1.26 µs
+(commit 882c499, outside CI), over the design aim of 1.2 µs (``signoff/pending``).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Power-down current
-     - tt, 27 °C
-     - tt, 85 °C
-   * - REF running at 5 MHz, 0.6 µs after EN falls
-     - 0.457 µA
-     - 0.916 µA
-   * - REF stopped, 0.6 µs after its last edge
-     - 0.119 µA
-     - 0.536 µA
-
-With REF running, most of the current is VDDD's (0.398 µA at 27 °C), which falls to 0.063 µA
-when REF stops. Both columns are from the ``power`` bench in the CI run of 891ef37, which gave the
-same figures as a run of it on commit 6103281 outside CI. The readings are taken while the capacitors still
-feed the leakage, and power-down current at 10 MHz REF is not measured yet (design review, DR29).
+Power-down current is the worse of two cases, each read after the nodes and the keeper have
+settled: REF at 10 MHz, the top of the range, and REF stopped. The analog supply's current comes
+from the operating point in power-down and the digital supply's from the transient with REF
+running and stopped. The ``power`` bench gives pd_ref_ua and pd_stopped_ua at 27 and 85 °C, and
+rows pd_current and pd_current_hot hold the worse of the two (performance table).
 
 Layout
 ------
