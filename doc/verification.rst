@@ -72,11 +72,12 @@ mean of a sample, read from the run folders' file times.
      - tune_low_tt, tune_high_tt, tuning_linearity, range_top (own)
      - 15 min
    * - power
-     - Both supplies, with the logic as its synthesised kit cells on transistors running a search,
-       at 1, 16 and 31 slices and Q = 1 and 10, then EN low with REF running, and last with REF
-       stopped (window 8, 10.05 to 10.65 µs)
+     - Both supplies, with the logic as its synthesised kit cells on transistors running a search
+       at 5 MHz, at 1, 16 and 31 slices and Q = 1 and 10 while its code steps with the tone on;
+       then EN low with REF at 10 MHz and last with REF stopped, the analog supply from the
+       operating point in power-down; worse of the two REF cases
      - power, pd_current, pd_current_hot
-     - 24 min
+     - not recorded yet
    * - trim
      - The slicer alone at zero input runs the logic's trim search (sign, then magnitude bits 3 to
        0, majority of three) from the control section, then the threshold left is found over
@@ -90,10 +91,10 @@ mean of a sample, read from the run folders' file times.
      - slicer_offset (30 samples)
      - 32 s a sample
    * - wake
-     - Fixed 5 MHz code found by AC, Q = 2, the 60 mVpp tone, wake-up after 0.6 µs and after
-       20 µs of power-down
+     - Fixed 5 MHz code found by AC, Q = 2, the 60 mVpp tone, wake-up from the operating point in
+       power-down (the floor) and after 20 µs of power-down, read at the waveform's own points
      - wake_after_pd (own)
-     - 2.9 min
+     - not recorded yet
    * - flow
      - ``flow/flow.sh``: the logic through the stock OpenROAD flow to a routed layout, timed at
        the slow and fast corners, then ``benches/flow_post.py`` reads its slacks and violations
@@ -397,32 +398,43 @@ about 300 fJ, so a mean over a ramp depends on its span. It was 234 to 239 fJ ov
 Wake-up after power-down
 ------------------------
 
-The ``wake`` bench holds the code nearest 5 MHz, found by AC, and Q = 2 with no search, and times
-the wake-up after 0.6 µs and after 20 µs of power-down. Before VDUM was held at VCM, entering
-power-down lifted node 1 by about 90 mV at tt; the lift is now about 3 mV. In the CI run of
-891ef37, the same as in that of 0900145 except for the loop at fast_hot (0.76 µs there; the first release's CI run of bf1452c gave 0.45, 0.25 and 1.95 µs after 20 µs):
+The ``wake`` bench holds the code nearest 5 MHz, found by AC, and Q = 2 with no search. Its
+transient starts from the operating point with EN low, which is the floor that a power-down of
+any length reaches, wakes at 0.2 µs, powers down again from 5.2 to 25.2 µs and wakes once more.
+Each wake-up is read from the waveform's own time points, each half-cycle's peak from the parabola
+through its three largest samples, against a settled level over three periods that must begin at
+least 1 µs after the reported time. The bench prints node 1's common mode running, at the floor and
+at the end of the 20 µs power-down (cm_active_v, cm_floor_v, cm_pd_end_v), so that the waveform
+shows whether 20 µs reaches the floor. In runs outside CI with the CMFB and slicer as schematics
+(keeper of commit 3cc92f4):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - After 0.6 µs (µs)
-     - After 20 µs (µs)
-     - Loop, after 0.6 µs (µs)
+     - Running (V)
+     - Floor (V)
+     - End of 20 µs (V)
+     - Wake-up, worst (µs)
    * - tt
-     - 0.55
-     - 0.55
-     - 0.35
+     - 0.594
+     - 0.597
+     - 0.597
+     - 0.56
    * - slow_cold
+     - 0.560
+     - 0.570
+     - 0.570
      - 0.57
-     - 0.47
-     - 0.35
    * - fast_hot
-     - 0.75
-     - 1.75
-     - 0.75
+     - 0.629
+     - 0.571
+     - 0.571
+     - 1.06
 
-The project row wake_after_pd holds the worst of both to the wakeup limit of 2 µs. It is met with a margin of 0.25 µs at fast_hot, where VCM sinks during the long power-down (failures chapter).
+Before the class AB keeper the floor at fast_hot was 0.184 V and wake-up read 1.95 µs (failures
+chapter). The CI run of 60cded7 gives the row wake_after_pd with the CMFB and slicer extracted, in
+the performance table of the datasheet.
 
 Crossings
 ---------
