@@ -39,6 +39,12 @@ the extracted layout, with one planted layout fault that LVS must catch:
      - ``slicer``; ``slicer_input_units_on_output`` (the input trim units' gates on the latch
        outputs)
 
+In the CI run of 60cded7 the drawn blocks' own configurations ended SIGNOFF PASS, each with DRC
+and LVS clean and its planted fault caught by LVS: bias_startup 0.583 µs worst (fast_hot, of six
+values from 0.405 µs), cmfb_stability 58.9° worst (fast_hot), slicer_offset σ = 2.21 mV over 30
+samples at tt, and gm_array's three rows as before. The filter's own configuration had not ended
+when this chapter was committed.
+
 Benches
 -------
 
