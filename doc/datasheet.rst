@@ -14,8 +14,8 @@ Every figure below names its source: the model, a schematic, or the extracted la
 filter bench the four transconductor arrays, the next stage, both CMFB amplifiers and the slicer
 are simulated as drawn and extracted; the bias is drawn and signed off alone, but the filter's
 benches simulate it as a schematic (``signoff/pending``). "CI run of 60cded7" is ``.ci/run`` on
-that commit in a fresh clone with an empty HOME (verification chapter), and its sign-off reports
-give the performance table. "CI run of 891ef37" is the previous run of the second release, with
+that commit in a fresh clone with an empty HOME (verification chapter); the performance table is
+written from the sign-off reports of a whole run, and is not written for this release yet. "CI run of 891ef37" is the previous run of the second release, with
 the bias, CMFB and slicer as schematics, and "CI run of bf1452c" is the first release's. Other
 runs are named where they are used.
 
