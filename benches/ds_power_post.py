@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from power_post import SUPPLY_COLUMNS, read_wave, window_average
+from power_post import read_wave, window_average
 from wrdata import run
 
 CODES = (1, 4, 8, 12, 16, 20, 24, 28, 31)
@@ -20,7 +20,7 @@ def segment_power(rows):
 
 
 def main(folder):
-    for (code, q), (power, digital) in segment_power(read_wave(Path(folder) / "ds_power_wave.txt", SUPPLY_COLUMNS)).items():
+    for (code, q), (power, digital) in segment_power(read_wave(Path(folder) / "ds_power_wave.txt")).items():
         print(f"power_code{code}_q{q}_uw = {power * 1e6:.3f}")
         print(f"digital_code{code}_q{q}_uw = {digital * 1e6:.3f}")
 

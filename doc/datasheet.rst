@@ -373,11 +373,10 @@ wakeup and wake_after_pd rows of the performance table give the CI run of 60cded
 and slicer are extracted. With the bias extracted as well, wake-up at fast_hot read 1.26 µs
 (commit 882c499, outside CI), over the design aim of 1.2 µs (``signoff/pending``).
 
-Power-down current is the worse of two cases, each read after the nodes and the keeper have
-settled: REF at 10 MHz, the top of the range, and REF stopped. The analog supply's current comes
-from the operating point in power-down and the digital supply's from the transient with REF
-running and stopped. The ``power`` bench gives pd_ref_ua and pd_stopped_ua at 27 and 85 °C, and
-rows pd_current and pd_current_hot hold the worse of the two (performance table).
+Power-down current is read by the ``power`` bench 0.6 µs into power-down with REF running at
+5 MHz and with REF stopped (pd_ua and pd_stopped_ua), at 27 and 85 °C; the readings are taken
+while the held nodes still settle, and power-down current at 10 MHz REF is not measured yet
+(``signoff/pending``).
 
 Layout
 ------

@@ -339,17 +339,12 @@ release plans and that is not in the design.
        still feed the leakage. At 10 MHz the synchroniser's switching doubles. The power bench's
        search window ends inside the trim phase, so it holds no code steps and no tone.
      - pd_current_hot missed at the datasheet's REF range
-     - REF may stop in power-down (DR25). The power bench runs the search at 5 MHz until its code
-       steps with the tone on fill the six measurement windows, then drops EN, runs REF at 10 MHz,
-       the top of the range, for 1.1 µs of power-down and stops it. The digital supply's current
-       is read in power-down with REF at 10 MHz and with REF stopped. The analog supply's is read
-       from the operating point in power-down, which is the state after the keeper and the held
-       nodes have settled, whatever the power-down's length. pd_ua is the worse of the two REF
-       cases, and the bench runs at 27 and 85 °C.
-     - ``power`` bench at tt and at tt, 85 °C (rows pd_current and pd_current_hot, figures
-       pd_ref_ua and pd_stopped_ua); the bench fails where the windows hold no code step with the
-       tone on (search_code_steps). Unit tests of the worse of the two cases, of a missing
-       operating point and of a search window without a code step (``tests/test_power_post.py``).
+     - Not built. REF may stop in power-down (DR25), and the power bench reads the current with REF
+       stopped, 0.6 µs after its last edge, as before. A bench that ran the search into its code
+       steps, read power-down at 10 MHz REF and took the analog supply from the operating point in
+       power-down was tried and taken out (failures chapter).
+     - ``power`` bench, window 8 (pd_stopped_ua), printed but judged by no row. The rest is not
+       covered yet (``signoff/pending``).
    * - DR30
      - A fresh clone used as a new user would. ``make loop`` does not build the layout that every
        filter bench extracts, and ``make test`` fails where ``python3`` is the distribution's own,

@@ -419,3 +419,12 @@ Extracted bias cell breaks the filter's operating point
    out again. Nodesets at the
    bias lines' operating points did not cure it either. The filter's configuration simulates the
    bias as a schematic, and ``signoff/pending`` lists it.
+
+Power-down read from an operating point
+   The power bench of commit 60cded7 took the analog supply's power-down current from an operating
+   point with EN low after its transient, to read it after the keeper and the held nodes had
+   settled. That operating point drew 25.4 µA from VDDA and 10.5 µA from VDDD at tt, against
+   0.03 µA of VDDA current in the transient's own power-down window, so it is a spurious solution
+   with the logic's and the bias's nodes between states. The same deck stopped with a time step
+   too small at a REF edge at 85 °C, 12.78 µs in (CI run of 60cded7). The power bench of the CI
+   run of 891ef37 was put back, and DR29 is listed in ``signoff/pending``.

@@ -144,7 +144,7 @@ def plot_noise(curves, out):
 
 
 def plot_power(curves, out):
-    rows = power_post.read_wave(curves / "power" / "spec" / "ds_power" / "tt" / "ds_power_wave.txt", power_post.SUPPLY_COLUMNS)
+    rows = power_post.read_wave(curves / "power" / "spec" / "ds_power" / "tt" / "ds_power_wave.txt")
     fig, (axis,) = figure("Supply power against code, tt, search logic left out", source_line(curves, "power"))
     found = ds_power_post.segment_power(rows)
     for q in (1, 10):

@@ -78,10 +78,9 @@ mean of a sample, read from the run folders' file times.
      - tune_low_tt, tune_high_tt, tuning_linearity, range_top (own)
      - 15 min
    * - power
-     - Both supplies, with the logic as its synthesised kit cells on transistors running a search
-       at 5 MHz, at 1, 16 and 31 slices and Q = 1 and 10 while its code steps with the tone on;
-       then EN low with REF at 10 MHz and last with REF stopped, the analog supply from the
-       operating point in power-down; worse of the two REF cases
+     - Both supplies, with the logic as its synthesised kit cells on transistors running a search,
+       at 1, 16 and 31 slices and Q = 1 and 10, then EN low with REF running, and last with REF
+       stopped (window 8, 10.05 to 10.65 µs)
      - power, pd_current, pd_current_hot
      - not recorded yet
    * - trim
