@@ -428,3 +428,12 @@ Power-down read from an operating point
    with the logic's and the bias's nodes between states. The same deck stopped with a time step
    too small at a REF edge at 85 °C, 12.78 µs in (CI run of 60cded7). The power bench of the CI
    run of 891ef37 was put back, and DR29 is listed in ``signoff/pending``.
+
+Planted trim fault no longer applied
+   The planted fault ``trim_drop_on_wrong_output`` edited the slicer's schematic at its trim
+   units, and the resize of the latch units to 0.41 µm changed the lines it patched, so the faults
+   check stopped with the patch rejected (CI run of 972abc4). A schematic-only patch would no
+   longer reach the benches anyway, since the filter's configuration simulates the drawn slicer
+   extracted. Its replacement, ``trim_drop_from_wrong_sign``, edits ``analog/slicer.spice`` and
+   ``layout/slicer.py`` alike, so that LVS still matches and the trim_range row must catch it;
+   both patches are now checked with ``git apply --check`` after each slicer change.

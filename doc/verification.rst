@@ -392,8 +392,12 @@ from the runs of commits 2f34ae8 and c7e77c2 named under Benches:
 The former decks were also run again outside CI on slicer samples 1 to 4, trim samples 1 and 2 and
 trim_range at tt. Their thresholds and shifts differ from the new decks' by 0.003 to 0.020 mV, and
 their delays by at most 0.004 ns. With the planted fault ``trim_drop_on_wrong_output`` applied,
-trim_range gives −2.58, −0.70 and −3.53 mV at tt, slow_cold and fast_hot (commit c7e77c2), the same
-worst as in the CI run of 0900145.
+trim_range gave −2.58, −0.70 and −3.53 mV at tt, slow_cold and fast_hot (commit c7e77c2), the same
+worst as in the CI run of 0900145. That fault patched the schematic alone; since the slicer is
+drawn, the filter's benches simulate it extracted, and the fault was replaced by
+``trim_drop_from_wrong_sign``, which patches the schematic and the layout alike: bit 3's
+negative-sign drop inverter takes the positive sign's add control. With it, trim_range gives
+7.30 mV at tt (+8.10 / −7.30 mV, a run of ``signoff sim`` outside CI on the tree of this change).
 
 The slicer's energy per decision is taken from the 5 mV steps since commit c7e77c2, and is 187.5 to
 194.5 fJ over the 30 samples. A decision next to the threshold regenerates slowly and draws up to
@@ -668,7 +672,8 @@ Model, logic and flow
 
 The model bench, the logic bench and the flow are described in their own chapters (model, logic
 bench, flow). Their figures in those chapters come from runs outside the CI run above, each named
-there. In the CI run of 891ef37 the faults check caught ``trim_drop_on_wrong_output`` (trim_range),
+there. In the CI run of 891ef37 the faults check caught ``trim_drop_on_wrong_output`` (trim_range,
+since replaced by ``trim_drop_from_wrong_sign``, above),
 ``trim_sign_inverted`` and ``tone_less_search_overwrites`` (logic_bench). It did not count
 ``gyrator_tails_on_q_line``: with the fault the model bench gave model_f0 = 62.1 % at tt, but at
 slow_cold, where the faulty filter has no resonance, and at fast_hot it stopped with the peak at
