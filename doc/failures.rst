@@ -435,5 +435,6 @@ Planted trim fault no longer applied
    check stopped with the patch rejected (CI run of 972abc4). A schematic-only patch would no
    longer reach the benches anyway, since the filter's configuration simulates the drawn slicer
    extracted. Its replacement, ``trim_drop_from_wrong_sign``, edits ``analog/slicer.spice`` and
-   ``layout/slicer.py`` alike, so that LVS still matches and the trim_range row must catch it;
-   both patches are now checked with ``git apply --check`` after each slicer change.
+   ``layout/slicer.py`` alike, so that LVS still matches and the trim_range row must catch it:
+   with it, trim_range gives 7.30 mV at tt (``signoff sim``, outside CI). Every patch under
+   ``tests/faults`` passed ``git apply --check`` on this change.
