@@ -147,6 +147,14 @@ def settle_time(wave, start, period):
         raise ValueError("too few tone periods after wake-up")
     amplitude = sum(final_peaks) / len(final_peaks)
     level = sum(cm[i] for i in tail) / len(tail)
+    last_bad, settled = settled_after(peaks, times, cm, amplitude, level, start)
+    if last_bad >= times[-1] - 3 * period:
+        raise ValueError("the output does not settle before the last three periods")
+    return settled - start
+
+
+def settled_after(peaks, times, cm, amplitude, level, start):
+    """The last time at which a peak or the common mode is out of band, and the first peak after it."""
     low, high = amplitude * 10 ** (-GAIN_DB / 20), amplitude * 10 ** (GAIN_DB / 20)
     last_bad = start
     for t, p in peaks:
@@ -155,10 +163,8 @@ def settle_time(wave, start, period):
     for t, v in zip(times, cm):
         if abs(v - level) > CM_V:
             last_bad = max(last_bad, t)
-    if last_bad >= times[-1] - 3 * period:
-        raise ValueError("the output does not settle before the last three periods")
     later = [t for t, _ in peaks if t > last_bad]
-    return (later[0] if later else last_bad) - start
+    return last_bad, (later[0] if later else last_bad)
 
 
 def main(folder):

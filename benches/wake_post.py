@@ -3,14 +3,12 @@ waveform at its own time points."""
 
 from pathlib import Path
 
-from loop_post import edges, read_wave, zero_crossings
+from loop_post import edges, read_wave, settled_after, zero_crossings
 from wrdata import run
 
 COLUMNS = ("bp", "cm", "en")
 LOGIC_HIGH_V = 0.5
 PERIOD = 200e-9
-GAIN_DB = 1.0
-CM_V = 10e-3
 
 # the settled level is the mean over the last three periods of each wake-up's window, which must
 # begin at least this long after the reported time
@@ -63,16 +61,7 @@ def settle_time(wave, start, stop):
     amplitude = sum(final) / len(final)
     tail = [v for t, v in zip(times, cm) if t >= settled_from]
     level = sum(tail) / len(tail)
-    low, high = amplitude * 10 ** (-GAIN_DB / 20), amplitude * 10 ** (GAIN_DB / 20)
-    last_bad = start
-    for t, p in peaks:
-        if not low <= p <= high:
-            last_bad = max(last_bad, t)
-    for t, v in zip(times, cm):
-        if abs(v - level) > CM_V:
-            last_bad = max(last_bad, t)
-    later = [t for t, _ in peaks if t > last_bad]
-    settled = later[0] if later else last_bad
+    _, settled = settled_after(peaks, times, cm, amplitude, level, start)
     if settled > settled_from - SETTLED_AFTER_S:
         raise ValueError("the output does not settle well before its settled level is read")
     return settled - start, level
