@@ -1,7 +1,14 @@
 import math
 import os
+import sys
 
 import klayout.db as db
+
+# klayout does not put a script's own folder on the module path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+from kit import ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, POLY, PSD  # noqa: E402
+from kit import TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, label, layout  # noqa: E402
 
 OUTPUT = "build/layout/bias.gds"
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
@@ -17,28 +24,6 @@ TRUNK_PITCH = 0.5
 ROW_GAP = 2.5
 RESISTOR_PITCH = 0.8
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-
-ACTIV = layout.layer(1, 0)
-POLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-PSD = layout.layer(14, 0)
-NWELL = layout.layer(31, 0)
-METAL1 = layout.layer(8, 0)
-VIA1 = layout.layer(19, 0)
-METAL2 = layout.layer(10, 0)
-VIA2 = layout.layer(29, 0)
-METAL3 = layout.layer(30, 0)
-VIA3 = layout.layer(49, 0)
-METAL4 = layout.layer(50, 0)
-VIA4 = layout.layer(66, 0)
-METAL5 = layout.layer(67, 0)
-TOPVIA1 = layout.layer(125, 0)
-TOPMETAL1 = layout.layer(126, 0)
-METAL3_LABEL = layout.layer(30, 25)
-
 top = layout.create_cell("bias")
 
 
@@ -47,7 +32,7 @@ origin = 0.0
 
 
 def rect(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2) + origin, max(x1, x2), max(y1, y2) + origin))
+    kit.rect(top, layer, x1, y1 + origin, x2, y2 + origin)
 
 
 def square(layer, x, y, half):
@@ -457,7 +442,7 @@ for net, net_tracks in sorted(tracks.items(), key=lambda item: order(item[0])):
         rect(METAL3, left - 0.2, y_track - 0.1, right + 0.2, y_track + 0.1)
     if net in PORTS:
         y_track, left, _ = net_tracks[0]
-        top.shapes(METAL3_LABEL).insert(db.DText(net, db.DTrans(left - 0.1, y_track)))
+        label(top, METAL3, net, left - 0.1, y_track)
 
 missing = [port for port in PORTS if port not in tracks]
 if missing:

@@ -1,6 +1,12 @@
 import os
+import sys
 
 import klayout.db as db
+
+# klayout does not put a script's own folder on the module path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+from kit import ACTIV, CONT, METAL1, METAL2, METAL3, NWELL, POLY, PSD, VIA1, VIA2, device, label, layout  # noqa: E402
 
 # finger sizes (w, l) in um; the schematic's multi-finger devices are drawn finger by finger
 TAIL = (0.5, 2.0)
@@ -22,31 +28,11 @@ LOAD_COLUMNS = ["VBP_CM", "VDDA", "sense", "VDDA", "VBP_CM", "VDDA", "sense", "V
 DUMMY_GAP = 0.5
 TRACK_PITCH = 0.5
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-
-ACTIV = layout.layer(1, 0)
-POLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-PSD = layout.layer(14, 0)
-NWELL = layout.layer(31, 0)
-METAL1 = layout.layer(8, 0)
-VIA1 = layout.layer(19, 0)
-METAL2 = layout.layer(10, 0)
-VIA2 = layout.layer(29, 0)
-METAL3 = layout.layer(30, 0)
-LABELS = {METAL1: layout.layer(8, 25), METAL2: layout.layer(10, 25)}
-
 top = layout.create_cell("cmfb")
 
 
 def rect(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(LABELS[layer]).insert(db.DText(text, db.DTrans(x, y)))
+    kit.rect(top, layer, x1, y1, x2, y2)
 
 
 def via1(x, y, pad=0.21):
@@ -75,16 +61,6 @@ def drop(x, y1, y2):
 
 def span(size):
     return size[1] + 0.68
-
-
-pcells = {}
-
-
-def device(kind, size):
-    if (kind, size) not in pcells:
-        width, length = size
-        pcells[kind, size] = layout.create_cell(kind, "SG13_dev", {"w": f"{width}u", "l": f"{length}u", "ng": 1})
-    return pcells[kind, size]
 
 
 class Finger:
@@ -275,11 +251,11 @@ vias["OUTN"] += [min(vias["OUTP"]), max(vias["OUTP"])]
 for net, xs in vias.items():
     rect(METAL2, min(xs) - 0.145, track_y[net] - 0.1, max(xs) + 0.145, track_y[net] + 0.1)
     if not net.islower():
-        label(METAL2, net, min(xs), track_y[net])
+        label(top, METAL2, net, min(xs), track_y[net])
 rect(METAL2, switches["a"].pad - 0.145, Y_EN - 0.1, switches["b"].pad + 0.145, Y_EN + 0.1)
-label(METAL2, "EN", switches["a"].pad, Y_EN)
-label(METAL1, "VSS", 0.2, Y_VSS)
-label(METAL1, "VDDA", 0.2, Y_VDDA)
+label(top, METAL2, "EN", switches["a"].pad, Y_EN)
+label(top, METAL1, "VSS", 0.2, Y_VSS)
+label(top, METAL1, "VDDA", 0.2, Y_VDDA)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)

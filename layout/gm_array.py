@@ -1,7 +1,13 @@
 import math
 import os
+import sys
 
 import klayout.db as db
+
+# klayout does not put a script's own folder on the module path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import ACTIV, CONT, METAL1, METAL2, METAL3, NWELL, POLY, PSD, VIA1, VIA2  # noqa: E402
+from kit import device, extension, height, label, layout, rect, span  # noqa: E402
 
 # device sizes in um, as in analog/gm_unit.spice
 N_PAIR = (0.25, 2.0)
@@ -37,45 +43,11 @@ WELL = 2 * P_PAIR[1] + 1.68
 N_ROW = 3
 
 
-def extension(size):
-    """Gate start from the device's edge; a PCell under 0.3 um wide is a dogbone with 0.3 um pads."""
-    return 0.37 if size[0] < 0.3 else 0.34
-
-
-def span(size):
-    return size[1] + 2 * extension(size)
-
-
-def height(size):
-    return max(size[0], 0.3)
-
-
 TAIL_START = 0.7
 PITCH = math.ceil(max(2 * WELL + 3.6,
                       2 * (2 * span(N_PAIR) - 0.3 + 0.21),
                       TAIL_START + N_ROW * span(N_TAIL) - (N_ROW - 1) * 0.3 + 0.405 + 0.21,
                       TAIL_START + 6 * span(P_TAIL) - 5 * 0.3 + 0.405 + 0.21) * 100 - 1e-6) / 100
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-
-ACTIV = layout.layer(1, 0)
-POLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-PSD = layout.layer(14, 0)
-NWELL = layout.layer(31, 0)
-METAL1 = layout.layer(8, 0)
-VIA1 = layout.layer(19, 0)
-METAL2 = layout.layer(10, 0)
-VIA2 = layout.layer(29, 0)
-METAL3 = layout.layer(30, 0)
-LABELS = {METAL1: layout.layer(8, 25), METAL2: layout.layer(10, 25), METAL3: layout.layer(30, 25)}
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    cell.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
 
 def via1(cell, x, y, pad=0.21, riser=False):
     rect(cell, METAL1, x - pad / 2, y - 0.145, x + pad / 2, y + 0.145)
@@ -110,17 +82,6 @@ def stack(cell, x, y):
 
 def wire(cell, x, y1, y2, width=0.16):
     rect(cell, METAL1, x - width / 2, y1, x + width / 2, y2)
-
-
-pcells = {}
-
-
-def device(kind, size):
-    # one variant at a time, reused by every placement
-    if (kind, size) not in pcells:
-        width, length = size
-        pcells[kind, size] = layout.create_cell(kind, "SG13_dev", {"w": f"{width}u", "l": f"{length}u", "ng": 1})
-    return pcells[kind, size]
 
 
 class Placed:
@@ -357,21 +318,17 @@ row_end = len(SLICES) * PITCH
 first, last = PITCH + columns["main", "D1"] - 0.3, (len(SLICES) - 2) * PITCH + columns["dummy", "D2"] + 0.3
 
 
-def label(layer, text, x, y):
-    top.shapes(LABELS[layer]).insert(db.DText(text, db.DTrans(x, y)))
-
-
 def track(name, y, layer, x1, x2):
     rect(top, layer, x1, y - 0.1, x2, y + 0.1)
-    label(layer, name, x1 + 0.1, y)
+    label(top, layer, name, x1 + 0.1, y)
 
 
 for name, y in track_y.items():
     track(name, y, METAL3, *((0, row_end) if name == "VDUM" else (first, last)))
 track("VBN", Y_VBN, METAL2, first, last)
 track("VBP", Y_VBP, METAL2, first, last)
-label(METAL1, "VSS", 0.2, Y_VSS)
-label(METAL1, "VDDA", 0.2, Y_VDDA)
+label(top, METAL1, "VSS", 0.2, Y_VSS)
+label(top, METAL1, "VDDA", 0.2, Y_VDDA)
 
 
 def riser(x, net):
@@ -409,7 +366,7 @@ for position, number in enumerate(SLICES):
         via1(top, x0 + x, Y_VBN)
     for x in p_gates:
         via1(top, x0 + x, Y_VBP)
-    label(METAL3, f"T{number}", x0 + X_EN, -0.05)
+    label(top, METAL3, f"T{number}", x0 + X_EN, -0.05)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)

@@ -1,6 +1,13 @@
 import os
+import sys
 
 import klayout.db as db
+
+# klayout does not put a script's own folder on the module path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+from kit import ACTIV, CONT, METAL1, METAL2, METAL3, NWELL, POLY, PSD, VIA1, VIA2  # noqa: E402
+from kit import device, extension, height, label, layout, span  # noqa: E402
 
 # device sizes in um, as in analog/slicer.spice; the input devices are drawn as two fingers each
 TAIL = (0.3, 3.0)
@@ -24,22 +31,6 @@ for bit in range(4):
     MIRROR[f"addp{bit}"], MIRROR[f"addn{bit}"] = f"addn{bit}", f"addp{bit}"
     MIRROR[f"dropp{bit}"], MIRROR[f"dropn{bit}"] = f"dropn{bit}", f"dropp{bit}"
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-
-ACTIV = layout.layer(1, 0)
-POLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-PSD = layout.layer(14, 0)
-NWELL = layout.layer(31, 0)
-METAL1 = layout.layer(8, 0)
-VIA1 = layout.layer(19, 0)
-METAL2 = layout.layer(10, 0)
-VIA2 = layout.layer(29, 0)
-METAL3 = layout.layer(30, 0)
-LABELS = {METAL1: layout.layer(8, 25), METAL2: layout.layer(10, 25), METAL3: layout.layer(30, 25)}
-
 top = layout.create_cell("slicer")
 
 
@@ -48,12 +39,7 @@ def snap(value):
 
 
 def rect(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
-    top.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(LABELS[layer]).insert(db.DText(text, db.DTrans(x, y)))
+    kit.rect(top, layer, snap(x1), snap(y1), snap(x2), snap(y2))
 
 
 def via1(x, y, pad=0.21, riser=True, tall=0.45):
@@ -87,30 +73,6 @@ def riser(x, y1, y2, tall=0.45):
     via1(x, y1, tall=tall)
     rect(METAL2, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
     via2(x, y2)
-
-
-def extension(size):
-    """Gate start from the device's edge; a PCell under 0.3 um wide is a dogbone with 0.3 um pads."""
-    return 0.37 if size[0] < 0.3 else 0.34
-
-
-def span(size):
-    return size[1] + 2 * extension(size)
-
-
-def height(size):
-    return max(size[0], 0.3)
-
-
-pcells = {}
-
-
-def device(kind, size):
-    # one variant at a time, reused by every placement
-    if (kind, size) not in pcells:
-        width, length = size
-        pcells[kind, size] = layout.create_cell(kind, "SG13_dev", {"w": f"{width}u", "l": f"{length}u", "ng": 1})
-    return pcells[kind, size]
 
 
 class Placed:
@@ -297,7 +259,7 @@ riser(0, y_strap, CORE_TRACKS.add("sn", 0), tall=0.29)
 # input tracks, tail bar
 for name, y in (("INP", Y_INP), ("INN", Y_INN)):
     rect(METAL3, -core[1, name] - 0.145, y - 0.1, core[1, name] + 0.145, y + 0.1)
-    label(METAL3, name, -core[1, name], y)
+    label(top, METAL3, name, -core[1, name], y)
 rect(METAL1, -INPUT_SOURCE - 0.08, Y_TAIL_BAR - 0.13, INPUT_SOURCE + 0.08, Y_TAIL_BAR + 0.13)
 
 # tail
@@ -307,7 +269,7 @@ wire(tail.source, Y_VSS, tail.top)
 x, y = gate_contact(tail, above=False)
 riser(x, y, Y_CLK_BAR)
 rect(METAL3, -X_CLK - 0.145, Y_CLK_BAR - 0.1, X_CLK + 0.145, Y_CLK_BAR + 0.1)
-label(METAL3, "CLK", 0, Y_CLK_BAR)
+label(top, METAL3, "CLK", 0, Y_CLK_BAR)
 
 # rails of the core
 core_half = DUMMY_X + span(INPUT) + 0.3
@@ -478,7 +440,7 @@ UP_TRACKS.draw(mirrored=[("on", "op")] + [(f"addp{bit}", f"addn{bit}") for bit i
                + [(f"dropp{bit}", f"dropn{bit}") for bit in range(4)])
 extents = DOWN_TRACKS.draw(mirrored=[("onn", "opn"), ("onb", "opb"), ("DEC", "decb")])
 for name in ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "DEC"):
-    label(METAL3, name, extents[name][0], DOWN_TRACKS.y[name])
+    label(top, METAL3, name, extents[name][0], DOWN_TRACKS.y[name])
 
 # supplies: every rail is carried to Metal2 straps at both ends
 X_VSS = logic_half + 1.0
@@ -494,8 +456,8 @@ for y in (Y_VDDA, Y_LOGIC + 3.78):
 for side in (1, -1):
     rect(METAL2, side * X_VSS - 0.2, Y_LOGIC, side * X_VSS + 0.2, Y_VSS)
     rect(METAL2, side * X_VDDA - 0.2, Y_LOGIC + 3.78, side * X_VDDA + 0.2, Y_VDDA)
-label(METAL1, "VSS", 0, Y_VSS)
-label(METAL1, "VDDA", 0, Y_VDDA)
+label(top, METAL1, "VSS", 0, Y_VSS)
+label(top, METAL1, "VDDA", 0, Y_VDDA)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
