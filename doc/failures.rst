@@ -417,8 +417,13 @@ Extracted bias cell breaks the filter's operating point
    dumped their channel charge onto VCM, which slowed the bias's start-up from EN to 1.29 µs at tt
    (``.ci/run`` on commit 0ccc365, stopped after the bias configuration), so the pulls were taken
    out again. Nodesets at the
-   bias lines' operating points did not cure it either. The filter's configuration simulates the
-   bias as a schematic, and ``signoff/pending`` lists it.
+   bias lines' operating points did not cure it either. Runs of 2026-12-25 outside CI found that
+   the operating point with EN low converges and the one with EN high at code 31 does not: the
+   matrix goes singular at the internal node of the r3_cmc model in one of the degeneration
+   resistor's ten rppd segments. Nodesets at all 50 named bias nodes, taken from the schematic's
+   operating point, did not cure it. With each rppd chain of the extracted netlist merged into one
+   device the operating point converged, but into the bias's zero-current state (VBN at 43 nV). The
+   filter's configuration simulates the bias as a schematic, and ``signoff/pending`` lists it.
 
 Power-down read from an operating point
    The power bench of commit 60cded7 took the analog supply's power-down current from an operating
