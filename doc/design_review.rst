@@ -342,7 +342,9 @@ release plans and that is not in the design.
      - Not built. REF may stop in power-down (DR25), and the power bench reads the current with REF
        stopped, 0.6 µs after its last edge, as before. A bench that ran the search into its code
        steps, read power-down at 10 MHz REF and took the analog supply from the operating point in
-       power-down was tried and taken out (failures chapter).
+       power-down was tried and taken out (failures chapter). A second bench ran REF at 10 MHz
+       from the start, so that its search window held code steps with the tone, but its transient
+       stopped with a time step too small at a REF edge at 85 °C (``signoff/pending``).
      - ``power`` bench, window 8 (pd_stopped_ua), printed but judged by no row. The rest is not
        covered yet (``signoff/pending``).
    * - DR30
