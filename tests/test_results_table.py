@@ -56,37 +56,37 @@ def test_readme_without_markers_fails(tmp_path):
         results_table.write_readme("table", readme)
 
 
-def test_partial_run_fails(tmp_path, monkeypatch):
-    (tmp_path / "signoff").mkdir()
+def demo_project(folder, report=None):
+    """The demo configuration in folder, with report written as its run's report.json."""
+    (folder / "signoff").mkdir()
     for name in ("demo.toml", "demo.limits.toml"):
-        (tmp_path / "signoff" / name).write_text((CASE / "signoff" / name).read_text())
+        (folder / "signoff" / name).write_text((CASE / "signoff" / name).read_text())
+    if report is not None:
+        (folder / "reports/demo").mkdir(parents=True)
+        (folder / "reports/demo/report.json").write_text(json.dumps(report))
+
+
+def test_partial_run_fails(tmp_path, monkeypatch):
     report = json.loads((CASE / "reports/demo/report.json").read_text())
     report["verdict"], report["not_run"] = "PARTIAL", ["faults"]
-    (tmp_path / "reports/demo").mkdir(parents=True)
-    (tmp_path / "reports/demo/report.json").write_text(json.dumps(report))
+    demo_project(tmp_path, report)
     monkeypatch.chdir(tmp_path)
     with pytest.raises(ValueError, match="partial run"):
         results_table.collect([Path("signoff/demo.toml")], Path("reports"))
 
 
 def test_changed_input_fails(tmp_path, monkeypatch):
-    (tmp_path / "signoff").mkdir()
-    for name in ("demo.toml", "demo.limits.toml"):
-        (tmp_path / "signoff" / name).write_text((CASE / "signoff" / name).read_text())
     (tmp_path / "amp.spice").write_text("changed\n")
     report = json.loads((CASE / "reports/demo/report.json").read_text())
     report["inputs"] = {"amp.spice": "0" * 64}
-    (tmp_path / "reports/demo").mkdir(parents=True)
-    (tmp_path / "reports/demo/report.json").write_text(json.dumps(report))
+    demo_project(tmp_path, report)
     monkeypatch.chdir(tmp_path)
     with pytest.raises(ValueError, match="differs"):
         results_table.collect([Path("signoff/demo.toml")], Path("reports"))
 
 
 def test_missing_report_fails(tmp_path, monkeypatch):
-    (tmp_path / "signoff").mkdir()
-    for name in ("demo.toml", "demo.limits.toml"):
-        (tmp_path / "signoff" / name).write_text((CASE / "signoff" / name).read_text())
+    demo_project(tmp_path)
     monkeypatch.chdir(tmp_path)
     with pytest.raises(OSError):
         results_table.collect([Path("signoff/demo.toml")], Path("reports"))
