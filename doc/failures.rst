@@ -447,7 +447,7 @@ Planted trim fault no longer applied
 Power bench at 10 MHz REF
    A power bench that ran REF at 10 MHz from the start, so that its search window held code steps
    with the tone on and power-down was read 4 to 5 µs after EN fell, stopped with a time step too
-   small at node ref in each of five runs outside CI (branch dr29): at 85 °C at a REF edge 5.61 µs
+   small at node ref in six runs outside CI (branch dr29): at 85 °C at a REF edge 5.61 µs
    in, and 0.94 µs in with REF's edges moved by 25 ns; at 27 °C at REF edges 1.78 and 2.48 µs in,
    and at 8.25 µs, where EN falls. Moving the edges away from every other source's corners, 2 ns
    edges and a transient iteration limit of 100 did not cure it, and the cause was not found. The
