@@ -442,7 +442,11 @@ Planted trim fault no longer applied
    extracted. Its replacement, ``trim_drop_from_wrong_sign``, edits ``analog/slicer.spice`` and
    ``layout/slicer.py`` alike, so that LVS still matches and the trim_range row must catch it:
    with it, trim_range gives 7.30 mV at tt (``signoff sim``, outside CI). Every patch under
-   ``tests/faults`` passed ``git apply --check`` on this change.
+   ``tests/faults`` passed ``git apply --check`` on this change. In the CI run of f809c6d the
+   faults check still did not catch it: trim_range read 11.04 mV at slow_cold, as without the
+   fault, because the fault's copy of the project kept the slicer layout built before the patch.
+   The fault now names ``make layout-slicer`` as its build step, as the slicer's own
+   configuration does for its layout fault.
 
 Power bench at 10 MHz REF
    A power bench that ran REF at 10 MHz from the start, so that its search window held code steps

@@ -82,7 +82,7 @@ mean of a sample, read from the run folders' file times.
        at 1, 16 and 31 slices and Q = 1 and 10, then EN low with REF running, and last with REF
        stopped (window 8, 10.05 to 10.65 µs)
      - power, pd_current, pd_current_hot
-     - not recorded yet
+     - 25.5 min (CI run of f809c6d; 24.9 min at 85 °C)
    * - trim
      - The slicer alone at zero input runs the logic's trim search (sign, then magnitude bits 3 to
        0, majority of three) from the control section, then the threshold left is found over
@@ -99,7 +99,7 @@ mean of a sample, read from the run folders' file times.
      - Fixed 5 MHz code found by AC, Q = 2, the 60 mVpp tone, wake-up from the operating point in
        power-down (the floor) and after 20 µs of power-down, read at the waveform's own points
      - wake_after_pd (own)
-     - not recorded yet
+     - 3.2 min (CI run of f809c6d)
    * - flow
      - ``flow/flow.sh``: the logic through the stock OpenROAD flow to a routed layout, timed at
        the slow and fast corners, then ``benches/flow_post.py`` reads its slacks and violations
@@ -179,8 +179,13 @@ ones.
 the eight cores and exited 0 (SIGNOFF OPEN for the filter, SIGNOFF PASS for the array). The
 filter's spec check took 43 minutes, most of it the three loop decks, which run together, and
 its faults check 19 minutes. The CI run of 0900145, before the loop deck started its search at
-the ready edge and before the shorter slicer and trim benches, took 89 minutes 40 seconds. The
-aim of 30 minutes is missed and listed in ``signoff/pending`` (target_ci_30min).
+the ready edge and before the shorter slicer and trim benches, took 89 minutes 40 seconds. With
+the bias, CMFB and slicer drawn, each in its own configuration beside the filter's, ``.ci/run`` in
+a fresh clone of commit f809c6d took 97 minutes 28 seconds and exited 1: the four blocks' own
+configurations ended SIGNOFF PASS, the filter's spec check took 72 minutes, with the loop deck at
+57 minutes at tt, and its faults check 25 minutes, in which the planted trim fault was not caught
+because its copy kept the unpatched slicer layout (failures chapter). The aim of 30 minutes is
+missed and listed in ``signoff/pending`` (target_ci_30min).
 
 Design targets missed
 ---------------------
