@@ -392,7 +392,8 @@ The bias, the CMFB amplifier and the slicer are drawn by short klayout.db script
 PCells (``layout/bias.py``, ``layout/cmfb.py``, ``layout/slicer.py``). Each has its own
 configuration of kind analog (``signoff/bias.toml``, ``signoff/cmfb.toml``,
 ``signoff/slicer.toml``) that holds it to DRC, LVS and its locked row on the extracted layout, with
-one planted layout fault that LVS must catch.
+one planted layout fault that LVS must catch. The four scripts take the kit's layer numbers and
+their few common drawing helpers from ``layout/kit.py``.
 
 .. list-table::
    :header-rows: 1
