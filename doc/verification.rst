@@ -184,8 +184,13 @@ the bias, CMFB and slicer drawn, each in its own configuration beside the filter
 a fresh clone of commit f809c6d took 97 minutes 28 seconds and exited 1: the four blocks' own
 configurations ended SIGNOFF PASS, the filter's spec check took 72 minutes, with the loop deck at
 57 minutes at tt, and its faults check 25 minutes, in which the planted trim fault was not caught
-because its copy kept the unpatched slicer layout (failures chapter). The aim of 30 minutes is
-missed and listed in ``signoff/pending`` (target_ci_30min).
+because its copy kept the unpatched slicer layout (failures chapter). With that mended,
+``.ci/run`` in a fresh clone of commit 8f08db7 with an empty HOME took 87 minutes 25 seconds and
+exited 0: SIGNOFF PASS for the bias, CMFB, array and slicer configurations, and SIGNOFF OPEN for
+the filter's, whose spec check (63 minutes) missed only first_decision_2mhz and whose faults check
+(24 minutes) caught three of its four planted faults, all but ``gyrator_tails_on_q_line``, both on
+``signoff/pending``. The results table comes from that run. The aim of 30 minutes is missed and
+listed in ``signoff/pending`` (target_ci_30min).
 
 Design targets missed
 ---------------------
