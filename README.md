@@ -105,7 +105,7 @@ From the sign-off reports of `.ci/run` on commit 8f08db7. `signoff/bias.toml`: S
 
 <!-- end of results table -->
 
-The second release's unit runs its tails at 333 nA and reaches 12.24 MHz at the top code at slow_cold, so a 10 MHz reference is within range at every corner. The seven-bit search steps a quarter slice. The model's search of a part without mismatch ends within 6.64 % of every reference from 2 to 10 MHz at every corner (row lock_range, CI run of 891ef37), and the transistor loop at 2 and 10 MHz ends within −3.58 to +1.10 % at the three corners (`make loop-range` on commit 6103281, outside CI; `doc/verification.rst`). Q at the Q 5 and Q 10 settings still spreads over the corners (4.69 to 6.17 and 8.55 to 13.72, `tuning`), against the design target of ±10 %.
+The second release's unit runs its tails at 333 nA and reaches 12.24 MHz at the top code at slow_cold, so a 10 MHz reference is within range at every corner. The seven-bit search steps a quarter slice. The model's search of a part without mismatch ends within 6.81 % of every reference from 2 to 10 MHz at every corner (row lock_range, CI run of 8f08db7), and the transistor loop at 2 and 10 MHz ends within −3.58 to +1.10 % at the three corners (`make loop-range` on commit 6103281, outside CI; `doc/verification.rst`). Q at the Q 5 and Q 10 settings still spreads over the corners (4.69 to 6.17 and 8.55 to 13.72, `tuning`), against the design target of ±10 %.
 
 The Q at each setting, the directed test's misses, the crossings and the loop on mismatch samples are in `doc/verification.rst`, the faults found in the plan and their cover in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
 
