@@ -46,21 +46,22 @@ def half_cycle_peaks(times, values):
     return peaks
 
 
-def settle_time(wave, start, stop):
+def settle_time(wave, start, stop, period=PERIOD, reference=None):
     """Time after start from which the tone's amplitude stays within 1 dB and the common mode within
-    10 mV of their means over the last three periods before stop."""
+    10 mV of their means over the last three periods before stop, or the common mode within 10 mV of
+    a given reference level."""
     keep = [i for i, t in enumerate(wave["time"]) if start <= t <= stop]
     times = [wave["time"][i] for i in keep]
     bp = [wave["bp"][i] for i in keep]
     cm = [wave["cm"][i] for i in keep]
-    settled_from = times[-1] - SETTLED_PERIODS * PERIOD
+    settled_from = times[-1] - SETTLED_PERIODS * period
     peaks = half_cycle_peaks(times, bp)
     final = [p for t, p in peaks if t >= settled_from]
     if len(final) < 4:
         raise ValueError("too few tone periods after wake-up")
     amplitude = sum(final) / len(final)
     tail = [v for t, v in zip(times, cm) if t >= settled_from]
-    level = sum(tail) / len(tail)
+    level = sum(tail) / len(tail) if reference is None else reference
     _, settled = settled_after(peaks, times, cm, amplitude, level, start)
     if settled > settled_from - SETTLED_AFTER_S:
         raise ValueError("the output does not settle well before its settled level is read")
