@@ -8,7 +8,7 @@ RTL := rtl/duitune_ctrl.sv rtl/duitune_therm.sv
 
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl synth flow test-rtl test logic loop layout layout-png results crossings crossing-trim loop-mismatch loop-range model-search vdum unit clean
+.PHONY: all rtl synth flow test-rtl test logic loop layout layout-png results crossings crossing-trim loop-mismatch loop-range model-search vdum unit wake-codes clean
 .PHONY: curves curves-datasheet curves-power curves-logic-power curves-tuning curves-loop curves-wake plots
 
 all: rtl synth
@@ -141,6 +141,15 @@ unit:
 	commit=$$($(COMMIT)) && \
 	signoff sim benches/crossings.toml unit --corner tt,slow_cold,fast_hot -j 3 --schematic --out $(BUILD)/unit; \
 	status=$$?; echo $$commit > $(BUILD)/unit/commit; exit $$status
+
+# wake-up from the power-down floor with every drawn block extracted, at the upper codes and every
+# Q setting, over the corners and the ends of the supply and temperature ranges
+WAKE_CODES_JOBS ?= 7
+wake-codes: layout
+	commit=$$($(COMMIT)) && \
+	signoff sim signoff/bias.toml wake_10m --corner tt,slow_cold,fast_hot --at vdd=1.14,1.26 --at temp=0,85 \
+	    --at code=82,104,127 --at q=1,2,3,5,10 -j $(WAKE_CODES_JOBS) --out $(BUILD)/wake_codes; \
+	status=$$?; echo $$commit > $(BUILD)/wake_codes/commit; exit $$status
 
 # the whole loop at 2 and 10 MHz at the three corners
 LOOP_RANGE_JOBS ?= 6
