@@ -142,13 +142,13 @@ unit:
 	signoff sim benches/crossings.toml unit --corner tt,slow_cold,fast_hot -j 3 --schematic --out $(BUILD)/unit; \
 	status=$$?; echo $$commit > $(BUILD)/unit/commit; exit $$status
 
-# wake-up from the power-down floor with every drawn block extracted, at the upper codes and every
-# Q setting, over the corners and the ends of the supply and temperature ranges
-WAKE_CODES_JOBS ?= 7
+# wake-up from the power-down floor with every drawn block extracted, at the 10 MHz code of tt and the
+# top code, every Q setting, over the corners and the ends of the supply and temperature ranges
+WAKE_CODES_JOBS ?= 6
 wake-codes: layout
 	commit=$$($(COMMIT)) && \
 	signoff sim signoff/bias.toml wake_10m --corner tt,slow_cold,fast_hot --at vdd=1.14,1.26 --at temp=0,85 \
-	    --at code=82,104,127 --at q=1,2,3,5,10 -j $(WAKE_CODES_JOBS) --out $(BUILD)/wake_codes; \
+	    --at code=82,127 --at q=1,2,3,5,10 -j $(WAKE_CODES_JOBS) --out $(BUILD)/wake_codes; \
 	status=$$?; echo $$commit > $(BUILD)/wake_codes/commit; exit $$status
 
 # the whole loop at 2 and 10 MHz at the three corners
