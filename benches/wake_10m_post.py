@@ -10,6 +10,8 @@ from wrdata import run
 COLUMNS = ("bp", "cm", "en", "cm2", "vcm")
 PERIOD = 100e-9
 PROBE_S = 2e-6
+# a running filter holds node 1 within about 15 mV of VCM, the second state near 0.5 V below it
+WORKING_V = 0.05
 
 
 def value_at(times, values, when):
@@ -35,10 +37,11 @@ def main(folder):
     print(f"cm2_2us_mv = {(value_at(times, wave['cm2'], probe) - vcm) * 1e3:.2f}")
     print(f"cm1_min_v = {min(v for t, v in zip(times, wave['cm']) if t >= ups[0]):.4f}")
 
-    # the common mode is held to vcm itself, so a filter that settles in the wrong state fails
-    settled_from = times[-1] - 3 * PERIOD
-    tail = [v for t, v in zip(times, wave["vcm"]) if t >= settled_from]
-    wake, _ = settle_time(wave, ups[0], times[-1], PERIOD, sum(tail) / len(tail))
+    # a filter in its second common-mode state settles too, with node 1 near a rail
+    wake, level = settle_time(wave, ups[0], times[-1], PERIOD)
+    offset = level - value_at(times, wave["vcm"], times[-1])
+    if abs(offset) > WORKING_V:
+        raise ValueError(f"node 1 settles {offset * 1e3:.0f} mV from VCM, out of the working state")
     print(f"wake_us = {wake * 1e6:.4f}")
 
 

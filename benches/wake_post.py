@@ -46,10 +46,9 @@ def half_cycle_peaks(times, values):
     return peaks
 
 
-def settle_time(wave, start, stop, period=PERIOD, reference=None):
+def settle_time(wave, start, stop, period=PERIOD):
     """Time after start from which the tone's amplitude stays within 1 dB and the common mode within
-    10 mV of their means over the last three periods before stop, or the common mode within 10 mV of
-    a given reference level."""
+    10 mV of their means over the last three periods before stop."""
     keep = [i for i, t in enumerate(wave["time"]) if start <= t <= stop]
     times = [wave["time"][i] for i in keep]
     bp = [wave["bp"][i] for i in keep]
@@ -61,7 +60,7 @@ def settle_time(wave, start, stop, period=PERIOD, reference=None):
         raise ValueError("too few tone periods after wake-up")
     amplitude = sum(final) / len(final)
     tail = [v for t, v in zip(times, cm) if t >= settled_from]
-    level = sum(tail) / len(tail) if reference is None else reference
+    level = sum(tail) / len(tail)
     _, settled = settled_after(peaks, times, cm, amplitude, level, start)
     if settled > settled_from - SETTLED_AFTER_S:
         raise ValueError("the output does not settle well before its settled level is read")

@@ -57,17 +57,26 @@ def test_levels_and_dip(tmp_path, capsys):
 
 
 def test_wrong_state_fails(tmp_path):
-    # node 1 settles far below vcm with no passband, which a mean of its own tail would call settled
+    # node 1 settles far below vcm with no passband, a level that its own tail would call settled
     rows = [(t, 0.0002 * math.sin(2 * math.pi * REF * t), 0.05 if t > WAKE else VCM, en, cm2, vcm)
             for t, _, _, en, cm2, vcm in synthetic()]
     write(tmp_path, rows)
-    with pytest.raises(ValueError, match="settle"):
+    with pytest.raises(ValueError, match="working state"):
         wake_10m_post.main(tmp_path)
 
 
-def test_common_mode_off_vcm_by_more_than_10_mv_fails(tmp_path):
-    write(tmp_path, synthetic(cm1_end=VCM - 0.015))
-    with pytest.raises(ValueError, match="settle"):
+@pytest.mark.parametrize("offset", [-0.015, 0.015])
+def test_static_offset_from_vcm_is_no_wake_time(tmp_path, capsys, offset):
+    # a common mode that settles 15 mV from vcm is read against its own settled level
+    write(tmp_path, synthetic(0.15e-6, cm1_end=VCM + offset, dip=0.0))
+    out = figures(tmp_path, capsys)
+    assert out["wake_us"] < 0.5
+
+
+@pytest.mark.parametrize("offset", [-0.06, 0.06])
+def test_settled_level_far_from_vcm_fails(tmp_path, offset):
+    write(tmp_path, synthetic(0.15e-6, cm1_end=VCM + offset, dip=0.0))
+    with pytest.raises(ValueError, match="working state"):
         wake_10m_post.main(tmp_path)
 
 
