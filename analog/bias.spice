@@ -22,8 +22,8 @@ xcore_pdn ngate en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ off state in power-do
 xkick_pre kick en_d VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u $ precharge in power-down
 xkick_up kick VDUM VDDA VDDA sg13_lv_pmos w=0.15u l=20u $ 1/30 of the vdum pair, about 30 na, keeps the kick alive on a supply ramp
 xkick_sense kick ngate VSS VSS sg13_lv_nmos w=1u l=2u ng=2 $ sinks 0.2 ua once the core runs, far above the pull-up
-xkick pgate kick kick_src VSS sg13_lv_nmos w=0.15u l=0.5u $ injects from pgate into ngate; a small gate lets kick fall soon after the core runs
-xkick_sw kick_src EN ngate VSS sg13_lv_nmos w=0.15u l=20u $ opens the kick path in power-down; its length caps the kick near 0.3 ua
+xkick pgate kick kick_src VSS sg13_lv_nmos w=0.15u l=0.5u $ injects from pgate into ngate, with a small gate so that kick falls soon after the core runs
+xkick_sw kick_src EN ngate VSS sg13_lv_nmos w=0.15u l=20u $ opens the kick path in power-down, and its length caps the kick below 1 ua
 
 * vbn line
 xvbn_src vbn_feed pgate VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=20 $ 20 units, 1 ua
