@@ -374,6 +374,15 @@ wakeup and wake_after_pd rows of the performance table give the CI run of 8f08db
 and slicer are extracted. With the bias extracted as well, wake-up at fast_hot read 1.26 µs
 (commit 882c499, outside CI), over the design aim of 1.2 µs (``signoff/pending``).
 
+At the upper codes and every Q setting the filter wakes into its working state from the floor,
+with every block extracted, the bias included. At the 10 MHz code with a 10 MHz tone, wake-up is
+1.09 and 1.89 µs at Q 5 and Q 10 at code 82 with typical transistors at 1.14 V and 0 °C, and 0.82
+and 1.94 µs at code 104 at slow_cold (``signoff run signoff/bias.toml`` on commit 873451a, outside
+CI, the rows wake_10m_tt_low_cold and wake_10m_slow_cold). At Q 10 the time is set by the output's
+envelope, whose time constant 2Q/ω0 is about 0.45 µs at slow_cold. Node 1 dips by at most 250 mV on
+the way (slow_cold, code 127, Q 2) in the verification chapter's sweep over codes, Q, supply and
+temperature.
+
 Power-down current is read by the ``power`` bench 0.6 µs into power-down with REF running at
 5 MHz and with REF stopped (pd_ua and pd_stopped_ua), at 27 and 85 °C; the readings are taken
 while the held nodes still settle, and power-down current at 10 MHz REF is not measured yet

@@ -107,7 +107,11 @@ fast_hot) with a droop of a few tens of millivolts, at 43 nA quiescent at tt. Wh
 runs, the string and the followers' drains are switched open. VDUM is a
 self-biased complementary diode pair. In power-down, series switches open every branch before a
 line is pulled to its off rail, and transmission gates hold the four integrating nodes and VDUM
-at VCM. VDUM must not go to a rail, because the dummy pairs' channels would then turn on or off
+at VCM. When EN rises, a start-up kick precharged in power-down injects current from pgate into
+ngate until the core runs. Its 20 µm series switch caps that current below 1 µA, because a
+stronger kick overdrives every mirror: VBN then overshoots, Gm3's and Gm4's N tails outrun their
+P tails, which wait for the CMFB amplifiers, and at the upper codes the integrating nodes fall
+into a stable state with node 1 near VSS (failures chapter). VDUM must not go to a rail, because the dummy pairs' channels would then turn on or off
 under their gates and move charge onto the integrating nodes.
 
 Slicer

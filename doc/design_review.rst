@@ -424,3 +424,8 @@ release plans and that is not in the design.
        the CI run of 0900145 before these changes; the loop deck takes 37 minutes a corner and the
        slicer and trim benches 32 and 28 s a sample. The 30-minute aim is missed (pending row
        target_ci_30min).
+   * - DR37
+     - Woken from the power-down floor at code 82, Q 5, 1.14 V and 0 °C, node 1 stayed 0.5 V low.
+     - no passband after wake-up
+     - Bias start-up kick capped below 1 µA.
+     - ``wake_10m`` rows; ``make wake-codes``

@@ -456,3 +456,29 @@ Power bench at 10 MHz REF
    and at 8.25 µs, where EN falls. Moving the edges away from every other source's corners, 2 ns
    edges and a transient iteration limit of 100 did not cure it, and the cause was not found. The
    power bench at 5 MHz stays, and DR29 stays in ``signoff/pending``.
+
+Second common-mode state after a wake-up at the upper codes
+   Woken from the power-down floor with every block extracted, the filter at code 82 and Q 5
+   (typical transistors, 1.14 V, 0 °C) had node 1's common mode 518 mV below VCM 2 µs after EN and
+   node 2's 184 mV above it, and stayed there. The same followed at slow_cold at code 104 with Q 10,
+   at tt at code 127 with Q 10, and with slow transistors at 1.26 V and 85 °C at code 97 with Q 5
+   (``wake_10m`` bench on commit 7f7bb4e, outside CI). The bias's start-up kick (0.5/0.5 µm, its
+   gate precharged to VDDA in power-down) pulled pgate to 0.65 V against its 0.79 V operating point,
+   so VBN rose to 0.45 V against 0.31 V and the Q lines overshot alike. For about 100 ns Gm3's and
+   Gm4's N tails carried many times their current while their P tails waited for the CMFB
+   amplifiers, and node 1 fell by 0.3 to 0.5 V. With node 1 low, Gm3's NMOS pairs are off and its P
+   tails lift node 2, which turns Gm4's PMOS pairs off, so CMFB 1 has nothing left to act with and
+   Gm4's N tails hold node 1 near VSS. The filter's own benches simulate the bias as a schematic and
+   wake only at the 5 MHz code with Q 2, so none of them met the state. The kick's series switch is
+   now 0.15/20 µm, which caps the kick at 0.9 µA in place of 60 µA (tt, ngate at 0.1 V), and the
+   kick device 0.15/0.5 µm, whose smaller gate lets kick fall soon after the core runs. At code 82
+   and Q 5 VBN now peaks at 0.38 V and node 1 dips by 32 mV. A kick device of 0.15/5 to 0.15/40 µm
+   with the switch unchanged also woke the filter there, with dips of 140 to 27 mV, but kept kick
+   high longer and settled the lines later. The state is still near at the top code: at slow_cold,
+   code 127 and Q 2 node 1 dips by 250 mV (``make wake-codes``), because pgate undershoots for about
+   200 ns and VBN and VBN_Q overshoot while VBP_Q does not, so Gm1's and Gm2's N tails outrun their
+   P tails as well. With a kick sense 2.5 times as strong, which ends the kick sooner, that case
+   fell into the second state. A 0.15/40 µm switch (0.47 µA) cut that dip to 110 mV, but the lines
+   came up later and the wake_10m_slow_cold row read 2.09 µs at Q 10 against 2 µs (``signoff run
+   signoff/bias.toml``, outside CI), where the tone's amplitude, at Q near 14, rings against the 10
+   MHz tone past 2 µs. The 0.15/20 µm switch stays.

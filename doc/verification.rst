@@ -11,7 +11,9 @@ pins through kit cells. gm_array, the CMFB amplifier and the slicer are drawn
 the four arrays, the next stage, both CMFB amplifiers and the slicer as extracted by the sign-off
 command (capacitance only). The bias is drawn as well (``layout/bias.py``), but the filter's
 benches simulate it as a schematic, because with it extracted the operating point of the wake and
-cmfb decks at tt did not converge (failures chapter, ``signoff/pending``). The biquad's
+cmfb decks at tt did not converge (failures chapter, ``signoff/pending``). Only the bias's own
+configuration wakes the filter with the bias extracted, starting from the operating point with EN
+low, which converges. The biquad's
 capacitors, hold gates and wiring are schematics with estimated wire loads. Each drawn block has
 its own configuration of kind analog, which holds it alone to DRC, LVS and its own locked row on
 the extracted layout, with one planted layout fault that LVS must catch:
@@ -27,9 +29,10 @@ the extracted layout, with one planted layout fault that LVS must catch:
      - gm_linearity, half_slice, quarter_slice
      - ``array``; ``dummy_drain_on_outp``, ``quarter_tail_full``
    * - ``signoff/bias.toml``
-     - bias_startup
-     - ``bias`` (the bias alone with its line loads); ``bias_mirror_unit_swapped`` (one mirror
-       unit moved from the VBN_CMFB line's source to the VBN line's)
+     - bias_startup, wake_10m_tt_low_cold and wake_10m_slow_cold (own)
+     - ``bias`` (the bias alone with its line loads) and ``wake_10m`` (the filter with every block
+       extracted, the bias included); ``bias_mirror_unit_swapped`` (one mirror unit moved from the
+       VBN_CMFB line's source to the VBN line's)
    * - ``signoff/cmfb.toml``
      - cmfb_stability
      - ``cmfb`` (both loops in the filter, arrays and slicer extracted, bias a schematic);
@@ -454,6 +457,60 @@ shows whether 20 µs reaches the floor. In runs outside CI with the CMFB and sli
 Before the class AB keeper the floor at fast_hot was 0.184 V and wake-up read 1.95 µs (failures
 chapter). The CI run of 60cded7 gives the row wake_after_pd with the CMFB and slicer extracted, in
 the performance table of the datasheet.
+
+Wake-up at the upper codes
+--------------------------
+
+The ``wake_10m`` bench of ``signoff/bias.toml`` wakes the filter with every drawn block extracted,
+the bias included, from its operating point with EN low, which is the power-down floor. The code
+is held and REF is idle, and a 60 mVpp differential tone at 10 MHz drives INP/INN through 5 kΩ a
+side. Wake-up is read as in the ``wake`` bench, against node 1's settled common mode, and a run
+whose settled common mode lies more than 50 mV from VCM fails, because the filter's second state
+(failures chapter) settles too, with node 1 near VSS. The bench also prints both nodes' common mode
+2 µs after EN and node 1's lowest common mode. Its rows run at the 10 MHz code of the loop-range
+run at tt (code 82), at typical transistors, 1.14 V and 0 °C, and at slow_cold's (code 104), each
+with Q 5 and Q 10.
+
+``make wake-codes`` runs the same bench outside CI at codes 82 and 127 with every Q setting, at
+the three corners, each at 1.14 and 1.26 V and at 0 and 85 °C (120 runs). Its tone stays at
+10 MHz, so at a code whose f0 lies far from 10 MHz the 1 dB criterion at Q 10 times the beat of
+the output's envelope against the tone rather than the wake-up. On commit 0cef928 (figures read
+with the post of commit caaf4e5), no run settled in the second state. The largest common-mode
+errors at 2 µs are the Q 1 setting's settled offset. At slow_cold, code 82 lies well below 10 MHz
+and the output settles near a tenth of the tone, so its Q 10 readings are the beat, with node 1's
+common mode settled within 1 µs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Node 1 lowest, V
+     - Node 1 from VCM at 2 µs, largest, mV
+     - Wake-up, worst, µs
+   * - tt, code 82
+     - 0.433 (Q 1, 1.14 V, 0 °C)
+     - −10.6 (Q 1, 1.14 V, 0 °C)
+     - 1.89 (Q 10, 1.14 V, 0 °C)
+   * - tt, code 127
+     - 0.398 (Q 1, 1.14 V, 0 °C)
+     - −10.6 (Q 1, 1.14 V, 0 °C)
+     - 0.90 (Q 5, 1.14 V, 85 °C)
+   * - slow_cold, code 82
+     - 0.399 (Q 1, 1.14 V, 0 °C)
+     - −18.2 (Q 1, 1.14 V, 0 °C)
+     - 2.35 (Q 10, 1.14 V, 85 °C); no settled reading in the window at Q 10, 1.14 V, 0 °C
+   * - slow_cold, code 127
+     - 0.316 (Q 2, 1.14 V, 0 °C)
+     - −18.2 (Q 1, 1.14 V, 0 °C)
+     - 0.86 (Q 2, 1.14 V, 0 °C)
+   * - fast_hot, code 82
+     - 0.430 (Q 1, 1.14 V, 85 °C)
+     - +18.9 (Q 1, 1.26 V, 85 °C)
+     - 1.27 (Q 1, 1.14 V, 85 °C)
+   * - fast_hot, code 127
+     - 0.411 (Q 1, 1.14 V, 0 °C)
+     - +18.8 (Q 1, 1.26 V, 85 °C)
+     - 1.26 (Q 1, 1.14 V, 85 °C)
 
 Crossings
 ---------
