@@ -99,20 +99,22 @@ QSEL:
      - 42
      - 124
 
-The counts include the arrays' output conductance, which is not scaled by the Q line. VCM is
-VDDA/2 from an rppd divider. In power-down a class AB keeper holds it: a string of four diodes sets
-one follower's gate a VGS above mid-supply and the other's a VSG below it, and the followers,
-eight times the string's devices, source the N tails' leakage through the held nodes (0.52 µA at
-fast_hot) with a droop of a few tens of millivolts, at 43 nA quiescent at tt. While the filter
-runs, the string and the followers' drains are switched open. VDUM is a
-self-biased complementary diode pair. In power-down, series switches open every branch before a
-line is pulled to its off rail, and transmission gates hold the four integrating nodes and VDUM
-at VCM. When EN rises, a start-up kick precharged in power-down injects current from pgate into
-ngate until the core runs. Its 20 µm series switch caps that current below 1 µA, because a
-stronger kick overdrives every mirror: VBN then overshoots, Gm3's and Gm4's N tails outrun their
-P tails, which wait for the CMFB amplifiers, and at the upper codes the integrating nodes fall
-into a stable state with node 1 near VSS (failures chapter). VDUM must not go to a rail, because the dummy pairs' channels would then turn on or off
-under their gates and move charge onto the integrating nodes.
+The counts include the arrays' output conductance, which is not scaled by the Q line. VCM is VDDA/2
+from an rppd divider. In power-down a class AB keeper holds it: a string of four diodes sets one
+follower's gate a VGS above mid-supply and the other's a VSG below it, and the followers, eight
+times the string's devices, source the N tails' leakage through the held nodes (0.52 µA at fast_hot)
+with a droop of a few tens of millivolts, at 43 nA quiescent at tt. While the filter runs, the
+string and the followers' drains are switched open. VDUM is a self-biased complementary diode pair.
+In power-down, series switches open every branch before a line is pulled to its off rail, and
+transmission gates hold the four integrating nodes and VDUM at VCM. VDUM must not go to a rail,
+because the dummy pairs' channels would then turn on or off under their gates and move charge onto
+the integrating nodes.
+
+When EN rises, a start-up kick precharged in power-down injects current from pgate into ngate until
+the core runs. Its 20 µm series switch caps that current below 1 µA. A stronger kick overdrives
+every mirror, so VBN overshoots and Gm3's and Gm4's N tails outrun their P tails, which wait for the
+CMFB amplifiers. At the upper codes the integrating nodes then fall into a stable state with node 1
+near VSS (failures chapter).
 
 Slicer
 ------
