@@ -474,11 +474,12 @@ Second common-mode state after a wake-up at the upper codes
    kick device 0.15/0.5 µm, whose smaller gate lets kick fall soon after the core runs. At code 82
    and Q 5 VBN now peaks at 0.38 V and node 1 dips by 32 mV. A kick device of 0.15/5 to 0.15/40 µm
    with the switch unchanged also woke the filter there, with dips of 140 to 27 mV, but kept kick
-   high longer and settled the lines later. The state is still near at the top code: at slow_cold,
-   code 127 and Q 2 node 1 dips by 250 mV (``make wake-codes``), because pgate undershoots for about
-   200 ns and VBN and VBN_Q overshoot while VBP_Q does not, so Gm1's and Gm2's N tails outrun their
-   P tails as well. With a kick sense 2.5 times as strong, which ends the kick sooner, that case
-   fell into the second state. A 0.15/40 µm switch (0.47 µA) cut that dip to 110 mV, but the lines
-   came up later and the wake_10m_slow_cold row read 2.09 µs at Q 10 against 2 µs (``signoff run
-   signoff/bias.toml``, outside CI), where the tone's amplitude, at Q near 14, rings against the 10
-   MHz tone past 2 µs. The 0.15/20 µm switch stays.
+   high longer and settled the lines later. The state is still near at the top code. At slow_cold,
+   code 127 and Q 2 node 1 dips by about 250 mV (``make wake-codes``), because pgate still
+   undershoots by 36 mV for about 300 ns, so VBN and VBN_Q overshoot by about 50 mV and VBP_Q by
+   about 30 mV, and Gm1's and Gm2's N tails outrun their P tails as well. With a kick sense 2.5
+   times as strong, which ends the kick sooner, that case fell into the second state. A 0.15/40 µm
+   switch (0.47 µA) cut that dip to 110 mV, but the lines came up later and the wake_10m_slow_cold
+   row read 2.09 µs at Q 10 against 2 µs (``signoff run signoff/bias.toml``, outside CI), where the
+   output's envelope, at a Q near 14, beats against the 10 MHz tone until after 2 µs. The 0.15/20 µm
+   switch stays.
