@@ -134,8 +134,9 @@ routed layout in `build/flow` in about 3 minutes and prints its worst slacks and
 (`make layout-CELL` one of them, `make layout-png` their pictures in `doc/`). `make crossings` and `make loop-mismatch` run the crossing corners and the loop on three
 mismatch samples, which are too long for CI. `make crossing-trim` runs trim_range at the
 sf_wcs_cold_low crossing (sf, wcs passives, 1.14 V, 0 °C), and `make vdum` prints VDUM's source
-impedance at tt from the bias cell alone, each into its own folder in `build/` with the commit it
-ran on. `make curves` runs the datasheet's curves into `build/curves/` outside CI, and `make plots`
+impedance at tt from the bias cell alone, and `make wake-codes` wakes the filter from power-down at
+codes 82 and 127 with every Q setting over the corners, supply and temperature (120 runs, about an
+hour at six jobs), each into its own folder in `build/` with the commit it ran on. `make curves` runs the datasheet's curves into `build/curves/` outside CI, and `make plots`
 draws them into `doc/` (matplotlib). `.ci/run` builds everything from source, runs `make test`,
 then runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`.
 
