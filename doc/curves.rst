@@ -273,14 +273,14 @@ Q = 5 gives f0 = 5.061 MHz (+1.22 %), and the filter wakes within 0.35 µs after
 Wake-up
 -------
 
-The wake bench at fast_hot (``make curves-wake``, commit f8931a9), with the CMFB and the slicer
+The wake bench at fast_hot (``make curves-wake``, commit c6030fd), with the CMFB and the slicer
 extracted and the bias as a schematic, starts from the operating point with EN low, the floor of a
 power-down of any length, where node 1's common mode sits at 571.4 mV. It wakes at 0.2 µs, powers
-down again from 5.2 to 25.2 µs with the tone paused, and wakes once more at code 9 and Q = 2. In
-the second power-down the common mode falls from 629.1 mV to about 555 mV near 8 µs, read from
-the plot, and then settles at the floor: 20 µs after EN falls it lies 0.04 mV from it. Wake-up
-to gain within 1 dB and common mode within 10 mV takes 1.052 µs from the floor and 1.052 µs after
-20 µs of power-down.
+down again from 5.2 to 25.2 µs with the tone paused, and wakes once more at code 9 and Q = 2. In the
+second power-down the common mode falls from 632.2 mV to about 555 mV near 8.5 µs, read from the
+plot, and then settles at the floor: 20 µs after EN falls it lies 0.05 mV from it. Wake-up to gain
+within 1 dB and common mode within 10 mV takes 1.063 µs from the floor and 1.062 µs after 20 µs of
+power-down.
 
 .. image:: curve_wake.png
    :width: 100%
