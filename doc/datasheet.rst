@@ -7,15 +7,15 @@ sets its centre frequency with a seven-bit code in steps of a quarter slice, fro
 slice to 15.48 MHz at 31.75 slices at tt (12.24 MHz at slow_cold), with a Q of 1, 2, 3, 5 or 10.
 An on-chip search trims the phase slicer's offset, then finds the code whose centre
 frequency matches a reference clock (REF) against a search tone, and holds it through power-down,
-so the filter wakes in under 2 µs with no retune. At tt the filter with its logic draws at most 86 µW at any code during a search (85.8 µW in
-the CI run of 8f08db7) and under 1 µA in power-down.
+so the filter wakes in under 2 µs with no retune. At tt the filter with its logic draws at most 86 µW at any code during a search (86.0 µW in
+the CI run of 0eedd38) and under 1 µA in power-down.
 
 Every figure below names its source: the model, a schematic, or the extracted layout. In every
 filter bench the four transconductor arrays, the next stage, both CMFB amplifiers and the slicer
 are simulated as drawn and extracted; the bias is drawn and signed off alone, but the filter's
-benches simulate it as a schematic (``signoff/pending``). "CI run of 8f08db7" is ``.ci/run`` on
+benches simulate it as a schematic (``signoff/pending``). "CI run of 0eedd38" is ``.ci/run`` on
 that commit in a fresh clone with an empty HOME (verification chapter), and the performance table
-is written from its sign-off reports. "CI run of 60cded7" is an earlier run of this release that
+is written from its sign-off reports. "CI run of 8f08db7" is the run before it. "CI run of 60cded7" is an earlier run of this release that
 did not end. "CI run of 891ef37" is the previous run of the second release, with
 the bias, CMFB and slicer as schematics, and "CI run of bf1452c" is the first release's. Other
 runs are named where they are used.
@@ -370,7 +370,7 @@ point with EN low: node 1's common mode there is 0.571 V at fast_hot against 0.6
 same keeper at tt and slow_cold, outside CI, with the CMFB and slicer as schematics). Wake-up from
 EN to gain within 1 dB and output common mode within 10 mV, read from the floor and after 20 µs of
 power-down, was 1.06 µs at fast_hot, 0.56 µs at tt and 0.57 µs at slow_cold in those runs. The
-wakeup and wake_after_pd rows of the performance table give the CI run of 8f08db7, where the CMFB
+wakeup and wake_after_pd rows of the performance table give the CI run of 0eedd38, where the CMFB
 and slicer are extracted. With the bias extracted as well, wake-up at fast_hot read 1.26 µs
 (commit 882c499, outside CI), over the design aim of 1.2 µs (``signoff/pending``).
 

@@ -192,8 +192,11 @@ because its copy kept the unpatched slicer layout (failures chapter). With that 
 exited 0: SIGNOFF PASS for the bias, CMFB, array and slicer configurations, and SIGNOFF OPEN for
 the filter's, whose spec check (63 minutes) missed only first_decision_2mhz and whose faults check
 (24 minutes) caught three of its four planted faults, all but ``gyrator_tails_on_q_line``, both on
-``signoff/pending``. The results table comes from that run. The aim of 30 minutes is missed and
-listed in ``signoff/pending`` (target_ci_30min).
+``signoff/pending``. With the bias configuration's ``wake_10m`` bench added, ``.ci/run`` in a
+fresh clone of commit 0eedd38 with an empty HOME took 106 minutes 30 seconds and exited 0, with
+the same verdicts: the filter's spec check took 78 minutes and its faults check 28 minutes, and
+the bias configuration's spec check 13 minutes beside them. The results table comes from that
+run. The aim of 30 minutes is missed and listed in ``signoff/pending`` (target_ci_30min).
 
 Design targets missed
 ---------------------
