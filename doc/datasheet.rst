@@ -11,14 +11,14 @@ so the filter wakes in under 2 µs with no retune. At tt the filter with its log
 the CI run of 0eedd38) and under 1 µA in power-down.
 
 Every figure below names its source: the model, a schematic, or the extracted layout. In every
-filter bench the four transconductor arrays, the next stage, both CMFB amplifiers and the slicer
-are simulated as drawn and extracted; the bias is drawn and signed off alone, but the filter's
-benches simulate it as a schematic (``signoff/pending``). "CI run of 0eedd38" is ``.ci/run`` on
-that commit in a fresh clone with an empty HOME (verification chapter), and the performance table
-is written from its sign-off reports. "CI run of 8f08db7" is the run before it. "CI run of 60cded7" is an earlier run of this release that
-did not end. "CI run of 891ef37" is the previous run of the second release, with
-the bias, CMFB and slicer as schematics, and "CI run of bf1452c" is the first release's. Other
-runs are named where they are used.
+filter bench the four transconductor arrays, the next stage, both CMFB amplifiers and the slicer are
+simulated as drawn and extracted; the bias is drawn and signed off alone, but the filter's benches
+simulate it as a schematic (``signoff/pending``). "CI run of 0eedd38" is ``.ci/run`` on that commit
+in a fresh clone with an empty HOME (verification chapter), and the performance table is written
+from its sign-off reports. "CI run of 8f08db7" is the run before it. "CI run of 60cded7" is an
+earlier run of this release that did not end. "CI run of 891ef37" is the previous run of the second
+release, with the bias, CMFB and slicer as schematics, and "CI run of bf1452c" is the first
+release's. Other runs are named where they are used.
 
 Block diagram
 -------------
@@ -377,8 +377,8 @@ and slicer are extracted. With the bias extracted as well, wake-up at fast_hot r
 At the upper codes and every Q setting the filter wakes into its working state from the floor,
 with every block extracted, the bias included. At the 10 MHz code with a 10 MHz tone, wake-up is
 1.09 and 1.89 µs at Q 5 and Q 10 at code 82 with typical transistors at 1.14 V and 0 °C, and 0.82
-and 1.94 µs at code 104 at slow_cold (``signoff run signoff/bias.toml`` on commit 873451a, outside
-CI, the rows wake_10m_tt_low_cold and wake_10m_slow_cold). At Q 10 the time is set by the output's
+and 1.94 µs at code 104 at slow_cold (rows wake_10m_tt_low_cold and wake_10m_slow_cold, CI run of
+0eedd38). At Q 10 the time is set by the output's
 envelope, whose time constant 2Q/ω0 is about 0.45 µs at slow_cold. Node 1 dips by at most 250 mV on
 the way (slow_cold, code 127, Q 2) in the verification chapter's sweep over codes, Q, supply and
 temperature.
