@@ -10,7 +10,8 @@ from wrdata import run
 COLUMNS = ("bp", "cm", "en", "cm2", "vcm")
 PERIOD = 100e-9
 PROBE_S = 2e-6
-# a running filter holds node 1 within about 15 mV of VCM, the second state near 0.5 V below it
+# a running filter settles node 1 within about 20 mV of VCM (19 mV at Q 1 in make wake-codes), the
+# second state near 0.5 V below it
 WORKING_V = 0.05
 
 
